@@ -1,0 +1,12 @@
+# Sample cells that signoff/ota.toml lists, built by make in Magic
+
+if {[catch {
+    source prims/load.tcl
+    lp::pair lp_pair_abba -style abba -device pfet_01v8_lvt -w 2 -l 1 -fingers 4
+    lp::pair lp_pair_centroid -style centroid -device pfet_01v8_lvt -w 2 -l 1 -fingers 4
+    lp::mirror lp_mirror_1to4 -device nfet_01v8_lvt -w 2 -l 2 -units 1 -ratio 4
+} message]} {
+    puts stderr "cells/samples.tcl: $message"
+    exit 1
+}
+exit 0

@@ -1,0 +1,83 @@
+# Differential pair on shared diffusion. A unit is two fingers of one side
+# around its drain, with the tail on both outer columns, so units abut on the
+# tail. -style abba puts the units ABBA repeated in one row; -style centroid
+# puts half of them in each of two rows, the lower row the upper one swapped.
+
+proc lp::pair {name args} {
+    set who lp::pair
+    set o [options $who {
+        -style abba -device pfet_01v8_lvt -w 2 -l 1 -fingers 4 -kit sky130
+    } $args]
+    dict with o {}
+
+    # INPUT CHECKS
+    check_kit $who ${-kit}
+    check_name $who $name
+    if {${-style} ni {abba centroid}} {
+        fail $who "-style ${-style} is not abba or centroid"
+    }
+    check_device $who ${-device}
+    set W [check_size $who -w ${-w}]
+    set L [check_size $who -l ${-l}]
+    check_range $who -w ${-device} w $W
+    check_range $who -l ${-device} l $L
+    set nf [check_count $who -fingers ${-fingers}]
+    if {$nf % 4} {
+        fail $who "-fingers $nf: the ${-style} style places a multiple of 4 fingers a side"
+    }
+
+    # UNIT ORDER
+    if {${-style} eq "abba"} {
+        set rows [list [abba $nf]]
+    } else {
+        set upper [abba [expr {$nf / 2}]]
+        set rows [list $upper [string map {A B B A} $upper]]
+    }
+
+    # NETS
+    variable device
+    set n [expr {[dict get $device(${-device}) well] eq "nwell"}]
+    set bulk [expr {$n ? "tail" : "vss"}]
+    set ports [expr {$n ? {da db ga gb tail} : {da db ga gb tail vss}}]
+    set gate {A ga B gb}
+    set drain {A da B db}
+
+    variable trackspace
+    cell $name {
+        set tracks {}
+        set lines {}
+        set count {}
+        set y 0
+        set boxes {}
+        foreach order $rows {
+            set fingers [list {dummy tail}]
+            set sd {tail tail}
+            foreach unit [split $order ""] {
+                lappend fingers [list $unit [dict get $gate $unit]] [list $unit [dict get $gate $unit]]
+                lappend sd [dict get $drain $unit] tail
+            }
+            lappend fingers {dummy tail}
+            lappend sd tail
+            set row [row -device ${-device} -w $W -l $L -fingers $fingers -sd $sd \
+                -topgate ga -bottomgate gb -top {da tail} -bottom {db} -origin [list 0 $y]]
+            lappend tracks {*}[dict get $row tracks]
+            lappend boxes [dict get $row box] [dict get $row diff]
+            foreach d [dict get $row devices] {
+                lappend lines [instance $d tail $bulk count]
+            }
+            lassign [dict get $row box] x0 y0 x1 y1
+            set y [expr {$y0 - $trackspace - ($y1 - $y)}]
+        }
+        finish $who $name ${-device} $W $L $boxes $tracks $bulk $ports $lines
+    }
+    return $name
+}
+
+# ABBA repeated over n units, ending where n does
+proc lp::abba {n} {
+    set order ""
+    for {set i 0} {$i < $n} {incr i} {
+        append order [string index ABBA [expr {$i % 4}]]
+    }
+    return $order
+}

@@ -1,0 +1,161 @@
+# Rule values in nm, named as in the sky130 design rule manual. Magic's own
+# tech file decides what is legal; these are the values the generators draw to.
+
+namespace eval lp {
+    variable grid 5
+    variable kit sky130
+    variable rule
+    array set rule {
+        diff/tap.1      150
+        diff/tap.3      270
+        diff/tap.8      180
+        diff/tap.10     180
+        poly.2          210
+        poly.4          75
+        poly.8          130
+        licon.1         170
+        licon.2         170
+        licon.5a        40
+        licon.5c        60
+        licon.7         120
+        licon.8         50
+        licon.8a        80
+        licon.9         235
+        licon.11        55
+        li.1            170
+        li.3            170
+        li.5            80
+        mcon.1          170
+        met1.2          140
+        met1.4          30
+        met1.5          60
+        via.1a          260
+        via.5a          30
+        met2.2          140
+        nwell.1         840
+    }
+
+    # Devices: Magic layers and the L and W range in nm. L spans the bins of
+    # the kit's continuous models (largest bin ends at 20.2 um). W is per
+    # finger; the models reach 1010 um, but we draw no finger over 100 um.
+    variable device
+    array set device {
+        pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdiffc tap nsubdiff tapcontact nsubdiffcont well nwell lmin 350 lmax 20200 wmin 420 wmax 100000}
+        nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndiffc tap psubdiff tapcontact psubdiffcont well {} lmin 150 lmax 20200 wmin 420 wmax 100000}
+    }
+
+    # Derived pitches of the row
+    variable track 340
+    variable trackspace 200
+    variable strap 270
+    variable buspitch 500
+    variable at {0 0}
+}
+
+proc lp::r {name} {
+    variable rule
+    return $rule($name)
+}
+
+# Microns as Magic takes them, from integer nm
+proc lp::u {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc lp::nm {um} {
+    return [expr {round($um * 1000.0)}]
+}
+
+
+# INPUT CHECKS
+
+proc lp::fail {who message} {
+    return -code error -errorcode {LP INPUT} "$who: $message"
+}
+
+proc lp::check_kit {who name} {
+    variable kit
+    if {$name ne $kit} {
+        fail $who "-kit $name is not a kit lieprim draws for (only $kit)"
+    }
+    if {[info commands ::magic::tech] ne "" && ![string match sky130* [magic::tech name]]} {
+        fail $who "Magic has tech [magic::tech name] loaded, not sky130A"
+    }
+}
+
+proc lp::check_name {who name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        fail $who "cell name '$name' is not a letter followed by letters, digits and underscores"
+    }
+}
+
+proc lp::check_device {who name} {
+    variable device
+    if {![info exists device($name)]} {
+        fail $who "-device $name is not one of [lsort [array names device]]"
+    }
+}
+
+# A size in um: a number, positive, on the 5 nm grid; returns nm
+proc lp::check_size {who option value} {
+    variable grid
+    if {![string is double -strict $value]} {
+        fail $who "$option $value is not a number"
+    }
+    if {$value <= 0} {
+        fail $who "$option $value is not positive"
+    }
+    set nm [expr {$value * 1000.0}]
+    if {abs($nm - $grid * round($nm / $grid)) > 1e-6} {
+        fail $who "$option $value is off the $grid nm grid"
+    }
+    return [expr {$grid * round($nm / $grid)}]
+}
+
+proc lp::check_range {who option devname kind nm} {
+    variable device
+    set limits $device($devname)
+    set lo [dict get $limits ${kind}min]
+    set hi [dict get $limits ${kind}max]
+    if {$nm < $lo || $nm > $hi} {
+        fail $who "$option [expr {$nm / 1000.0}] is outside the $devname range [expr {$lo / 1000.0}] to [expr {$hi / 1000.0}] um"
+    }
+}
+
+proc lp::check_count {who option value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        fail $who "$option $value is not a whole number of at least 1"
+    }
+    return $value
+}
+
+# Options as a dict, refusing unknown ones
+proc lp::options {who defaults arguments} {
+    if {[llength $arguments] % 2} {
+        fail $who "options come in pairs: $arguments"
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            fail $who "unknown option $key (known: [dict keys $defaults])"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc lp::range {n} {
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend result $i
+    }
+    return $result
+}
+
+# Paint a box in nm, offset by the origin of the part being drawn
+proc lp::P {layer x0 y0 x1 y1} {
+    variable at
+    lassign $at dx dy
+    box values [u [expr {$x0 + $dx}]] [u [expr {$y0 + $dy}]] [u [expr {$x1 + $dx}]] [u [expr {$y1 + $dy}]]
+    magic::paint $layer
+}

@@ -1,0 +1,28 @@
+namespace import -force tcltest::*
+
+# Magic's full rule deck on the generators' corner sizes, which signoff
+# does not see because only the sample cells are listed there
+proc drcerrors {name} {
+    load $name -silent
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set count [drc list count total]
+    set why [drc listall why]
+    if {$count == 0} {
+        return 0
+    }
+    return [list $count [lmap {text boxes} $why {set text}]]
+}
+
+set sizes {
+    lp_drc_pair_short    {lp::pair lp_drc_pair_short -l 0.35 -w 0.42}
+    lp_drc_pair_long     {lp::pair lp_drc_pair_long -style centroid -l 4 -w 5 -fingers 8}
+    lp_drc_npair         {lp::pair lp_drc_npair -device nfet_01v8_lvt -l 0.15 -w 0.42 -fingers 4}
+    lp_drc_mirror_short  {lp::mirror lp_drc_mirror_short -l 0.15 -w 0.42 -ratio 2}
+    lp_drc_mirror_pmos   {lp::mirror lp_drc_mirror_pmos -device pfet_01v8_lvt -l 0.5 -w 3 -units 2 -ratio {1 3}}
+}
+foreach {name command} $sizes {
+    test drc-$name "full rules on $command" -setup $command -body [list drcerrors $name] -result 0
+}

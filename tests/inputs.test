@@ -1,0 +1,143 @@
+namespace import -force tcltest::*
+
+# HELPERS
+# The error text of a generator call, or "none" when it draws
+proc refusal {args} {
+    if {[catch {uplevel 1 $args} message options]} {
+        if {[dict get $options -errorcode] ne {LP INPUT}} {
+            return "not an input error: $message"
+        }
+        return $message
+    }
+    return none
+}
+
+proc leftover {name} {
+    set files [glob -nocomplain $lp::build/*/$name.*]
+    return [list [expr {[cellname list exists $name] ne "0"}] $files]
+}
+
+# SIZES
+test size-w-zero {W of zero is not positive} {
+    refusal lp::pair lp_test -w 0
+} {lp::pair: -w 0 is not positive}
+test size-w-negative {negative W} {
+    refusal lp::pair lp_test -w -2
+} {lp::pair: -w -2 is not positive}
+test size-l-text {L that is no number} {
+    refusal lp::mirror lp_test -l two
+} {lp::mirror: -l two is not a number}
+test grid-below {W one nanometre under a grid point} {
+    refusal lp::pair lp_test -w 1.999
+} {lp::pair: -w 1.999 is off the 5 nm grid}
+test grid-above {W two nanometres over a grid point} {
+    refusal lp::pair lp_test -w 2.002
+} {lp::pair: -w 2.002 is off the 5 nm grid}
+test grid-on {W on the grid} {
+    refusal lp::pair lp_test -w 2.005
+} none
+test grid-l-off {mirror L off the grid} {
+    refusal lp::mirror lp_test -l 2.0025
+} {lp::mirror: -l 2.0025 is off the 5 nm grid}
+
+# MODEL RANGE
+test pfet-l-under {pfet_01v8_lvt L one grid step under 0.35 um} {
+    refusal lp::pair lp_test -l 0.345
+} {lp::pair: -l 0.345 is outside the pfet_01v8_lvt range 0.35 to 20.2 um}
+test pfet-l-min {pfet_01v8_lvt L at 0.35 um} {
+    refusal lp::pair lp_test -l 0.35
+} none
+test pfet-l-over {pfet_01v8_lvt L one grid step over 20.2 um} {
+    refusal lp::pair lp_test -l 20.205
+} {lp::pair: -l 20.205 is outside the pfet_01v8_lvt range 0.35 to 20.2 um}
+test pfet-l-max {pfet_01v8_lvt L at 20.2 um} {
+    refusal lp::pair lp_test -l 20.2
+} none
+test nfet-l-under {nfet_01v8_lvt L one grid step under 0.15 um} {
+    refusal lp::mirror lp_test -l 0.145
+} {lp::mirror: -l 0.145 is outside the nfet_01v8_lvt range 0.15 to 20.2 um}
+test nfet-l-min {nfet_01v8_lvt L at 0.15 um} {
+    refusal lp::mirror lp_test -l 0.15
+} none
+test nfet-w-under {nfet_01v8_lvt W one grid step under 0.42 um} {
+    refusal lp::mirror lp_test -w 0.415
+} {lp::mirror: -w 0.415 is outside the nfet_01v8_lvt range 0.42 to 100.0 um}
+test nfet-w-min {nfet_01v8_lvt W at 0.42 um} {
+    refusal lp::mirror lp_test -w 0.42
+} none
+test pfet-w-over {pfet_01v8_lvt W one grid step over 100 um} {
+    refusal lp::pair lp_test -w 100.005
+} {lp::pair: -w 100.005 is outside the pfet_01v8_lvt range 0.42 to 100.0 um}
+test pfet-w-max {pfet_01v8_lvt W at 100 um} {
+    refusal lp::pair lp_test -w 100
+} none
+test pfet-pair-nfet {an NMOS pair takes nfet_01v8_lvt L down to 0.15 um} {
+    refusal lp::pair lp_test -device nfet_01v8_lvt -l 0.15
+} none
+
+# FINGER COUNTS
+test pair-fingers-under {3 fingers a side} {
+    refusal lp::pair lp_test -fingers 3
+} {lp::pair: -fingers 3: the abba style places a multiple of 4 fingers a side}
+test pair-fingers-over {5 fingers a side} {
+    refusal lp::pair lp_test -style centroid -fingers 5
+} {lp::pair: -fingers 5: the centroid style places a multiple of 4 fingers a side}
+test pair-fingers-zero {no fingers} {
+    refusal lp::pair lp_test -fingers 0
+} {lp::pair: -fingers 0 is not a whole number of at least 1}
+test pair-fingers-eight {8 fingers a side in two rows} {
+    refusal lp::pair lp_test -style centroid -fingers 8
+} none
+test mirror-units-zero {no reference units} {
+    refusal lp::mirror lp_test -units 0
+} {lp::mirror: -units 0 is not a whole number of at least 1}
+test mirror-ratio-fraction {a ratio that is no whole number} {
+    refusal lp::mirror lp_test -ratio 2.5
+} {lp::mirror: -ratio 2.5 is not a whole number of at least 1}
+test mirror-ratio-empty {no output} {
+    refusal lp::mirror lp_test -ratio {}
+} {lp::mirror: -ratio is empty}
+test mirror-two-odd {1:3 leaves two odd groups} {
+    refusal lp::mirror lp_test -units 1 -ratio 3
+} {lp::mirror: -units 1 -ratio {3}: 2 groups have an odd unit count, and a one-row common centroid takes at most one}
+test mirror-one-odd {1:2 leaves one odd group} {
+    refusal lp::mirror lp_test -units 1 -ratio 2
+} none
+test mirror-two-outputs {1:2:4 with two outputs} {
+    refusal lp::mirror lp_test -units 2 -ratio {1 2}
+} none
+
+# NAMES
+test style-unknown {a style that does not exist} {
+    refusal lp::pair lp_test -style abab
+} {lp::pair: -style abab is not abba or centroid}
+test device-unknown {a kit device the primitives do not draw} {
+    refusal lp::mirror lp_test -device nfet_01v8
+} {lp::mirror: -device nfet_01v8 is not one of nfet_01v8_lvt pfet_01v8_lvt}
+test kit-unknown {a made-up kit} {
+    refusal lp::pair lp_test -kit nokit
+} {lp::pair: -kit nokit is not a kit lieprim draws for (only sky130)}
+test kit-unknown-mirror {a made-up kit, mirror} {
+    refusal lp::mirror lp_test -kit nokit
+} {lp::mirror: -kit nokit is not a kit lieprim draws for (only sky130)}
+test option-unknown {an option that does not exist} {
+    refusal lp::pair lp_test -width 2
+} {lp::pair: unknown option -width (known: -style -device -w -l -fingers -kit)}
+test name-bad {a cell name Magic would not keep} {
+    refusal lp::pair {lp test}
+} {lp::pair: cell name 'lp test' is not a letter followed by letters, digits and underscores}
+
+# NOTHING LEFT BEHIND
+test refused-leaves-nothing {a refused call leaves no cell and no file} -body {
+    refusal lp::pair lp_refused -l 0.345
+    leftover lp_refused
+} -result {0 {}}
+test failed-drawing-leaves-nothing {an error while drawing removes the cell and its files} -body {
+    catch {lp::cell lp_broken {
+        lp::P pdiff 0 0 1000 1000
+        file mkdir $lp::build/mag
+        close [open $lp::build/mag/lp_broken.mag w]
+        error "drawing failed"
+    }} message
+    list $message {*}[leftover lp_broken]
+} -result {{drawing failed} 0 {}}

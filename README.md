@@ -1,0 +1,39 @@
+# lieprim
+
+lieprim is a library of analog layout primitives for SKY130, written as Magic
+Tcl, and the blocks we build from them. The primitives paint their own layers
+(shared-diffusion transistor rows, differential pairs, ratioed mirrors, and
+later MiM and poly-resistor arrays and guard rings) and each instance writes
+its layout and its SPICE subcircuit. The first block is a two-stage Miller OTA
+for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds every sample cell from source in Magic, then runs `signoff run signoff/ota.toml` |
+| `make test` | the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
+| `make views` | copies the emitted subcircuits over the committed ones in `cells/`, after a change made on purpose |
+| `make clean` | removes `build/` |
+| `.ci/run` | checks the tools, runs `make test` and `make`, and prints `signoff/pending` |
+
+## Tools
+
+We need Magic, Netgen, ngspice and KLayout on PATH, the sky130A kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. signoff judges
+what we build and builds nothing. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `prims/` | the primitives, in namespace `lp::` (`load.tcl` sources them all) |
+| `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
+| `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |
+| `tests/` | tcltest files and their driver `all.tcl` |
+| `doc/` | notes on the primitives and the design review table |
+
+The limits files under `signoff/` are copies of the locked specification and
+are never edited here.
