@@ -11,17 +11,11 @@ proc main {} {
     set lp::build [file join $root build test]
     file delete -force $lp::build
 
-    # Listed misses: failing cases kept in, one row lieprim:miss:NAME each
-    set listed {}
-    if {[file readable signoff/pending]} {
-        set in [open signoff/pending]
-        foreach line [split [read $in] \n] {
-            if {[regexp {^lieprim:miss:([^\s*]+)\s} $line -> name]} {
-                lappend listed $name
-            }
-        }
-        close $in
-    }
+    # Listed misses
+    source tests/verdict.tcl
+    set in [open signoff/pending]
+    set listed [verdict::listed [read $in]]
+    close $in
 
     # Record each failing case by name
     set failures {}
@@ -45,26 +39,16 @@ proc main {} {
 
     set passed $tcltest::numTests(Passed)
     set failed $tcltest::numTests(Failed)
-    set unlisted {}
-    foreach name $failures {
-        if {$name in $listed} {
-            puts "listed miss: $name"
-        } else {
-            lappend unlisted $name
-        }
-    }
-    foreach name $listed {
-        if {$name ni $failures} {
-            puts "lieprim:miss:$name is listed but did not fail; drop its row"
-            lappend unlisted $name
-        }
+    lassign [verdict::judge $failures $listed] lines status
+    foreach line $lines {
+        puts $line
     }
     if {$tcltest::numTests(Skipped) > 0} {
         puts "skipped: $tcltest::numTests(Skipped)"
-        lappend unlisted skipped
+        set status 1
     }
     puts "$passed passed, $failed failed"
-    return [expr {[llength $unlisted] > 0}]
+    return $status
 }
 
 if {[catch main status]} {
