@@ -72,12 +72,3 @@ proc lp::pair {name args} {
     }
     return $name
 }
-
-# ABBA repeated over n units, ending where n does
-proc lp::abba {n} {
-    set order ""
-    for {set i 0} {$i < $n} {incr i} {
-        append order [string index ABBA [expr {$i % 4}]]
-    }
-    return $order
-}

@@ -60,7 +60,9 @@ proc lp::row {args} {
     set pitch [expr {$L + $gap}]
     set dx1 [expr {$endwidth + ($nf - 1) * $pitch + $L + $togate + $contact + $edge}]
     set endcap [r poly.8]
-    set strapy0 [expr {$W + $endcap + [r poly.2]}]
+    # Straps, gate contacts and rails stand off the strip by these offsets,
+    # above its top edge at W or below its bottom edge at 0
+    set strapy0 [expr {$endcap + [r poly.2]}]
     set strapy1 [expr {$strapy0 + $strap}]
     set pcy [expr {($strapy0 + $strapy1) / 2}]
     set half [expr {$contact / 2}]
@@ -97,7 +99,7 @@ proc lp::row {args} {
                 [expr {$c0 + $contact + [r licon.8]}] [expr {-$tieinner + [r licon.8a]}]
             P polycont $c0 [expr {-$tieinner - $contact}] [expr {$c0 + $contact}] -$tieinner
         } elseif {$gate eq ${-topgate}} {
-            P poly $x0 -$endcap $x1 $strapy1
+            P poly $x0 -$endcap $x1 [expr {$W + $strapy1}]
             lappend topx $x0
         } else {
             P poly $x0 -$strapy1 $x1 [expr {$W + $endcap}]
@@ -111,11 +113,11 @@ proc lp::row {args} {
     set ymax [expr {$W + $tieinner + $contact + [r li.5]}]
     set ymin [expr {-$tieinner - $contact - [r li.5]}]
     if {[llength $topx]} {
-        P poly [tcl::mathfunc::min {*}$topx] $strapy0 $xr $strapy1
-        gatecontact $rightpc [expr {$pcy - $half}]
+        P poly [tcl::mathfunc::min {*}$topx] [expr {$W + $strapy0}] $xr [expr {$W + $strapy1}]
+        gatecontact $rightpc [expr {$W + $pcy - $half}]
         lappend tracks [list ${-topgate} [expr {$rightpc - [r met1.5]}] $xr \
-            [expr {$pcy - $trackhalf}] [expr {$pcy + $trackhalf}]]
-        set ymax [expr {$pcy + $trackhalf}]
+            [expr {$W + $pcy - $trackhalf}] [expr {$W + $pcy + $trackhalf}]]
+        set ymax [expr {$W + $pcy + $trackhalf}]
     }
     if {[llength $bottomx]} {
         P poly [expr {$leftpc - [r licon.8a]}] -$strapy1 [tcl::mathfunc::max {*}$bottomx] -$strapy0

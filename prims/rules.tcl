@@ -62,10 +62,6 @@ proc lp::u {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }
 
-proc lp::nm {um} {
-    return [expr {round($um * 1000.0)}]
-}
-
 
 # INPUT CHECKS
 

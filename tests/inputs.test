@@ -71,7 +71,7 @@ test pfet-w-over {pfet_01v8_lvt W one grid step over 100 um} {
 test pfet-w-max {pfet_01v8_lvt W at 100 um} {
     refusal lp::pair lp_test -w 100
 } none
-test pfet-pair-nfet {an NMOS pair takes nfet_01v8_lvt L down to 0.15 um} {
+test npair-l-min {an NMOS pair takes nfet_01v8_lvt L down to 0.15 um} {
     refusal lp::pair lp_test -device nfet_01v8_lvt -l 0.15
 } none
 

@@ -75,18 +75,19 @@ lists, each with R and C extraction. Areas are signoff's lvs figures from
 
 | cell | call | area (um2) |
 |---|---|---|
-| lp_pair_abba | pfet_01v8_lvt, abba, 4 fingers a side, W 2 um, L 1 um | 176.34 |
-| lp_pair_centroid | pfet_01v8_lvt, centroid, 4 fingers a side, W 2 um, L 1 um | 229.12 |
-| lp_mirror_1to4 | nfet_01v8_lvt, 1:4, W 2 um, L 2 um | 314.67 |
+| lp_pair_abba | pfet_01v8_lvt, abba, 4 fingers a side, W 2 um, L 1 um | 109.10 |
+| lp_pair_centroid | pfet_01v8_lvt, centroid, 4 fingers a side, W 2 um, L 1 um | 135.60 |
+| lp_mirror_1to4 | nfet_01v8_lvt, 1:4, W 2 um, L 2 um | 193.41 |
 
 ## Known weaknesses
 
-- The contact columns run in local interconnect only. We solved the resistor
-  network of the netlist that `signoff extract signoff/ota.toml
-  lp_mirror_1to4` writes for the effective resistance to each port. Each
-  active finger's source is 365 to 372 ohm from vss, and each output drain
-  322 to 328 ohm from out. The spread across fingers is 2 %, so matching
-  suffers little, but at 10 uA the source drop is 3.7 mV. A metal1 strap
-  over the columns would cut it where the rails leave room.
+- The contact columns run in local interconnect only, at 12.8 ohm a square
+  in the kit's Magic tech file. In lp_mirror_1to4 a source column rises about
+  1.6 um beyond the strip to its rail, 9.5 squares of 0.17 um or about
+  120 ohm, and its contacted 1.9 um adds about 50 to 70 ohm as the current
+  enters along it. That is near 0.2 kohm in each finger's source, or 2 mV at
+  10 uA. The columns of one row are alike, so matching suffers little, but a
+  metal1 strap over the columns would cut the drop where the rails leave
+  room.
 - A mirror whose groups have more than one odd unit count (1:3, for example)
   is refused, because one row can't place it in common centroid.
