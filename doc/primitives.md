@@ -70,8 +70,9 @@ An error while drawing removes the cell and any file it wrote.
 ## Sample cells
 
 `cells/samples.tcl` draws the three sample cells that `signoff/ota.toml`
-lists, each with R and C extraction. Areas are signoff's lvs figures from
-`make` at the commit that added this note.
+lists, each with R and C extraction. Areas are the lvs figures of the
+`signoff run signoff/ota.toml` that `make` ran on the last commit to change
+the generators.
 
 | cell | call | area (um2) |
 |---|---|---|
