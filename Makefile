@@ -1,16 +1,21 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMS = $(wildcard prims/*.tcl)
-SAMPLES = lp_pair_abba lp_pair_centroid lp_mirror_1to4
+SAMPLES = lp_pair_abba lp_pair_centroid lp_mirror_1to4 lp_ring_ptap lp_ring_nwell
 
-all: signoff
+all: check signoff
 
 # LAYOUTS AND SUBCIRCUITS
 cells: build/cells.done
 
 build/cells.done: cells/samples.tcl $(PRIMS)
+	rm -rf build/mag build/gds build/spice build/ext build/records
 	mkdir -p build
 	$(MAGIC) cells/samples.tcl < /dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
 	touch $@
+
+# PLACEMENT CHECK
+check: cells
+	tclsh check/placement.tcl build/records/*.rec
 
 # SIGN-OFF
 signoff: cells
@@ -27,4 +32,4 @@ test:
 clean:
 	rm -rf build
 
-.PHONY: all cells signoff views test clean
+.PHONY: all cells check signoff views test clean

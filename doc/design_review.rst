@@ -9,15 +9,12 @@ layout, its SPICE subcircuit and a placement record read back from the finished
 cell.
 
 This note is our table of the findings in the plan's review and how the project
-covers each one. Of the primitives, only the transistor ones exist so far
-(``prims/rules.tcl``, ``prims/row.tcl``, ``prims/pair.tcl`` and
-``prims/mirror.tcl``). Their sample cells ``lp_pair_abba``,
-``lp_pair_centroid`` and ``lp_mirror_1to4`` pass drc, lvs and pex in
-``signoff run signoff/ota.toml``. None of the tests that cover the findings
-exists yet, because the placement checker, the rings, the records, the hand
-analysis, the OTA netlist, the benches, the mux and the planted faults are not
-built. Each coverage entry therefore names the test or run that will cover the
-finding once its part lands.
+covers each one. The transistor primitives, the guard rings, the placement
+records and the placement checker exist, with the pair_aabb and ring_gap
+faults. The hand analysis, the OTA netlist, the benches, the mux, the MiM and
+resistor arrays and the other faults are not built yet. For those, the
+coverage entry names the test or run that will cover the finding once its part
+lands.
 
 Findings of the plan's review
 -----------------------------
@@ -68,9 +65,10 @@ Findings of the plan's review
      - high
      - A dummy's gate holds it off, and its source and drain sit on one net,
        either a supply or the row's common source.
-     - not built yet; checker tests under lieprim:prims:checker (a clean pair
-       record passes, a dummy gate on a signal net fails, a row without an end
-       dummy fails)
+     - ``tests/placement.test``: the records of clean pairs and a mirror from
+       the generators pass (clean-cells), a row without its right dummy fails
+       (dummies-right-missing), and a dummy whose gate is on a signal net
+       fails (dummies-gate-signal)
    * - 5
      - Every verdict line printed "centroid" or "ring", and one cell name held
        "ring", so a fault's ``says`` text matched any failure, even a generator
@@ -79,8 +77,10 @@ Findings of the plan's review
      - Each rule prints its own failure text (centroid mismatch, dummy
        missing, ring open) and only when it fails. No cell name holds those
        words.
-     - not built yet; checker test where a missing record fails without
-       either text, and the pair_aabb and ring_gap faults
+     - ``tests/placement.test``: a missing record fails, exits non-zero and
+       prints none of the three texts (record-missing); the pair_aabb and
+       ring_gap faults of ``signoff run signoff/ota.toml`` are caught with
+       their own texts
    * - 6
      - With every via to the Miller capacitor's top plate removed, that plate
        connects only through capacitors. The operating point is singular and
@@ -105,8 +105,9 @@ Findings of the plan's review
      - medium
      - "c" on the passive sample cells, which have no bench. The mux tries
        "rc" and falls back to "c" with a 'tool:' row if Magic fails.
-     - the transistor sample cells take "rc" now; the passive cells are not
-       built yet and will be covered by their signoff pex items
+     - signoff pex items: the transistor sample cells take "rc", and the ring
+       samples lp_ring_ptap and lp_ring_nwell take "c" and pass. The MiM and
+       resistor arrays and the mux are not built yet
    * - 9
      - Gain had no budget and closed with less than 2 dB to spare at 85 C,
        where gm/ID drops by about 15 %.

@@ -1,14 +1,19 @@
 # A generator draws inside lp::cell, which removes the cell and any file it
-# wrote when drawing fails, and ends in lp::finish, which adds the well, the
-# taps and the port bus and writes the views.
+# wrote when drawing fails. lp::finish adds the guard ring, the well and the
+# port bus to a drawn row cell; lp::views writes every view of a cell.
 
 namespace eval lp {
     variable build build
+    variable ringgap 300
 }
 
 proc lp::cell {name script} {
     variable build
-    set files [list $build/mag/$name.mag $build/gds/$name.gds $build/spice/$name.spice]
+    set files {}
+    foreach {folder extension} {mag mag gds gds spice spice ext ext records rec} {
+        lappend files $build/$folder/$name.$extension
+    }
+
     # Magic answers 0 or the cell's name
     if {[cellname list exists $name] ne "0"} {
         load lp_scratch -silent
@@ -37,9 +42,9 @@ proc lp::instance {device source bulk countvar} {
 }
 
 proc lp::finish {who name devname W L boxes tracks bulk ports lines} {
-    variable build
     variable device
-    variable trackspace
+    variable buspitch
+    variable ringgap
     set layers $device($devname)
 
     # EXTENT
@@ -54,26 +59,40 @@ proc lp::finish {who name devname W L boxes tracks bulk ports lines} {
     set xmax [tcl::mathfunc::max {*}$xs]
     set ymin [tcl::mathfunc::min {*}$ys]
     set ymax [tcl::mathfunc::max {*}$ys]
+    set busx [expr {$xmax + 2 * [r met1.2]}]
+    set busend [expr {$busx + ([llength $ports] - 1) * $buspitch + [r via.1a]}]
 
-    # TAPS AND WELL
-    # Taps above and below keep every diffusion inside the latch-up distance
-    # and give the matched devices the same surroundings on both sides.
-    set height [expr {[r licon.1] + 2 * [r licon.7]}]
-    set tapy0 [expr {$ymin - $trackspace - $height}]
-    set tapy1 [expr {$ymax + $trackspace}]
-    lappend tracks [tap $devname $bulk $xmin $xmax $tapy0] [tap $devname $bulk $xmin $xmax $tapy1]
+    # RING AND WELL
+    # The ring encloses the rows and the bus, and its top and bottom sides are
+    # the bulk net's tracks.
+    set inner [list [expr {$xmin - $ringgap}] [expr {$ymin - $ringgap}] \
+        [expr {$busend + $ringgap}] [expr {$ymax + $ringgap}]]
     set well [dict get $layers well]
+    set ring [loop [expr {$well eq "" ? "ptap" : "nwell"}] $bulk $inner]
+    lappend tracks {*}[dict get $ring tracks]
     if {$well ne ""} {
-        set enclosure [r diff/tap.8]
-        P $well [expr {$xmin - $enclosure}] [expr {$tapy0 - $enclosure}] \
-            [expr {$xmax + $enclosure}] [expr {$tapy1 + $height + $enclosure}]
+        set grow [expr {max([r diff/tap.10], ([r nwell.1] - [r licon.1] - 2 * [r licon.7] + 1) / 2)}]
+        lassign [dict get $ring box] x0 y0 x1 y1
+        P $well [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]
     }
 
     # PORTS
-    bus $tracks $ports [expr {$xmax + 2 * [r met1.2]}]
+    bus $tracks $ports $busx
 
-    # VIEWS
-    file mkdir $build/mag $build/gds $build/spice
+    set model sky130_fd_pr__$devname
+    set w [format %g [expr {$W / 1000.0}]]
+    set l [format %g [expr {$L / 1000.0}]]
+    set text {}
+    foreach line $lines {
+        lappend text "[join $line] $model w=$w l=$l"
+    }
+    views $who $name $ports $text
+}
+
+proc lp::views {who name ports lines} {
+    variable build
+    file mkdir $build/mag $build/gds $build/spice $build/ext $build/records
+
     # A new cell saves to the working folder, whatever its file path says
     set here [pwd]
     cd $build/mag
@@ -83,5 +102,6 @@ proc lp::finish {who name devname W L boxes tracks bulk ports lines} {
         return -code error $message
     }
     gds write $build/gds/$name.gds
-    subckt $who $name $devname $W $L $ports $lines
+    subckt $who $name $ports $lines
+    record $name
 }

@@ -170,9 +170,12 @@ proc lp::row {args} {
             dict set left $net [expr {$x0 - [r met1.5]}]
         }
     }
+    # A rail whose net has no column in this row is left out
     dict for {net yc} $railc {
-        lappend tracks [list $net [dict get $left $net] $xr \
-            [expr {$yc - $trackhalf}] [expr {$yc + $trackhalf}]]
+        if {[dict exists $left $net]} {
+            lappend tracks [list $net [dict get $left $net] $xr \
+                [expr {$yc - $trackhalf}] [expr {$yc + $trackhalf}]]
+        }
     }
 
     variable at {0 0}

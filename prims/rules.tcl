@@ -26,6 +26,7 @@ namespace eval lp {
         li.3            170
         li.5            80
         mcon.1          170
+        mcon.2          190
         met1.2          140
         met1.4          30
         met1.5          60
@@ -33,15 +34,17 @@ namespace eval lp {
         via.5a          30
         met2.2          140
         nwell.1         840
+        nwell.2a        1270
     }
 
-    # Devices: Magic layers and the L and W range in nm. L spans the bins of
-    # the kit's continuous models (largest bin ends at 20.2 um). W is per
-    # finger; the models reach 1010 um, but we draw no finger over 100 um.
+    # Devices: Magic layers (the gate is saved under another name) and the L
+    # and W range in nm. L spans the bins of the kit's continuous models
+    # (largest bin ends at 20.2 um). W is per finger; the models reach
+    # 1010 um, but we draw no finger over 100 um.
     variable device
     array set device {
-        pfet_01v8_lvt {gate pfetlvt diff pdiff contact pdiffc tap nsubdiff tapcontact nsubdiffcont well nwell lmin 350 lmax 20200 wmin 420 wmax 100000}
-        nfet_01v8_lvt {gate nfetlvt diff ndiff contact ndiffc tap psubdiff tapcontact psubdiffcont well {} lmin 150 lmax 20200 wmin 420 wmax 100000}
+        pfet_01v8_lvt {gate pfetlvt saved pmoslvt diff pdiff contact pdiffc tap nsubdiff tapcontact nsubdiffcont well nwell lmin 350 lmax 20200 wmin 420 wmax 100000}
+        nfet_01v8_lvt {gate nfetlvt saved nmoslvt diff ndiff contact ndiffc tap psubdiff tapcontact psubdiffcont well {} lmin 150 lmax 20200 wmin 420 wmax 100000}
     }
 
     # Derived pitches of the row
@@ -100,6 +103,19 @@ proc lp::check_size {who option value} {
     }
     if {$value <= 0} {
         fail $who "$option $value is not positive"
+    }
+    set nm [expr {$value * 1000.0}]
+    if {abs($nm - $grid * round($nm / $grid)) > 1e-6} {
+        fail $who "$option $value is off the $grid nm grid"
+    }
+    return [expr {$grid * round($nm / $grid)}]
+}
+
+# A coordinate in um: a number on the 5 nm grid; returns nm
+proc lp::check_coordinate {who option value} {
+    variable grid
+    if {![string is double -strict $value]} {
+        fail $who "$option $value is not a number"
     }
     set nm [expr {$value * 1000.0}]
     if {abs($nm - $grid * round($nm / $grid)) > 1e-6} {

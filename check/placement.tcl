@@ -1,0 +1,339 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh check/placement.tcl RECORD ...
+
+namespace eval placement {
+    variable tolerance 0.005
+    variable supplies {vdd vss}
+}
+
+# READING
+# A record as a dict: cell, devices (each a dict), rings ({type boxes} each)
+proc placement::read {path} {
+    if {![file exists $path]} {
+        error "record $path is missing"
+    }
+    set in [open $path]
+    set text [::read $in]
+    close $in
+    set cell {}
+    set devices {}
+    set rings {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {lindex $line 0} word]} {
+            error "$path line $number is not a Tcl list: $line"
+        }
+        switch -- $word {
+            cell {
+                if {[llength $line] != 2 || $cell ne ""} {
+                    error "$path line $number not understood: $line"
+                }
+                set cell [lindex $line 1]
+            }
+            device {
+                lappend devices [device $path $number $line]
+            }
+            ring {
+                if {[llength $line] != 3 || [lindex $line 1] ni {ptap nwell}} {
+                    error "$path line $number not understood: $line"
+                }
+                set boxes [lindex $line 2]
+                foreach box $boxes {
+                    numbers $path $number $box 4
+                }
+                if {![llength $boxes]} {
+                    error "$path line $number has a ring with no rectangle"
+                }
+                lappend rings [list [lindex $line 1] $boxes]
+            }
+            default {
+                error "$path line $number not understood: $line"
+            }
+        }
+    }
+    if {$cell eq ""} {
+        error "record $path is empty or has no cell line"
+    }
+    if {![llength $devices] && ![llength $rings]} {
+        error "record $path holds neither a device nor a ring"
+    }
+    return [dict create cell $cell devices $devices rings $rings]
+}
+
+proc placement::device {path number line} {
+    if {[llength $line] != 17} {
+        error "$path line $number not understood: $line"
+    }
+    set fields [dict create name [lindex $line 1] type [lindex $line 2]]
+    foreach {key value} [lrange $line 3 end] {
+        if {$key ni {gate w l d g s b} || [dict exists $fields $key]} {
+            error "$path line $number not understood: $line"
+        }
+        dict set fields $key $value
+    }
+    numbers $path $number [dict get $fields gate] 4
+    numbers $path $number [list [dict get $fields w] [dict get $fields l]] 2
+    if {[dict get $fields w] <= 0} {
+        error "$path line $number has a device of no width: $line"
+    }
+    return $fields
+}
+
+proc placement::numbers {path number values count} {
+    if {[llength $values] != $count} {
+        error "$path line $number: {$values} is not $count numbers"
+    }
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "$path line $number: $v is not a number"
+        }
+    }
+}
+
+# MATCHING
+# A dummy has its source and drain on one net
+proc placement::shorted {device} {
+    return [expr {[dict get $device d] eq [dict get $device s]}]
+}
+
+# The net that most source and drain terminals of the active devices share
+proc placement::common {devices} {
+    set count {}
+    foreach device $devices {
+        if {[shorted $device]} {
+            continue
+        }
+        foreach key {d s} {
+            dict incr count [dict get $device $key]
+        }
+    }
+    set best {}
+    set most 0
+    foreach net [lsort [dict keys $count]] {
+        if {[dict get $count $net] > $most} {
+            set best $net
+            set most [dict get $count $net]
+        }
+    }
+    return $best
+}
+
+# Active devices grouped by the terminal that is not the common net; each
+# group's W-weighted centre of its gate boxes
+proc placement::groups {devices} {
+    set common [common $devices]
+    set sums {}
+    foreach device $devices {
+        if {[shorted $device]} {
+            continue
+        }
+        set nets [list [dict get $device d] [dict get $device s]]
+        set other [lsearch -all -inline -not -exact $nets $common]
+        set key [expr {[llength $other] == 1 ? [lindex $other 0] : [join [lsort $nets] /]}]
+        lassign [dict get $device gate] x0 y0 x1 y1
+        set w [dict get $device w]
+        if {![dict exists $sums $key]} {
+            dict set sums $key {0 0 0}
+        }
+        lassign [dict get $sums $key] sw sx sy
+        dict set sums $key [list [expr {$sw + $w}] [expr {$sx + $w * ($x0 + $x1) / 2.0}] \
+            [expr {$sy + $w * ($y0 + $y1) / 2.0}]]
+    }
+    set centres {}
+    dict for {key sum} $sums {
+        lassign $sum sw sx sy
+        dict set centres $key [list [expr {$sx / $sw}] [expr {$sy / $sw}]]
+    }
+    return $centres
+}
+
+# {ok text}: every pair of groups within the tolerance in x and in y
+proc placement::centroid {record} {
+    variable tolerance
+    set cell [dict get $record cell]
+    set centres [groups [dict get $record devices]]
+    set keys [lsort [dict keys $centres]]
+    if {[llength $keys] < 2} {
+        return [list 1 "PASS $cell matching: [llength $keys] group, nothing to compare"]
+    }
+    set worst -1
+    set pair {}
+    foreach a $keys {
+        foreach b $keys {
+            if {[string compare $a $b] >= 0} {
+                continue
+            }
+            lassign [dict get $centres $a] ax ay
+            lassign [dict get $centres $b] bx by
+            set offset [expr {max(abs($ax - $bx), abs($ay - $by))}]
+            if {$offset > $worst} {
+                set worst $offset
+                set pair [list $a $b [expr {$ax - $bx}] [expr {$ay - $by}]]
+            }
+        }
+    }
+    lassign $pair a b dx dy
+    set figures [format "%s and %s apart by %.4f um in x and %.4f um in y" $a $b [expr {abs($dx)}] [expr {abs($dy)}]]
+    if {$worst > $tolerance + 1e-9} {
+        return [list 0 "FAIL $cell: centroid mismatch, groups $figures, over $tolerance um"]
+    }
+    return [list 1 "PASS $cell matching: worst groups $figures"]
+}
+
+# DUMMIES
+# A row is the devices whose gates span the same y; each row must end in a
+# dummy that is off and whose source and drain sit on a supply or on the
+# row's common net.
+proc placement::dummies {record} {
+    variable supplies
+    set cell [dict get $record cell]
+    set devices [dict get $record devices]
+    set common [common $devices]
+    set rows {}
+    foreach device $devices {
+        lassign [dict get $device gate] x0 y0 x1 y1
+        dict lappend rows [format "%.3f %.3f" $y0 $y1] $device
+    }
+    set problems {}
+    foreach key [lsort -real -index 0 [dict keys $rows]] {
+        set row [lsort -real -command {apply {{a b} {
+            expr {[lindex [dict get $a gate] 0] < [lindex [dict get $b gate] 0] ? -1 : 1}
+        }}} [dict get $rows $key]]
+        foreach end {left right} device [list [lindex $row 0] [lindex $row end]] {
+            set why [dummy $device $common $supplies]
+            if {$why ne ""} {
+                lappend problems "row at y [lindex $key 0] [dict get $device name] on the $end: $why"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        return [list 0 "FAIL $cell: dummy missing, [join $problems {; }]"]
+    }
+    set count [dict size $rows]
+    return [list 1 "PASS $cell dummies: [expr {$count == 1 ? "the row ends" : "all $count rows end"}] in off devices on $common or a supply"]
+}
+
+# Empty when the device is a dummy as the rule asks, else the reason
+proc placement::dummy {device common supplies} {
+    set net [dict get $device s]
+    if {$net ne [dict get $device d]} {
+        return "source $net and drain [dict get $device d] differ"
+    }
+    if {$net ne $common && $net ni $supplies} {
+        return "source and drain on $net, neither a supply nor $common"
+    }
+    set gate [dict get $device g]
+    set off [expr {[string match *pfet* [dict get $device type]] ? "vdd" : "vss"}]
+    if {$gate ne $net && $gate ne $off} {
+        return "gate on $gate holds it neither to its source nor to $off"
+    }
+    return ""
+}
+
+# RINGS
+# Closed when a flood from outside the bounding box leaves an uncovered
+# cell of the compressed grid unreached.
+proc placement::closed {boxes} {
+    set xs {}
+    set ys {}
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        lappend xs [expr {round($x0 * 1000)}] [expr {round($x1 * 1000)}]
+        lappend ys [expr {round($y0 * 1000)}] [expr {round($y1 * 1000)}]
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set covered {}
+    for {set i 0} {$i < $nx} {incr i} {
+        set cx [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+        for {set j 0} {$j < $ny} {incr j} {
+            set cy [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            foreach box $boxes {
+                lassign $box x0 y0 x1 y1
+                if {$cx > $x0 * 1000 && $cx < $x1 * 1000 && $cy > $y0 * 1000 && $cy < $y1 * 1000} {
+                    dict set covered $i,$j 1
+                    break
+                }
+            }
+        }
+    }
+    set reached [dict create 0,0 1]
+    set stack {{0 0}}
+    while {[llength $stack]} {
+        lassign [lindex $stack end] i j
+        set stack [lrange $stack 0 end-1]
+        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+            set a [expr {$i + $di}]
+            set b [expr {$j + $dj}]
+            if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
+            if {[dict exists $reached $a,$b] || [dict exists $covered $a,$b]} continue
+            dict set reached $a,$b 1
+            lappend stack [list $a $b]
+        }
+    }
+    return [expr {$nx * $ny - [dict size $covered] - [dict size $reached] > 0}]
+}
+
+proc placement::rings {record} {
+    set cell [dict get $record cell]
+    set result {}
+    foreach ring [dict get $record rings] {
+        lassign $ring type boxes
+        if {[closed $boxes]} {
+            lappend result [list 1 "PASS $cell $type guard: [llength $boxes] rectangles enclose an inside"]
+        } else {
+            lappend result [list 0 "FAIL $cell: ring open, the $type taps leave no enclosed inside"]
+        }
+    }
+    return $result
+}
+
+# MAIN
+# Verdict lines for one record, and whether all passed
+proc placement::check {path} {
+    if {[catch {read $path} record]} {
+        return [list 0 [list "FAIL $path: $record"]]
+    }
+    set verdicts [rings $record]
+    if {[llength [dict get $record devices]]} {
+        lappend verdicts [centroid $record] [dummies $record]
+    }
+    set ok 1
+    set lines {}
+    foreach verdict $verdicts {
+        lassign $verdict pass text
+        set ok [expr {$ok && $pass}]
+        lappend lines $text
+    }
+    return [list $ok $lines]
+}
+
+proc placement::main {paths} {
+    if {![llength $paths]} {
+        puts "FAIL no record given"
+        return 1
+    }
+    set status 0
+    foreach path $paths {
+        lassign [check $path] ok lines
+        foreach line $lines {
+            puts $line
+        }
+        if {!$ok} {
+            set status 1
+        }
+    }
+    return $status
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [placement::main $argv]
+}

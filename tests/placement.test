@@ -1,0 +1,183 @@
+namespace import -force tcltest::*
+source check/placement.tcl
+
+# HELPERS
+# A record from device lines {name type gate w d g s} and ring lines
+proc record {devices {rings {}}} {
+    set lines [list "cell lp_case"]
+    foreach d $devices {
+        lassign $d name type gate w d g s
+        lappend lines [list device $name $type gate $gate w $w l 1 d $d g $g s $s b tail]
+    }
+    foreach r $rings {
+        lappend lines [list ring {*}$r]
+    }
+    set path [file join $lp::build cases lp_case.rec]
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+
+# The checker as CI runs it: its lines and its exit status
+proc run {args} {
+    set status 0
+    if {[catch {exec tclsh check/placement.tcl {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind - code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : "crash: $output"}]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+set P pfet_01v8_lvt
+
+# Two sides of a pair, B moved right by shift um
+proc sides {shift} {
+    global P
+    set b0 [expr {2.25 + $shift}]
+    set b1 [expr {3.25 + $shift}]
+    return [list \
+        [list m1 $P {0 0 1 2} 1 da ga tail] \
+        [list m2 $P {3 0 4 2} 3 da ga tail] \
+        [list m3 $P [list $b0 0 $b1 2] 4 db gb tail]]
+}
+
+# CENTROID
+# Worked by hand: side A is weighted 1 at x 0.5 and 3 at x 3.5, so its
+# centre is (0.5 + 10.5) / 4 = 2.75 um; side B is one device centred at
+# 2.75 um. Both sit at y 1.0 um.
+test centroid-hand {centres worked by hand} {
+    placement::groups [dict get [placement::read [record [sides 0]]] devices]
+} {da {2.75 1.0} db {2.75 1.0}}
+test centroid-at-tolerance {offset of exactly 0.005 um passes} {
+    lindex [placement::centroid [placement::read [record [sides 0.005]]]] 0
+} 1
+test centroid-past-tolerance {offset one grid step past the tolerance fails} {
+    placement::centroid [placement::read [record [sides 0.010]]]
+} {0 {FAIL lp_case: centroid mismatch, groups da and db apart by 0.0100 um in x and 0.0000 um in y, over 0.005 um}}
+test centroid-y {offset in y alone fails} {
+    set devices [list [list m1 $P {0 0 1 2} 2 da ga tail] [list m2 $P {0 0.01 1 2.01} 2 db gb tail]]
+    lindex [placement::centroid [placement::read [record $devices]]] 0
+} 0
+
+# Three groups, c further off than b; the worse pair is reported in either order
+set three {
+    {m1 pfet_01v8_lvt {0 0 1 2} 2 da ga tail}
+    {m2 pfet_01v8_lvt {0.003 0 1.003 2} 2 db gb tail}
+    {m3 pfet_01v8_lvt {0.008 0 1.008 2} 2 dc gc tail}
+}
+test centroid-worst-order {the worse of two offsets, c listed last} {
+    placement::centroid [placement::read [record $three]]
+} {0 {FAIL lp_case: centroid mismatch, groups da and dc apart by 0.0080 um in x and 0.0000 um in y, over 0.005 um}}
+test centroid-worst-reversed {the worse of two offsets, c listed first} {
+    placement::centroid [placement::read [record [lreverse $three]]]
+} {0 {FAIL lp_case: centroid mismatch, groups da and dc apart by 0.0080 um in x and 0.0000 um in y, over 0.005 um}}
+test centroid-worst-passing {a passing line names the worse pair in either order} {
+    set near [list [list m1 $P {0 0 1 2} 2 da ga tail] [list m2 $P {0.002 0 1.002 2} 2 db gb tail] \
+        [list m3 $P {0.004 0 1.004 2} 2 dc gc tail]]
+    list [placement::centroid [placement::read [record $near]]] \
+        [placement::centroid [placement::read [record [lreverse $near]]]]
+} [lrepeat 2 {1 {PASS lp_case matching: worst groups da and dc apart by 0.0040 um in x and 0.0000 um in y}}]
+
+# DUMMIES
+proc row {left right} {
+    global P
+    return [list $left \
+        [list m2 $P {1 0 2 2} 2 da ga tail] [list m3 $P {2 0 3 2} 2 db gb tail] \
+        [list m4 $P {3 0 4 2} 2 db gb tail] [list m5 $P {4 0 5 2} 2 da ga tail] $right]
+}
+set dummy {pfet_01v8_lvt {0 0 1 2} 2 tail tail tail}
+test dummies-clean {a row with an off dummy at both ends passes} {
+    lindex [placement::dummies [placement::read [record [row [list m1 {*}$dummy] \
+        [list m6 $P {5 0 6 2} 2 tail vdd tail]]]]] 0
+} 1
+test dummies-right-missing {a row without its right dummy fails} {
+    set devices [lrange [row [list m1 {*}$dummy] {}] 0 end-1]
+    placement::dummies [placement::read [record $devices]]
+} {0 {FAIL lp_case: dummy missing, row at y 0.000 m5 on the right: source tail and drain da differ}}
+test dummies-gate-signal {a dummy whose gate is on a signal net fails} {
+    placement::dummies [placement::read [record [row [list m1 $P {0 0 1 2} 2 tail ga tail] \
+        [list m6 $P {5 0 6 2} 2 tail tail tail]]]]
+} {0 {FAIL lp_case: dummy missing, row at y 0.000 m1 on the left: gate on ga holds it neither to its source nor to vdd}}
+test dummies-on-signal {a dummy with source and drain on a signal net fails} {
+    lindex [placement::dummies [placement::read [record [row [list m1 $P {0 0 1 2} 2 da da da] \
+        [list m6 $P {5 0 6 2} 2 tail tail tail]]]]] 0
+} 0
+
+# RINGS
+# A 10 by 5 um loop of 0.41 um tap, cut where asked
+proc loop {{gap 0}} {
+    set top [list {-0.41 5 10.41 5.41}]
+    if {$gap > 0} {
+        set top [list [list -0.41 5 5 5.41] [list [expr {5 + $gap}] 5 10.41 5.41]]
+    }
+    return [list ptap [list {*}$top {-0.41 -0.41 10.41 0} {-0.41 0 0 5} {10 0 10.41 5}]]
+}
+test ring-closed {a closed ring passes} {
+    placement::rings [placement::read [record {} [list [loop]]]]
+} {{1 {PASS lp_case ptap guard: 4 rectangles enclose an inside}}}
+test ring-gap {a 0.5 um gap fails} {
+    placement::rings [placement::read [record {} [list [loop 0.5]]]]
+} {{0 {FAIL lp_case: ring open, the ptap taps leave no enclosed inside}}}
+test ring-grid-gap {a gap of one grid step fails} {
+    lindex [placement::rings [placement::read [record {} [list [loop 0.005]]]]] 0 0
+} 0
+test ring-filled {a filled rectangle has no inside} {
+    lindex [placement::rings [placement::read [record {} {{ptap {{0 0 10 5}}}}]]] 0 0
+} 0
+
+# BROKEN RECORDS
+test record-missing {a missing record fails and prints no rule's failure text} -body {
+    lassign [run $lp::build/cases/nosuch.rec] status output
+    list $status [string match "*centroid mismatch*" $output] [string match "*ring open*" $output] \
+        [string match "*dummy missing*" $output] [string match "FAIL *missing*" $output]
+} -result {1 0 0 0 1}
+test record-empty {an empty record fails} -body {
+    set path $lp::build/cases/empty.rec
+    close [open $path w]
+    lindex [run $path] 0
+} -result 1
+test record-garbled {a device line cut short fails} -body {
+    set path $lp::build/cases/garbled.rec
+    set out [open $path w]
+    puts $out "cell lp_case\ndevice m1 pfet_01v8_lvt gate {0 0 1 2} w 2"
+    close $out
+    run $path
+} -result [list 1 "FAIL $lp::build/cases/garbled.rec: $lp::build/cases/garbled.rec line 2 not understood: device m1 pfet_01v8_lvt gate {0 0 1 2} w 2"]
+test record-bad-number {a gate box that is no number fails} -body {
+    set path $lp::build/cases/number.rec
+    set out [open $path w]
+    puts $out "cell lp_case\ndevice m1 pfet_01v8_lvt gate {0 0 x 2} w 2 l 1 d a g b s c b d"
+    close $out
+    lindex [run $path] 0
+} -result 1
+test record-unbalanced {a line that is no Tcl list fails} -body {
+    set path $lp::build/cases/brace.rec
+    set out [open $path w]
+    puts $out "cell lp_case\nring ptap \{\{0 0 1 1\}"
+    close $out
+    lindex [run $path] 0
+} -result 1
+test no-record-given {no record at all fails} {
+    run
+} {1 {FAIL no record given}}
+
+# CELLS FROM THE GENERATORS
+test clean-cells {the generators' pair and mirror records pass every rule} -setup {
+    lp::pair lp_clean_abba -style abba -fingers 8
+    lp::pair lp_clean_centroid -style centroid -fingers 8
+    lp::mirror lp_clean_mirror -units 2 -ratio {1 3}
+} -body {
+    lassign [run {*}[lmap c {lp_clean_abba lp_clean_centroid lp_clean_mirror} {set c $lp::build/records/$c.rec}]] status output
+    list $status [llength [lsearch -all [split $output \n] PASS*]]
+} -result {0 9}
+test record-devices {the record of a pair holds every finger with its nets} -body {
+    set record [placement::read $lp::build/records/lp_clean_abba.rec]
+    set nets {}
+    foreach d [dict get $record devices] {
+        dict incr nets [lsort [list [dict get $d d] [dict get $d s]]]
+    }
+    list [llength [dict get $record devices]] [lsort -stride 2 $nets] [llength [dict get $record rings]]
+} -result {18 {{da tail} 8 {db tail} 8 {tail tail} 2} 1}

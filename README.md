@@ -2,16 +2,18 @@
 
 lieprim is a library of analog layout primitives for SKY130, written as Magic
 Tcl, and the blocks we build from them. The primitives paint their own layers
-(shared-diffusion transistor rows, differential pairs, ratioed mirrors, and
-later MiM and poly-resistor arrays and guard rings) and each instance writes
-its layout and its SPICE subcircuit. The first block is a two-stage Miller OTA
+(shared-diffusion transistor rows, differential pairs, ratioed mirrors and
+guard rings so far, MiM and poly-resistor arrays next) and each instance writes
+its layout, its SPICE subcircuit and a placement record read back from the
+finished cell. The first block is a two-stage Miller OTA
 for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `make` | builds every sample cell from source in Magic, then runs `signoff run signoff/ota.toml` |
+| `make` | builds every sample cell from source in Magic, runs the placement check, then `signoff run signoff/ota.toml` |
+| `make check` | the placement checker on the record of every built cell |
 | `make test` | the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
 | `make views` | copies the emitted subcircuits over the committed ones in `cells/`, after a change made on purpose |
 | `make clean` | removes `build/` |
@@ -30,9 +32,10 @@ is listed in `signoff/pending`, which CI prints.
 | path | holds |
 |---|---|
 | `prims/` | the primitives, in namespace `lp::` (`load.tcl` sources them all) |
+| `check/` | `placement.tcl`, the placement checker |
 | `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
 | `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |
-| `tests/` | tcltest files and their driver `all.tcl` |
+| `tests/` | tcltest files, their driver `all.tcl`, and the planted faults under `faults/` |
 | `doc/` | notes on the primitives and the design review table |
 
 The limits files under `signoff/` are copies of the locked specification and
