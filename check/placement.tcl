@@ -64,22 +64,52 @@ proc placement::read {path} {
     return [dict create cell $cell devices $devices rings $rings]
 }
 
+# Each kind of device: its record keys, the key of its box, and its two main
+# terminals with their names in messages
+namespace eval placement {}
+set placement::kinds {
+    mos {keys {gate w l d g s b} box gate ends {d s} words {drain source}}
+    cap {keys {body w l top bottom} box body ends {top bottom} words {top bottom}}
+    res {keys {body w l plus minus b} box body ends {plus minus} words {plus minus}}
+}
+
+proc placement::kind {type} {
+    switch -glob -- $type {
+        nfet_* - pfet_* {return mos}
+        cap_* {return cap}
+        res_* {return res}
+    }
+    return ""
+}
+
+# A device line as a dict: name, type, kind, box, w, l, ends (the two main
+# nets), weight, and the terminal nets by their record keys
 proc placement::device {path number line} {
-    if {[llength $line] != 17} {
+    variable kinds
+    set kind [kind [lindex $line 2]]
+    if {$kind eq ""} {
+        error "$path line $number has a device type it does not know: $line"
+    }
+    dict with kinds $kind {}
+    if {[llength $line] != 3 + 2 * [llength $keys]} {
         error "$path line $number not understood: $line"
     }
-    set fields [dict create name [lindex $line 1] type [lindex $line 2]]
+    set fields [dict create name [lindex $line 1] type [lindex $line 2] kind $kind]
     foreach {key value} [lrange $line 3 end] {
-        if {$key ni {gate w l d g s b} || [dict exists $fields $key]} {
+        if {$key ni $keys || [dict exists $fields $key]} {
             error "$path line $number not understood: $line"
         }
         dict set fields $key $value
     }
-    numbers $path $number [dict get $fields gate] 4
+    numbers $path $number [dict get $fields $box] 4
     numbers $path $number [list [dict get $fields w] [dict get $fields l]] 2
-    if {[dict get $fields w] <= 0} {
-        error "$path line $number has a device of no width: $line"
+    if {[dict get $fields w] <= 0 || [dict get $fields l] <= 0} {
+        error "$path line $number has a device of no size: $line"
     }
+    dict set fields box [dict get $fields $box]
+    dict set fields ends [list [dict get $fields [lindex $ends 0]] [dict get $fields [lindex $ends 1]]]
+    set w [dict get $fields w]
+    dict set fields weight [expr {$kind eq "mos" ? $w : $w * [dict get $fields l]}]
     return $fields
 }
 
@@ -95,58 +125,88 @@ proc placement::numbers {path number values count} {
 }
 
 # MATCHING
-# A dummy has its source and drain on one net
+# A dummy has both main terminals on one net
 proc placement::shorted {device} {
-    return [expr {[dict get $device d] eq [dict get $device s]}]
+    lassign [dict get $device ends] a b
+    return [expr {$a eq $b}]
 }
 
-# The net that most source and drain terminals of the active devices share
+# The net that a main terminal of every active device is on (the tail of a
+# pair, the source rail of a mirror, the shared bottom plate), or none
 proc placement::common {devices} {
-    set count {}
+    set shared {}
+    set first 1
     foreach device $devices {
         if {[shorted $device]} {
             continue
         }
-        foreach key {d s} {
-            dict incr count [dict get $device $key]
+        set nets [lsort -unique [dict get $device ends]]
+        if {$first} {
+            set shared $nets
+            set first 0
+        } else {
+            set shared [lmap net $shared {expr {$net in $nets ? $net : [continue]}}]
         }
     }
-    set best {}
-    set most 0
-    foreach net [lsort [dict keys $count]] {
-        if {[dict get $count $net] > $most} {
-            set best $net
-            set most [dict get $count $net]
-        }
-    }
-    return $best
+    return [expr {[llength $shared] == 1 ? [lindex $shared 0] : ""}]
 }
 
-# Active devices grouped by the terminal that is not the common net; each
-# group's W-weighted centre of its gate boxes
+# Active devices joined through any main net but the common one form the
+# groups: a pair side, a mirror branch, a capacitor, a resistor's series
+# chain. A group is named by its nets that appear once (a chain's ends), or
+# else by all its nets. Returns each group's weighted centre.
 proc placement::groups {devices} {
     set common [common $devices]
-    set sums {}
-    foreach device $devices {
-        if {[shorted $device]} {
-            continue
+    set active [lsearch -all -inline -not [lmap d $devices {expr {[shorted $d] ? "" : $d}}] {}]
+    set group {}
+    set n [llength $active]
+    for {set i 0} {$i < $n} {incr i} {
+        lappend group $i
+    }
+    set root [list apply {{group i} {
+        while {[lindex $group $i] != $i} {
+            set i [lindex $group $i]
         }
-        set nets [list [dict get $device d] [dict get $device s]]
-        set other [lsearch -all -inline -not -exact $nets $common]
-        set key [expr {[llength $other] == 1 ? [lindex $other 0] : [join [lsort $nets] /]}]
-        lassign [dict get $device gate] x0 y0 x1 y1
-        set w [dict get $device w]
-        if {![dict exists $sums $key]} {
-            dict set sums $key {0 0 0}
+        return $i
+    }}]
+    set owner {}
+    for {set i 0} {$i < $n} {incr i} {
+        foreach net [dict get [lindex $active $i] ends] {
+            if {$net eq $common} continue
+            if {[dict exists $owner $net]} {
+                set a [{*}$root $group $i]
+                set b [{*}$root $group [dict get $owner $net]]
+                lset group $a $b
+            } else {
+                dict set owner $net $i
+            }
         }
-        lassign [dict get $sums $key] sw sx sy
-        dict set sums $key [list [expr {$sw + $w}] [expr {$sx + $w * ($x0 + $x1) / 2.0}] \
-            [expr {$sy + $w * ($y0 + $y1) / 2.0}]]
+    }
+    set members {}
+    for {set i 0} {$i < $n} {incr i} {
+        dict lappend members [{*}$root $group $i] [lindex $active $i]
     }
     set centres {}
-    dict for {key sum} $sums {
-        lassign $sum sw sx sy
-        dict set centres $key [list [expr {$sx / $sw}] [expr {$sy / $sw}]]
+    dict for {key list} $members {
+        set tally {}
+        set sw 0.0
+        set sx 0.0
+        set sy 0.0
+        foreach device $list {
+            foreach net [dict get $device ends] {
+                if {$net ne $common} {
+                    dict incr tally $net
+                }
+            }
+            lassign [dict get $device box] x0 y0 x1 y1
+            set w [dict get $device weight]
+            set sw [expr {$sw + $w}]
+            set sx [expr {$sx + $w * ($x0 + $x1) / 2.0}]
+            set sy [expr {$sy + $w * ($y0 + $y1) / 2.0}]
+        }
+        set once [lsort [lmap {net c} $tally {expr {$c == 1 ? $net : [continue]}}]]
+        set label [join [expr {[llength $once] ? $once : [lsort [dict keys $tally]]}] /]
+        dict set centres $label [list [expr {$sx / $sw}] [expr {$sy / $sw}]]
     }
     return $centres
 }
@@ -185,9 +245,9 @@ proc placement::centroid {record} {
 }
 
 # DUMMIES
-# A row is the devices whose gates span the same y; each row must end in a
-# dummy that is off and whose source and drain sit on a supply or on the
-# row's common net.
+# A row is the devices whose boxes span the same y; each row must end in a
+# dummy whose main terminals sit on a supply or on the common net, and a MOS
+# dummy must be off.
 proc placement::dummies {record} {
     variable supplies
     set cell [dict get $record cell]
@@ -195,13 +255,13 @@ proc placement::dummies {record} {
     set common [common $devices]
     set rows {}
     foreach device $devices {
-        lassign [dict get $device gate] x0 y0 x1 y1
+        lassign [dict get $device box] x0 y0 x1 y1
         dict lappend rows [format "%.3f %.3f" $y0 $y1] $device
     }
     set problems {}
     foreach key [lsort -real -index 0 [dict keys $rows]] {
         set row [lsort -real -command {apply {{a b} {
-            expr {[lindex [dict get $a gate] 0] < [lindex [dict get $b gate] 0] ? -1 : 1}
+            expr {[lindex [dict get $a box] 0] < [lindex [dict get $b box] 0] ? -1 : 1}
         }}} [dict get $rows $key]]
         foreach end {left right} device [list [lindex $row 0] [lindex $row end]] {
             set why [dummy $device $common $supplies]
@@ -214,20 +274,25 @@ proc placement::dummies {record} {
         return [list 0 "FAIL $cell: dummy missing, [join $problems {; }]"]
     }
     set count [dict size $rows]
-    return [list 1 "PASS $cell dummies: [expr {$count == 1 ? "the row ends" : "all $count rows end"}] in off devices on $common or a supply"]
+    return [list 1 "PASS $cell dummies: [expr {$count == 1 ? "the row ends" : "all $count rows end"}] in dummies on [expr {$common eq "" ? "a supply" : "$common or a supply"}]"]
 }
 
 # Empty when the device is a dummy as the rule asks, else the reason
 proc placement::dummy {device common supplies} {
-    set net [dict get $device s]
-    if {$net ne [dict get $device d]} {
-        return "source $net and drain [dict get $device d] differ"
+    variable kinds
+    lassign [dict get $device ends] net other
+    lassign [dict get $kinds [dict get $device kind] words] first second
+    if {$net ne $other} {
+        return "$first $net and $second $other differ"
     }
     if {$net ne $common && $net ni $supplies} {
-        return "source and drain on $net, neither a supply nor $common"
+        return "$first and $second on $net, neither a supply nor $common"
+    }
+    if {[dict get $device kind] ne "mos"} {
+        return ""
     }
     set gate [dict get $device g]
-    set off [expr {[string match *pfet* [dict get $device type]] ? "vdd" : "vss"}]
+    set off [expr {[string match pfet* [dict get $device type]] ? "vdd" : "vss"}]
     if {$gate ne $net && $gate ne $off} {
         return "gate on $gate holds it neither to its source nor to $off"
     }

@@ -9,10 +9,10 @@ layout, its SPICE subcircuit and a placement record read back from the finished
 cell.
 
 This note is our table of the findings in the plan's review and how the project
-covers each one. The transistor primitives, the guard rings, the placement
-records and the placement checker exist, with the pair_aabb and ring_gap
-faults. The hand analysis, the OTA netlist, the benches, the mux, the MiM and
-resistor arrays and the other faults are not built yet. For those, the
+covers each one. The transistor primitives, the guard rings, the MiM and
+resistor arrays, the placement records and the placement checker exist, with
+the pair_aabb and ring_gap faults. The hand analysis, the OTA netlist, the
+benches, the mux and the other faults are not built yet. For those, the
 coverage entry names the test or run that will cover the finding once its part
 lands.
 
@@ -106,8 +106,8 @@ Findings of the plan's review
      - "c" on the passive sample cells, which have no bench. The mux tries
        "rc" and falls back to "c" with a 'tool:' row if Magic fails.
      - signoff pex items: the transistor sample cells take "rc", and the ring
-       samples lp_ring_ptap and lp_ring_nwell take "c" and pass. The MiM and
-       resistor arrays and the mux are not built yet
+       samples and the passive arrays lp_mim_1to3 and lp_res_2and4 take "c"
+       and pass. The mux is not built yet
    * - 9
      - Gain had no budget and closed with less than 2 dB to spare at 85 C,
        where gm/ID drops by about 15 %.

@@ -22,6 +22,11 @@ proc lp::record {name} {
     variable device
 
     # EXTRACTION
+    # Extract the cell as read back from its file. Magic finds no resistor
+    # in a cell still as drawn in memory.
+    load lp_scratch -silent
+    cellname delete $name
+    load [file normalize $build/mag/$name] -silent
     extract path [file normalize $build/ext]
     extract no all
     extract all
@@ -33,7 +38,8 @@ proc lp::record {name} {
     close $in
 
     # LAYOUT RECTANGLES
-    set scale {}
+    # Units are 10 nm, or that over magscale where the cell needs a finer grid
+    set scale 10.0
     set layer {}
     set rects {}
     foreach line [split $mag \n] {
@@ -44,57 +50,84 @@ proc lp::record {name} {
             dict lappend rects $layer [list $x0 $y0 $x1 $y1]
         }
     }
-    if {$scale eq ""} {
-        error "lp::record: $name.mag has no magscale line"
+    if {![string match "magic\n*" $mag]} {
+        error "lp::record: $name.mag is not a Magic layout"
     }
     set um [list apply {{scale box} {
         lmap v $box {format %.3f [expr {$v * $scale / 1000.0}]}
     }} $scale]
 
     # DEVICES
+    # Each kind of device: its prefix and box key, the terminals Magic lists
+    # after the substrate, and their names in the record. A resistor's width
+    # is in its model name.
+    set kinds {
+        msubckt {prefix m box gate terminals {g d s} names {d g s b}}
+        csubckt {prefix c box body terminals {top bottom} names {top bottom}}
+        rsubckt {prefix r box body terminals {body plus minus} names {plus minus b}}
+    }
+    # The .ext keeps its own unit, lscale / 100000 nm
+    if {![regexp {(?n)^scale \d+ \d+ (\d+)$} $ext -> lscale]} {
+        error "lp::record: $name.ext has no scale line"
+    }
+    set extscale [expr {$lscale / 100000.0}]
     set found {}
     foreach line [split $ext \n] {
         if {![string match "device *" $line]} {
             continue
         }
-        set fields [lrange $line 2 end]
-        set model [lindex $fields 0]
-        if {![regexp {^sky130_fd_pr__(.+)$} $model -> type] || ![info exists device($type)]} {
+        lassign $line - kind model x y
+        set x [expr {round($x * $extscale / $scale)}]
+        set y [expr {round($y * $extscale / $scale)}]
+        if {![dict exists $kinds $kind] || ![regexp {^sky130_fd_pr__(.+)$} $model -> type]} {
+            error "lp::record: $name.ext has a device $kind $model that the primitives do not draw"
+        }
+        set body [bodylayer $type]
+        if {$body eq ""} {
             error "lp::record: $name.ext has a device $model that the primitives do not draw"
         }
-        lassign [lrange $fields 1 4] x y
-        set rest [lrange $fields 5 end]
+        set rest [lrange $line 7 end]
         set parameters {}
         while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
             lassign [split [lindex $rest 0] =] key value
             dict set parameters $key $value
             set rest [lrange $rest 1 end]
         }
-        if {[llength $rest] != 10 || ![dict exists $parameters w] || ![dict exists $parameters l]} {
+        dict with kinds $kind {}
+        if {![dict exists $parameters w] && [regexp {_(\d+)p(\d+)$} $type -> whole fraction]} {
+            dict set parameters w [expr {round(("$whole.$fraction" * 1000.0) / $extscale)}]
+        }
+        if {[llength $rest] != 1 + 3 * [llength $terminals] || ![dict exists $parameters w] || ![dict exists $parameters l]} {
             error "lp::record: $name.ext device line not understood: $line"
         }
-        lassign $rest bulk gate - - one - - two - -
-        set saved [dict get $device($type) saved]
-        if {![dict exists $rects $saved]} {
-            error "lp::record: $name.mag has no $saved gates"
+        set nets [dict create b [lindex $rest 0]]
+        foreach terminal $terminals k [range [llength $terminals]] {
+            dict set nets $terminal [lindex $rest [expr {1 + 3 * $k}]]
         }
-        set gatebox [gatebox [dict get $rects $saved] $x $y]
-        if {$gatebox eq ""} {
-            error "lp::record: $name.ext device at $x $y has no gate rectangle in $name.mag"
+        if {![dict exists $rects $body]} {
+            error "lp::record: $name.mag has no $body shapes for $model"
         }
-        lappend found [list $gatebox $type \
-            [format %g [expr {[dict get $parameters w] * $scale / 1000.0}]] \
-            [format %g [expr {[dict get $parameters l] * $scale / 1000.0}]] \
-            $one $gate $two $bulk]
+        set bodybox [gatebox [dict get $rects $body] $x $y]
+        if {$bodybox eq ""} {
+            error "lp::record: $name.ext device at $x $y has no $body rectangle in $name.mag"
+        }
+        set fields [list $type $box [{*}$um $bodybox] \
+            w [format %g [expr {[dict get $parameters w] * $extscale / 1000.0}]] \
+            l [format %g [expr {[dict get $parameters l] * $extscale / 1000.0}]]]
+        foreach key $names {
+            lappend fields $key [dict get $nets $key]
+        }
+        lappend found [list $bodybox $prefix $fields]
     }
 
     # RECORD
     set out [open $build/records/$name.rec w]
     puts $out "cell $name"
-    set k 0
+    set count {}
     foreach d [lsort -command lp::bottomleft $found] {
-        lassign $d gatebox type w l one gate two bulk
-        puts $out [list device m[incr k] $type gate [{*}$um $gatebox] w $w l $l d $one g $gate s $two b $bulk]
+        lassign $d - prefix fields
+        dict incr count $prefix
+        puts $out [list device $prefix[dict get $count $prefix] {*}$fields]
     }
     foreach {type layers} {ptap {psubdiff psubdiffcont} nwell {nsubdiff nsubdiffcont}} {
         set taps {}
@@ -112,7 +145,21 @@ proc lp::record {name} {
     close $out
 }
 
-# Bounding box of the touching gate rectangles that hold the point x y, the
+# The saved layer of a device's body: a MOS gate, a MiM cap or a poly
+# resistor body
+proc lp::bodylayer {type} {
+    variable device
+    if {[info exists device($type)]} {
+        return [dict get $device($type) saved]
+    }
+    switch -glob -- $type {
+        cap_mim_m3_1 {return mimcap}
+        res_high_po_* {return ppolyres}
+    }
+    return ""
+}
+
+# Bounding box of the touching body rectangles that hold the point x y, the
 # corner that Magic gives for a device
 proc lp::gatebox {boxes x y} {
     set group {}

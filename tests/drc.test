@@ -16,6 +16,14 @@ proc drcerrors {name} {
     return [list $count [lmap {text boxes} $why {set text}]]
 }
 
+test drc-finds-errors {the deck finds a metal1 sliver under the minimum width} -setup {
+    load lp_drc_sliver -silent
+    box values 0um 0um 0.1um 2um
+    paint metal1
+} -body {
+    lindex [drcerrors lp_drc_sliver] 0
+} -result 1
+
 set sizes {
     lp_drc_pair_short    {lp::pair lp_drc_pair_short -l 0.35 -w 0.42}
     lp_drc_pair_long     {lp::pair lp_drc_pair_long -style centroid -l 4 -w 5 -fingers 8}
@@ -29,6 +37,12 @@ set sizes {
     lp_drc_nwell_filled  {lp::ring lp_drc_nwell_filled -type nwell -box {0 0 1.695 1.695}}
     lp_drc_nwell_hole    {lp::ring lp_drc_nwell_hole -type nwell -box {-0.5 -0.5 1.2 1.2}}
     lp_drc_nwell_odd     {lp::ring lp_drc_nwell_odd -type nwell -box {0.005 0 7.005 3.335}}
+    lp_drc_mim_least     {lp::mimarray lp_drc_mim_least -nx 1 -ny 1 -size 2 -dummies 0}
+    lp_drc_mim_centre    {lp::mimarray lp_drc_mim_centre -nx 3 -ny 1 -size 2.005 -ratio {1 2} -dummies 1}
+    lp_drc_mim_large     {lp::mimarray lp_drc_mim_large -nx 2 -ny 2 -size 30 -ratio {1 1} -dummies 0}
+    lp_drc_res_wide      {lp::resarray lp_drc_res_wide -width 5.73 -length 1 -units {1 2}}
+    lp_drc_res_long      {lp::resarray lp_drc_res_long -width 0.69 -length 100 -units {2 2 2}}
+    lp_drc_res_odd       {lp::resarray lp_drc_res_odd -width 1.41 -length 3.335 -units {3 2}}
 }
 foreach {name command} $sizes {
     test drc-$name "full rules on $command" -setup $command -body [list drcerrors $name] -result 0

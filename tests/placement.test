@@ -96,7 +96,7 @@ test dummies-clean {a row with an off dummy at both ends passes} {
 test dummies-right-missing {a row without its right dummy fails} {
     set devices [lrange [row [list m1 {*}$dummy] {}] 0 end-1]
     placement::dummies [placement::read [record $devices]]
-} {0 {FAIL lp_case: dummy missing, row at y 0.000 m5 on the right: source tail and drain da differ}}
+} {0 {FAIL lp_case: dummy missing, row at y 0.000 m5 on the right: drain da and source tail differ}}
 test dummies-gate-signal {a dummy whose gate is on a signal net fails} {
     placement::dummies [placement::read [record [row [list m1 $P {0 0 1 2} 2 tail ga tail] \
         [list m6 $P {5 0 6 2} 2 tail tail tail]]]]

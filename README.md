@@ -2,8 +2,8 @@
 
 lieprim is a library of analog layout primitives for SKY130, written as Magic
 Tcl, and the blocks we build from them. The primitives paint their own layers
-(shared-diffusion transistor rows, differential pairs, ratioed mirrors and
-guard rings so far, MiM and poly-resistor arrays next) and each instance writes
+(shared-diffusion transistor rows, differential pairs, ratioed mirrors, guard
+rings, and MiM capacitor and poly-resistor arrays) and each instance writes
 its layout, its SPICE subcircuit and a placement record read back from the
 finished cell. The first block is a two-stage Miller OTA
 for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
@@ -14,7 +14,7 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 |---|---|
 | `make` | builds every sample cell from source in Magic, runs the placement check, then `signoff run signoff/ota.toml` |
 | `make check` | the placement checker on the record of every built cell |
-| `make test` | the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
+| `make test` | builds the sample cells, then runs the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
 | `make views` | copies the emitted subcircuits over the committed ones in `cells/`, after a change made on purpose |
 | `make clean` | removes `build/` |
 | `.ci/run` | checks the tools, runs `make test` and `make`, and prints `signoff/pending` |

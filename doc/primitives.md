@@ -70,6 +70,50 @@ which takes the middle. A 1:4 mirror is `out out ref out out`.
 | out, or out1, out2 ... | output drains, one port for each ratio |
 | vss or vdd | sources, dummies and the tap (vss for NMOS, vdd for PMOS) |
 
+## MiM capacitor array
+
+    lp::mimarray NAME -nx 4 -ny 2 -size 10 -ratio {1 3} -dummies 1
+
+The array holds nx by ny square cap_mim_m3_1 units of `-size` um, 2 to 30 um,
+at a pitch of the unit plus 1.5 um across and plus 4.5 um up. `-ratio` names
+one or two capacitors and must divide the unit count. Units pair off
+point-symmetrically about the centre and each capacitor takes whole pairs,
+spread over the order of distance from the centre, so every centroid is the
+centre of the array. An odd capacitor takes the centre unit of an odd array,
+and any other odd count is refused. `-dummies 1` adds a ring of dummy units.
+
+All units share one metal3 bottom plate. Each unit's top contacts fill the
+unit 0.3 um inside its edge, under a metal4 plate. A metal4 stub drops from
+the plate into the channel below its row. Capacitor 1's stubs meet a metal4
+bus there. Capacitor 2's stubs land on via4 under a metal5 bus over the same
+channel, and a dummy's stub lands on via3 to the bottom plate. The buses join
+a metal4 and a metal5 spine right of the array.
+
+| port | net |
+|---|---|
+| top, or top1 and top2 | top plates (label on the metal4 or metal5 spine) |
+| bottom | the shared bottom plate (label on metal3) |
+
+## Resistor array
+
+    lp::resarray NAME -width 0.35 -length 5 -units {2 4}
+
+Strips of res_high_po of one kit width (0.35, 0.69, 1.41, 2.85 or 5.73 um)
+stand side by side, 0.5 um apart, between poly contact heads 2.16 um long.
+`-length` is the model's l, 1 to 100 um; Magic reports the drawn body plus
+0.16 um, so the body is drawn 0.16 um shorter. `-units` gives each resistor's
+strip count, for two or more resistors. The strips take a palindromic
+common-centroid order with a dummy strip at each end. Each resistor's strips
+join in series, top, bottom, top and so on, each join on its own metal2 track
+in the channel above or below the strips, and each end runs on its track to
+a port at the right. A p-tap ring ties the substrate to vss, and the dummies'
+stubs run into its strap.
+
+| port | net |
+|---|---|
+| r1a, r1b, r2a, r2b ... | the two ends of each resistor |
+| vss | the ring, the substrate and the dummies |
+
 ## Placement record
 
 `lp::record` writes the record of a saved cell from the cell itself. It runs
@@ -83,6 +127,11 @@ Coordinates are in um.
     device m1 pfet_01v8_lvt gate {0.285 0.000 1.285 2.000} w 2 l 1 d tail g tail s tail b tail
     ring nwell {{-1.195 4.315 16.825 4.435} {-1.195 4.145 -1.075 4.315} ...}
 
+A capacitor line has `body`, `top` and `bottom` in place of `gate` and the
+MOS terminals, and a resistor line `body`, `plus`, `minus` and `b`. Magic
+finds no resistor in a cell still in memory as drawn, so the record reads the
+saved cell back before it extracts.
+
 ## Placement checker
 
 `check/placement.tcl` is a tclsh program that reads records and prints a
@@ -91,14 +140,17 @@ it on every record under `build/records/`.
 
 | rule | passes when | failure text |
 |---|---|---|
-| matching | the W-weighted gate centres of all groups agree within 0.005 um in x and in y | centroid mismatch |
-| dummies | both ends of every row hold a device whose source and drain share a supply or the row's common net, and whose gate is on that net or on the supply that turns it off | dummy missing |
+| matching | the weighted centres of all groups agree within 0.005 um in x and in y | centroid mismatch |
+| dummies | both ends of every row hold a device whose two main terminals share a supply or the common net, and a MOS dummy's gate is on that net or on the supply that turns it off | dummy missing |
 | guard | the union of a ring's tap rectangles encloses an inside that a flood from outside never reaches | ring open |
 
-A device whose source and drain share a net is a dummy. The others fall into
-groups by the terminal that is not the common net, the net that most active
-terminals share (tail in a pair, the source rail in a mirror). A row is the
-set of devices whose gates span the same y. A record that is missing, empty or
+A device whose two main terminals (drain and source, top and bottom, or the
+two ends) share a net is a dummy. The common net is the one that a main
+terminal of every other device is on: the tail of a pair, the source rail of a
+mirror, the bottom plate of a capacitor array. The other devices join into
+groups through any other shared net, which makes a resistor's series strips
+one group. MOS devices weigh by W, capacitors and resistors by W times L. A
+row is the set of devices whose boxes span the same y. A record that is missing, empty or
 has a line the checker can't parse fails with its own message, which holds
 none of the three failure texts.
 
@@ -118,7 +170,8 @@ An error while drawing removes the cell and any file it wrote.
 ## Sample cells
 
 `cells/samples.tcl` draws the sample cells that `signoff/ota.toml` lists.
-The transistor samples take R and C extraction and the rings C alone. Areas are the lvs figures of the
+The transistor samples take R and C extraction, and the rings and the
+passive arrays C alone. Areas are the lvs figures of the
 `signoff run signoff/ota.toml` that `make` ran on the last commit to change
 the generators.
 
@@ -129,6 +182,31 @@ the generators.
 | lp_mirror_1to4 | nfet_01v8_lvt, 1:4, W 2 um, L 2 um, p-tap ring on vss | 209.44 |
 | lp_ring_ptap | p-tap ring on vss around a 10 by 5 um box | 67.195 |
 | lp_ring_nwell | n-well ring on vdd around a 10 by 5 um box | 70.312 |
+| lp_mim_1to3 | 4 by 2 units of 10 um, 1:3, with a dummy ring | 4430.9 |
+| lp_res_2and4 | 0.35 by 5 um strips, 2 and 4 of them | 157.19 |
+
+The 1:3 MiM sample is 4 by 2 units. On 2 by 2 both capacitors would have an
+odd unit count, and no common-centroid order places them.
+
+## Values of the passive samples
+
+`tests/values.test` simulates the netlists that `signoff extract` writes for
+the two passive samples, with the kit's typical models, and compares each
+value with a hand figure worked in the test from the kit's model files. The
+capacitance is the AC current into one top plate at 1 MHz, with the other
+plate and the bottom at AC ground; it includes the wiring. The resistance is
+the DC current through one resistor at 1 V.
+
+| value | simulated | by hand | window |
+|---|---|---|---|
+| lp_mim_1to3 capacitor 1 (2 units) | 461.5 fF | 412.1 fF | 1.0 to 1.15 times |
+| lp_mim_1to3 capacitor 2 (6 units) | 1327.5 fF | 1236.3 fF | 1.0 to 1.15 times |
+| lp_res_2and4 resistor 1 (2 strips) | 11876 ohm | 11892 ohm | within 2 % |
+| lp_res_2and4 resistor 2 (4 strips) | 23752 ohm | 23784 ohm | within 2 % |
+
+The figures are from `make test` on the commit that added the arrays. The
+hand capacitance holds the units alone, so the simulated figure lies 7 to
+12 % above it with the metal4 stubs and buses over the bottom plate.
 
 signoff's lvs fails both ring samples with "the schematic holds no device",
 because a ring alone has none. Their rows stay in `signoff/pending` as
@@ -147,3 +225,10 @@ each ring as its one port net with no device.
   room.
 - A mirror whose groups have more than one odd unit count (1:3, for example)
   is refused, because one row can't place it in common centroid.
+- The MiM array spends a 4.5 um channel under every row on its buses, so
+  lp_mim_1to3 covers 4430.9 um2 for 2400 um2 of units. A unit pitch with
+  buses over the units would be denser, at the cost of more coupling into the
+  top plates.
+- The checker joins devices into groups through shared nets. Two resistors
+  of one array that share a node, such as the middle of a divider, become one
+  group, and their matching is not checked.
