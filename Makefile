@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PRIMS = $(wildcard prims/*.tcl)
 SAMPLES = lp_pair_abba lp_pair_centroid lp_mirror_1to4 lp_ring_ptap lp_ring_nwell lp_mim_1to3 lp_res_2and4
 
-all: check signoff
+all: check hand signoff
 
 # LAYOUTS AND SUBCIRCUITS
 cells: build/cells.done
@@ -12,6 +12,10 @@ build/cells.done: cells/samples.tcl $(PRIMS)
 	mkdir -p build
 	$(MAGIC) cells/samples.tcl < /dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
 	touch $@
+
+# HAND ANALYSIS
+hand:
+	tclsh design/ota/hand.tcl -out doc/ota_hand.md
 
 # PLACEMENT CHECK
 check: cells
@@ -33,4 +37,4 @@ test: cells
 clean:
 	rm -rf build
 
-.PHONY: all cells check signoff views test clean
+.PHONY: all cells check hand signoff views test clean

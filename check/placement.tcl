@@ -6,6 +6,11 @@ namespace eval placement {
     variable supplies {vdd vss}
 }
 
+# A plain decimal number; Tcl would also take nan, inf and hex
+proc placement::decimal {value} {
+    return [regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $value]
+}
+
 # READING
 # A record as a dict: cell, devices (each a dict), rings ({type boxes} each)
 proc placement::read {path} {
@@ -118,7 +123,7 @@ proc placement::numbers {path number values count} {
         error "$path line $number: {$values} is not $count numbers"
     }
     foreach v $values {
-        if {![string is double -strict $v]} {
+        if {![placement::decimal $v]} {
             error "$path line $number: $v is not a number"
         }
     }

@@ -10,8 +10,8 @@ cell.
 
 This note is our table of the findings in the plan's review and how the project
 covers each one. The transistor primitives, the guard rings, the MiM and
-resistor arrays, the placement records and the placement checker exist, with
-the pair_aabb and ring_gap faults. The hand analysis, the OTA netlist, the
+resistor arrays, the placement records, the placement checker and the hand
+analysis exist, with the pair_aabb and ring_gap faults. The OTA netlist, the
 benches, the mux and the other faults are not built yet. For those, the
 coverage entry names the test or run that will cover the finding once its part
 lands.
@@ -37,8 +37,10 @@ Findings of the plan's review
      - The OTA drives a vcm pin from a replica of the window's top edge less a
        fixed drop, and every bench biases its inputs from it. Corners sf_cold
        and fs_hot are locked.
-     - not built yet; gain and yield_1v08 rows at sf_cold and fs_hot, and the
-       crossing study printing both window edges and vcm at all 135 crossings
+     - ``make hand`` (``doc/ota_hand.md``) checks the window and the M6
+       headroom at sf_cold before it sizes anything, and prints both edges
+       and vcm at the seven locked corners. Not built yet: the gain and
+       yield_1v08 rows at sf_cold and fs_hot, and the crossing study
    * - 2
      - The constant-gm reference draws current as T/R, so supply current peaks
        at 85 C with low resistors. At 1.32 V that is about 42 uA from 30 uA at
@@ -46,8 +48,9 @@ Findings of the plan's review
      - high
      - The budget is set at 85 C, low R, 1.32 V (about 1.4 times tt), which
        holds tt near 27 uA. Corner ff_hot_1v32 is locked.
-     - not built yet; idd row at ff_hot_1v32, and a test comparing the hand
-       analysis prediction of idd at that corner with the simulated figure
+     - ``make hand`` predicts idd at ff_hot_1v32 with currents scaled as T/R.
+       Not built yet: the idd row and the test that compares the prediction
+       with the simulated figure
    * - 3
      - Mirroring I6 from M4 at gm/ID 14 (gm3/gm1 = 0.7) gives I6 near 32 uA,
        which takes the total to 40 uA at tt.
@@ -55,9 +58,9 @@ Findings of the plan's review
      - M4 and M6 share one current density at gm/ID 20 to 24, so gm3 is near
        gm1 and I6 near 19 uA. Offset is restored with a pair of at least
        150 um2 and loads of at least 60 um2 each.
-     - not built yet; hand analysis printing I6 both ways and keeping the
-       greater, idd and offset_sigma rows, and the hand against simulation
-       comparison
+     - ``tests/hand.test`` (i6-mirror, i6-gm6): the hand analysis prints I6
+       both ways and keeps the greater. Not built yet: the idd and
+       offset_sigma rows and the hand against simulation comparison
    * - 4
      - In a shared-diffusion ABBA row the end dummy shares the tail or a drain,
        so a dummy rule asking for gate, source and drain on one supply fails
@@ -114,7 +117,8 @@ Findings of the plan's review
      - medium
      - A per-stage gain budget with 3 dB margin at the hot 1.08 V corners,
        with L = 2 um for M5, M7 and M8 and 2 to 4 um for M3, M4 and M6.
-     - not built yet; gain row at ss_hot, ff_hot and fs_hot
+     - ``make hand`` predicts the gain at every locked corner. Not built
+       yet: the gain row at ss_hot, ff_hot and fs_hot
    * - 10
      - A plain transmission gate misses both mux stretch rows at 1.08 V.
        VTN + \|VTP\| exceeds the mid-rail drive at ss and -20 C, and an off
@@ -182,8 +186,9 @@ each stays on ``signoff/pending`` under the row named until that part lands.
        input on the vcm pin. With the plan's window (0.35 V wide, top edge
        about 0.27 V at sf_cold, bottom edge about 0.36 V at fs_hot) this vcm
        sits about 0.1 V under the top edge at both corners. At sf_cold it is
-       then near 0.17 V, under the 0.2 V that M6 needs in the follower, so the
-       netlist has to settle the offset of 0.25 V by simulation at sf_cold and
-       fs_hot.
+       then near 0.17 V, under the 0.2 V that M6 needs in the follower.
+       ``make hand`` gives 0.170 V there, 0.03 V short of that headroom, so
+       the netlist has to settle the offset of 0.25 V by simulation at
+       sf_cold and fs_hot.
      - not built yet, kept on signoff/pending under lieprim:ota:netlist and
        lieprim:stretch:psrr

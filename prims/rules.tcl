@@ -66,6 +66,11 @@ proc lp::u {nm} {
 }
 
 
+# A plain decimal number; Tcl would also take nan, inf and hex
+proc lp::decimal {value} {
+    return [regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $value]
+}
+
 # INPUT CHECKS
 
 proc lp::fail {who message} {
@@ -98,7 +103,7 @@ proc lp::check_device {who name} {
 # A size in um: a number, positive, on the 5 nm grid; returns nm
 proc lp::check_size {who option value} {
     variable grid
-    if {![string is double -strict $value]} {
+    if {![lp::decimal $value]} {
         fail $who "$option $value is not a number"
     }
     if {$value <= 0} {
@@ -114,7 +119,7 @@ proc lp::check_size {who option value} {
 # A coordinate in um: a number on the 5 nm grid; returns nm
 proc lp::check_coordinate {who option value} {
     variable grid
-    if {![string is double -strict $value]} {
+    if {![lp::decimal $value]} {
         fail $who "$option $value is not a number"
     }
     set nm [expr {$value * 1000.0}]

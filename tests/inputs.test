@@ -27,6 +27,12 @@ test size-w-negative {negative W} {
 test size-l-text {L that is no number} {
     refusal lp::mirror lp_test -l two
 } {lp::mirror: -l two is not a number}
+test size-nan {a W that Tcl would read as not a number} {
+    refusal lp::pair lp_test -w nan
+} {lp::pair: -w nan is not a number}
+test size-hex {a W written in hex} {
+    refusal lp::pair lp_test -w 0x2
+} {lp::pair: -w 0x2 is not a number}
 test grid-below {W one nanometre under a grid point} {
     refusal lp::pair lp_test -w 1.999
 } {lp::pair: -w 1.999 is off the 5 nm grid}

@@ -153,6 +153,13 @@ test record-bad-number {a gate box that is no number fails} -body {
     close $out
     lindex [run $path] 0
 } -result 1
+test record-nan {a gate box corner of nan fails} -body {
+    set path $lp::build/cases/nan.rec
+    set out [open $path w]
+    puts $out "cell lp_case\ndevice m1 pfet_01v8_lvt gate {0 0 nan 2} w 2 l 1 d a g b s c b d"
+    close $out
+    lindex [run $path] 0
+} -result 1
 test record-unbalanced {a line that is no Tcl list fails} -body {
     set path $lp::build/cases/brace.rec
     set out [open $path w]

@@ -26,7 +26,7 @@ proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value]} {
         error "no figure $name in the output"
     }
-    if {![string is double -strict $value]} {
+    if {![regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $value]} {
         error "figure $name is $value, not a number"
     }
     return $value

@@ -12,8 +12,9 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 
 | command | does |
 |---|---|
-| `make` | builds every sample cell from source in Magic, runs the placement check, then `signoff run signoff/ota.toml` |
+| `make` | builds every sample cell from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml` |
 | `make check` | the placement checker on the record of every built cell |
+| `make hand` | the OTA hand analysis from ngspice sweeps, written to `doc/ota_hand.md` |
 | `make test` | builds the sample cells, then runs the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
 | `make views` | copies the emitted subcircuits over the committed ones in `cells/`, after a change made on purpose |
 | `make clean` | removes `build/` |
@@ -33,6 +34,7 @@ is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `prims/` | the primitives, in namespace `lp::` (`load.tcl` sources them all) |
 | `check/` | `placement.tcl`, the placement checker |
+| `design/ota/` | `hand.tcl`, the OTA hand analysis |
 | `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
 | `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |
 | `tests/` | tcltest files, their driver `all.tcl`, and the planted faults under `faults/` |
