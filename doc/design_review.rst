@@ -10,9 +10,10 @@ cell.
 
 This note is our table of the findings in the plan's review and how the project
 covers each one. The transistor primitives, the guard rings, the MiM and
-resistor arrays, the placement records, the placement checker and the hand
-analysis exist, with the pair_aabb and ring_gap faults. The OTA netlist, the
-benches, the mux and the other faults are not built yet. For those, the
+resistor arrays, the placement records, the placement checker, the hand
+analysis, and the OTA's netlist and four binding benches exist, with the
+pair_aabb, ring_gap and startup_cut faults. The OTA layout, the other benches,
+the mux and the other faults are not built yet. For those, the
 coverage entry names the test or run that will cover the finding once its part
 lands.
 
@@ -91,8 +92,10 @@ Findings of the plan's review
      - high
      - ``rshunt=1e12`` in the spice options, and the loop bench prints a phase
        margin from the continuous phase even without a clean crossing.
-     - not built yet; miller_via_pm fault, and one run of it on a copy
-       recorded in the closing note
+     - ``rshunt=1e12`` is in the spice options of ``signoff/ota.toml``, and
+       the loop bench prints a margin from the continuous phase without a
+       crossing (``tests/ota.test``, loop-bench-no-crossing). Not built yet:
+       the miller_via_pm fault, which needs the layout
    * - 7
      - A reference that never starts still passed the start-up bench, because
        90 % of its own dead final current is reached during the ramp.
@@ -100,7 +103,9 @@ Findings of the plan's review
      - start_us is measured against the same corner's operating-point current
        and is 1000 when that level is never reached. Removing the start-up
        branch must fail the row.
-     - not built yet; startup row at every corner, and the startup_cut fault
+     - startup row at every corner on the schematic, and the startup_cut
+       fault in ``signoff run signoff/ota.toml`` (1000 us with the branch
+       cut); ``tests/ota.test`` (startup-cut) at ss_cold
    * - 8
      - R and C extraction was asked for on the passive sample cells and the
        mux, where Magic's resistance extraction can fail, and one failed
@@ -143,8 +148,8 @@ Cases from the second review of the plan
 ----------------------------------------
 
 A second reading of the plan and the specification found four more cases.
-Nothing was simulated for them. Each concerns a part that is not built yet, so
-each stays on ``signoff/pending`` under the row named until that part lands.
+Nothing was simulated for them when they were found. The rules below went
+into the benches and the netlist as those were written.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +166,9 @@ each stays on ``signoff/pending`` under the row named until that part lands.
      - start_us is 1000 unless the .op supply current is above 10 uA. The
        time taken is the last entry into a 10 % band around that current, and
        the current must stay inside the band until the run ends.
-     - not built yet, kept on signoff/pending under ota:spec:startup and
-       lieprim:fault:startup_cut
+     - fixed in ``benches/startup.sp``; the startup_cut fault is caught with
+       1000 us, and with the branch cut the operating point still finds the
+       running state (22.9 uA at ss_cold), as the case feared
    * - S2
      - The crossing study runs only the shortest OTA bench (supply or offset).
        A crossing such as sf, 1.08 V, -20 C with high R and C, where UGF and
@@ -176,7 +182,10 @@ each stays on ``signoff/pending`` under the row named until that part lands.
      - The supply bench prints pass = 1 at or below 40 uA. A binding row of
        our own runs it at ff_hot_1v32 with 40 mismatch samples and needs a mean
        of at least 0.95.
-     - not built yet, kept on signoff/pending under ota:spec:idd
+     - the supply bench prints pass, and the row idd_yield of
+       ``signoff/ota.toml`` takes 40 samples at ff_hot_1v32: mean 1, with
+       33.7 to 38.3 uA. It stands as a stretch row until the layout exists,
+       because the lock lets signoff/pending hold no new signoff row
    * - S4
      - A vcm taken as VDD - VSD5 - \|VGS1\| less 130 mV tracks VDD one for one.
        Supply ripple then reaches the sensor and the follower output, and psrr
@@ -190,5 +199,8 @@ each stays on ``signoff/pending`` under the row named until that part lands.
        ``make hand`` gives 0.170 V there, 0.03 V short of that headroom, so
        the netlist has to settle the offset of 0.25 V by simulation at
        sf_cold and fs_hot.
-     - not built yet, kept on signoff/pending under lieprim:ota:netlist and
-       lieprim:stretch:psrr
+     - the vcm replica of ``design/ota/ota.spice`` refers vcm to VSS from
+       the bottom edge (VGS3 plus an NMOS diode, less the \|VGS\| of a pair
+       copy), with at least 0.1 V to each edge and 0.218 V over VSS at
+       sf_cold on the schematic. The psrr bench is not written yet
+       (lieprim:stretch:psrr)

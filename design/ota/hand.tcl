@@ -24,6 +24,16 @@ namespace eval hand {
         gb 3e6 sr 2e6 cl 10e-12 gmid1 20 gmid3 22 vsd1 0.1 vsd5 0.1
         vcm_offset 0.25 headroom 0.2 reference 1.5e-6 replica 1e-6
     }
+
+    # Where design/ota/ota.spice leaves these sizes, and what the benches
+    # showed that made it
+    variable adjustments {
+        {M5 and M7 take whole 1.1 uA fingers of the reference's mirror: 4 for I5 = 4.4 uA and 17 for I6 = 18.7 uA, with M6 at 8 fingers of 17.25 um.}
+        {M1 and M2 go to W/L = 200, 16 fingers of 25 by 2 um a side. At W/L = 100 the loop bench gave 2.16 MHz at ff_hot, 1.86 MHz at worst over mismatch at 1.08 V, and 65.7 dB at sf_cold; the wider pair runs at a higher gm/ID.}
+        {M5, M7, M8 and the reference's PMOS take L = 4 um at the same W/L, which cuts M7's output conductance. With the wider pair this took the gain from 69.0 to 70.2 dB at tt and from 65.7 to 66.9 dB at sf_cold.}
+        {Cc goes to 3.33 pF, six units of 16.5 um, and Rz to two units, 26.8 kohm. With Rz of one unit the phase margin fell to 54 degrees at ff_hot_1v32 over mismatch; two units gave more UGF and less margin, and the larger Cc restored the margin.}
+        {The vcm replica adds an NMOS diode (mro, 4 fingers of 10 um) to VGS3 and runs its pair copy mr1 (12 by 2 um) at about 8 times the pair's density. vcm had sat near the pair's bottom edge at the hot corners, where M2 with 0.12 V over its saturation voltage held the gain at ff_hot to 66.5 dB. Now both edges have at least 0.1 V to spare at every corner and vcm stays at least 0.21 V above VSS for M6, in operating points at the seven corners with typical passives.}
+    }
 }
 
 # A plain decimal number; Tcl would also take nan, inf and hex
@@ -857,6 +867,15 @@ proc hand::report {out corners models avt first inputs values predictions offset
         lappend lines [format "| %s | %.3f | %.2f | %g |" $devices $ratio [expr {$ratio * $L}] $L]
     }
     lappend lines "" [format "Rz = %.2f kohm and Cc = %.2f pF." [expr {[dict get $values Rz] / 1e3}] [expr {[dict get $values Cc] * 1e12}]] ""
+
+    # ADJUSTMENTS
+    variable adjustments
+    lappend lines "## Adjustments in the netlist" "" \
+        "design/ota/ota.spice starts from these sizes and departs from them where the benches said so:" ""
+    foreach item $adjustments {
+        lappend lines "- $item"
+    }
+    lappend lines ""
 
     # PREDICTIONS
     lappend lines "## Predictions" "" \

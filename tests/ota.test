@@ -1,0 +1,214 @@
+namespace import -force tcltest::*
+source design/ota/hand.tcl
+
+# HELPERS
+# A deck of the OTA at one process, temperature and supply: the kit, the
+# netlist, and a bench body with its {vdd} and {cload} filled in
+proc otadeck {title process temp vdd body {netlist design/ota/ota.spice}} {
+    set lib [hand::library]
+    set body [string map [list "{vdd}" $vdd "{cload}" 10p] $body]
+    return "* $title\n.lib \"$lib\" $process\n.temp $temp\n.include [file normalize $netlist]\n.option rshunt=1e12\n$body"
+}
+
+# The body of a bench file, without its title line
+proc bench {name} {
+    set in [open benches/$name.sp]
+    set text [read $in]
+    close $in
+    return [join [lrange [split $text \n] 1 end] \n]
+}
+
+# A row's figures as signoff sim prints them on the schematic at one corner
+proc signoffsim {bench corner} {
+    set output [exec signoff sim signoff/ota.toml $bench --schematic --corner $corner 2>@1]
+    if {![regexp -line "^$bench $corner cload=10p(?: mismatch)?: (.*)$" $output -> figures]} {
+        error "signoff sim printed no line for $bench at $corner: $output"
+    }
+    return $figures
+}
+
+set root [file join $lp::build ota]
+
+# LOOP PROBE AGAINST THE OPEN LOOP
+# The open loop closes at DC through 1 Gohm into 1 F, which holds inn at AC
+# ground above a millihertz, and the input rides on a filtered vcm.
+set openloop {
+xdut inp inn out vcm vdd 0 ota
+vdd vdd 0 {vdd}
+cl out 0 {cload}
+rbias quiet vcm 1meg
+cbias quiet 0 1u
+vin inp quiet dc 0 ac 1
+rservo out inn 1g
+cservo inn 0 1
+.control
+set num_threads=1
+ac dec 40 0.1 1g
+let a = v(out)/(v(inp) - v(inn))
+let adb = db(a)
+let f = real(frequency)
+let gain_db = adb[0]
+let n = length(adb)
+let ugf_mhz = 0
+let k = 1
+while k lt n
+  if ugf_mhz eq 0
+    if adb[k] le 0
+      let s = adb[k-1]/(adb[k-1] - adb[k])
+      let ugf_mhz = 10^(log10(f[k-1]) + s*(log10(f[k]) - log10(f[k-1])))/1e6
+    end
+  end
+  let k = k + 1
+end
+print gain_db ugf_mhz
+.endc
+.end
+}
+
+# A 10 mV step into the follower; overshoot over the step
+set step {
+xdut inp out out vcm vdd 0 ota
+vdd vdd 0 {vdd}
+cl out 0 {cload}
+rbias quiet vcm 1meg
+cbias quiet 0 1u
+vin inp quiet dc 0 pulse(0 10m 20u 1n 1n 1 2)
+.options reltol=1e-5
+.control
+set num_threads=1
+tran 2n 40u
+let v0 = v(out)[0]
+let settled = v(out)[length(v(out))-1]
+let overshoot = (vecmax(v(out)) - settled)/(settled - v0)
+print overshoot
+.endc
+.end
+}
+
+test loop-against-openloop {gain and UGF from the loop probe agree with the open loop at tt} -body {
+    set outputs [hand::simulate $root [list \
+        [list loop [otadeck loop tt 27 1.2 [bench loop]]] \
+        [list openloop [otadeck openloop tt 27 1.2 $openloop]]]]
+    set probe [dict get $outputs loop]
+    set open [dict get $outputs openloop]
+    set dgain [expr {[hand::figure $probe gain_db] - [hand::figure $open gain_db]}]
+    set ratio [expr {[hand::figure $probe ugf_mhz] / [hand::figure $open ugf_mhz]}]
+    puts [format "ota tt: loop probe %.2f dB, %.3f MHz; open loop %.2f dB, %.3f MHz" \
+        [hand::figure $probe gain_db] [hand::figure $probe ugf_mhz] [hand::figure $open gain_db] [hand::figure $open ugf_mhz]]
+    list [expr {abs($dgain) <= 1.0}] [expr {abs($ratio - 1) <= 0.1}]
+} -result {1 1}
+
+# Second order: overshoot OS gives zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2),
+# and a phase margin of atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
+proc marginfromovershoot {overshoot} {
+    set pi [expr {acos(-1)}]
+    set l [expr {log($overshoot)}]
+    set zeta [expr {-$l / sqrt($pi * $pi + $l * $l)}]
+    return [expr {atan(2 * $zeta / sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)) * 180 / $pi}]
+}
+# Worked by hand: OS = 0.0432 gives ln OS = -3.142 and zeta = 0.707, so the
+# margin is atan(1.414 / sqrt(1.414 - 1)) = atan(2.197) = 65.5 degrees.
+test margin-hand {a 4.3 % overshoot is a 65.5 degree margin} {
+    format %.1f [marginfromovershoot 0.0432]
+} 65.5
+
+test pm-against-step {the probe's phase margin agrees within 5 degrees with the step's overshoot at tt} -body {
+    set outputs [hand::simulate $root [list [list step [otadeck step tt 27 1.2 $step]]]]
+    set overshoot [hand::figure [dict get $outputs step] overshoot]
+    set estimate [marginfromovershoot $overshoot]
+    set probe [hand::figure [dict get [hand::simulate $root [list [list loop [otadeck loop tt 27 1.2 [bench loop]]]]] loop] pm_deg]
+    puts [format "ota tt: overshoot %.3f %%, second-order margin %.1f deg, loop probe %.1f deg" [expr {$overshoot * 100}] $estimate $probe]
+    expr {abs($estimate - $probe) <= 5.0}
+} -result 1
+
+# HAND ANALYSIS AGAINST SIMULATION
+# The hand figures are the ones doc/ota_hand.md records, read from the text
+# after a heading
+proc handfigure {pattern {after "# OTA hand analysis"}} {
+    set in [open doc/ota_hand.md]
+    set text [read $in]
+    close $in
+    set start [string first $after $text]
+    if {$start < 0 || ![regexp -line $pattern [string range $text $start end] -> value]} {
+        error "doc/ota_hand.md has no line matching $pattern after $after"
+    }
+    return $value
+}
+
+test idd-against-hand {supply current at tt within a factor of 2 of the hand analysis} -body {
+    regexp {idd_ua=(\S+?),} [signoffsim supply tt] -> simulated
+    set hand [handfigure {^\| tt \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| ([0-9.]+) \|} "## Predictions"]
+    puts [format "ota tt: idd %.2f uA simulated, %.2f uA by hand" $simulated $hand]
+    expr {$simulated / $hand > 0.5 && $simulated / $hand < 2}
+} -result 1
+
+# Pelgrom for the netlist's own sizes: M1 16 fingers of 25 by 2 um, M3 two of
+# 8 by 2 um, with gm3/gm1 from the tt operating point
+test offset-against-pelgrom {offset sigma at tt within a factor of 2 of Pelgrom} -body {
+    regexp {sigma ([0-9.]+)\)} [signoffsim offset tt] -> simulated
+    set an [handfigure {([0-9.]+) mV um for nfet_01v8_lvt}]
+    set ap [handfigure {([0-9.]+) mV um for pfet_01v8_lvt}]
+    set output [dict get [hand::simulate $root [list [list op [otadeck op tt 27 1.2 {
+xdut inp out out vcm vdd 0 ota
+vdd vdd 0 {vdd}
+cl out 0 {cload}
+rbias inp vcm 1meg
+.control
+set num_threads=1
+op
+let gm1 = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[gm]*16
+let gm3 = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[gm]*2
+print gm1 gm3
+.endc
+.end
+}]]]] op]
+    set ratio [expr {[hand::figure $output gm3] / [hand::figure $output gm1]}]
+    set pelgrom [expr {sqrt(($ap / sqrt(16 * 25 * 2.0)) ** 2 + ($ratio * $an / sqrt(2 * 8 * 2.0)) ** 2)}]
+    puts [format "ota tt: offset sigma %.3f mV simulated, %.3f mV by Pelgrom" $simulated $pelgrom]
+    expr {$simulated / $pelgrom > 0.5 && $simulated / $pelgrom < 2}
+} -result 1
+
+# START-UP BRANCH CUT
+test startup-cut {without its start-up branch the bias stays dead at ss_cold} -body {
+    set in [open design/ota/ota.spice]
+    set text [read $in]
+    close $in
+    set cut [join [lsearch -all -inline -not -glob [split $text \n] xmsu*] \n]
+    file mkdir $root
+    set out [open $root/nostartup.spice w]
+    puts $out $cut
+    close $out
+    set outputs [hand::simulate $root [list [list cut [otadeck cut ss -20 1.08 [bench startup] $root/nostartup.spice]]]]
+    set value [hand::figure [dict get $outputs cut] start_us]
+    list [expr {[string first xmsu $cut] < 0}] [expr {$value > 20}]
+} -result {1 1}
+
+# LOOP BENCH ON A KNOWN LOOP
+# A single-pole OTA of 60 dB with its pole at 1 kHz and 100 ohm out: in the
+# follower with 10 pF, T = 1000 / (1 + jf/1k) / (1 + jf/159 MHz). |T| = 1 at
+# 1.000 MHz, where the phase is -atan(1000) - atan(1/159) = -90.30 degrees,
+# a margin of 89.70 degrees.
+proc idealota {gain} {
+    return "
+.subckt ota inp inn out vcm vdd vss
+e1 n1 vss inp inn $gain
+r1 n1 n2 1k
+c1 n2 vss 159.155n
+e2 n3 vss n2 vss 1
+ro n3 out 100
+vcm vcm vss 0.6
+.ends ota
+"
+}
+proc idealdeck {name gain} {
+    return "* $name\n[idealota $gain]\n[string map {"{vdd}" 1.2 "{cload}" 10p} [bench loop]]"
+}
+test loop-bench-known {the loop bench reads 60 dB, 1 MHz and 89.7 degrees off a known loop} -body {
+    set output [dict get [hand::simulate $root [list [list known [idealdeck known 1000]]]] known]
+    list [format %.2f [hand::figure $output gain_db]] [format %.3f [hand::figure $output ugf_mhz]] \
+        [format %.1f [hand::figure $output pm_deg]] [hand::figure $output pass]
+} -result {60.00 1.000 89.7 0.000000e+00}
+test loop-bench-no-crossing {a loop that never reaches 0 dB still prints figures, and fails} -body {
+    set output [dict get [hand::simulate $root [list [list dead [idealdeck dead 0.5]]]] dead]
+    list [hand::figure $output ugf_mhz] [hand::figure $output pass] [hand::decimal [hand::figure $output pm_deg]]
+} -result {0.000000e+00 0.000000e+00 1}

@@ -34,11 +34,12 @@ is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `prims/` | the primitives, in namespace `lp::` (`load.tcl` sources them all) |
 | `check/` | `placement.tcl`, the placement checker |
-| `design/ota/` | `hand.tcl`, the OTA hand analysis |
+| `design/ota/` | `ota.spice`, the OTA's hand-written netlist, and `hand.tcl`, its hand analysis |
+| `benches/` | the OTA's ngspice benches, run by signoff |
 | `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
 | `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |
 | `tests/` | tcltest files, their driver `all.tcl`, and the planted faults under `faults/` |
-| `doc/` | notes on the primitives and the design review table |
+| `doc/` | the OTA's datasheet, its hand analysis, notes on the primitives and the design review table |
 
 The limits files under `signoff/` are copies of the locked specification and
 are never edited here.
