@@ -50,10 +50,11 @@ VDD - VSD5,sat - |VGS1|. It is about 0.4 V wide and moves with the PMOS
 threshold, so no fixed common mode fits every corner. The replica builds vcm
 from VSS as VGS3 plus the drop of an NMOS diode, less |VGS| of a PMOS copy of
 the pair run at a higher density. vcm therefore follows the window's bottom
-edge and carries no supply ripple. The benches bias inp from the vcm pin
-through 1 Mohm with 1 uF to ground, as a sensor biased from vcm would see it,
-because the vcm pin is too weak to hold the input against the pair's gate
-capacitance at the loop's UGF.
+edge and carries no supply ripple. The loop and offset benches bias inp
+from the vcm pin through 1 Mohm with 1 uF to ground, as a sensor biased from
+vcm would see it, because the vcm pin is too weak to hold the input against
+the pair's gate capacitance at the loop's UGF. The supply and startup benches
+tie inp to vcm directly, so the input follows vcm as the supply ramps.
 
 The drops across M5 and M1 at vcm, printed by the supply bench in
 `signoff sim signoff/ota.toml supply --schematic`:
