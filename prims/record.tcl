@@ -15,8 +15,8 @@ proc lp::subckt {who name ports lines} {
 }
 
 # The placement record of a saved cell: each device as Magic extracts it,
-# with its gate box from the saved layout, and the tap rectangles of each
-# ring. Coordinates are in um.
+# with its gate or body box from the saved layout, and the tap rectangles of
+# each ring. Coordinates are in um.
 proc lp::record {name} {
     variable build
     variable device

@@ -188,27 +188,77 @@ test startup-cut {without its start-up branch the bias stays dead at ss_cold} -b
 # follower with 10 pF, T = 1000 / (1 + jf/1k) / (1 + jf/159 MHz). |T| = 1 at
 # 1.000 MHz, where the phase is -atan(1000) - atan(1/159) = -90.30 degrees,
 # a margin of 89.70 degrees.
-proc idealota {gain} {
+proc idealota {gain {c1 159.155n} {ro 100} {supply "0"}} {
     return "
 .subckt ota inp inn out vcm vdd vss
 e1 n1 vss inp inn $gain
 r1 n1 n2 1k
-c1 n2 vss 159.155n
+c1 n2 vss $c1
 e2 n3 vss n2 vss 1
-ro n3 out 100
+ro n3 out $ro
 vcm vcm vss 0.6
+iq vdd vss $supply
+rtail tail vss 1meg
+rx1 x1 vss 1meg
 .ends ota
 "
 }
-proc idealdeck {name gain} {
-    return "* $name\n[idealota $gain]\n[string map {"{vdd}" 1.2 "{cload}" 10p} [bench loop]]"
+proc idealdeck {name gain {c1 159.155n} {ro 100} {supply "0"} {bench loop}} {
+    return "* $name\n[idealota $gain $c1 $ro $supply]\n[string map {"{vdd}" 1.2 "{cload}" 10p} [bench $bench]]"
+}
+proc idealrun {name args} {
+    dict get [hand::simulate $::root [list [list $name [idealdeck $name {*}$args]]]] $name
 }
 test loop-bench-known {the loop bench reads 60 dB, 1 MHz and 89.7 degrees off a known loop} -body {
-    set output [dict get [hand::simulate $root [list [list known [idealdeck known 1000]]]] known]
+    set output [idealrun known 1000]
     list [format %.2f [hand::figure $output gain_db]] [format %.3f [hand::figure $output ugf_mhz]] \
         [format %.1f [hand::figure $output pm_deg]] [hand::figure $output pass]
 } -result {60.00 1.000 89.7 0.000000e+00}
 test loop-bench-no-crossing {a loop that never reaches 0 dB still prints figures, and fails} -body {
-    set output [dict get [hand::simulate $root [list [list dead [idealdeck dead 0.5]]]] dead]
+    set output [idealrun dead 0.5]
     list [hand::figure $output ugf_mhz] [hand::figure $output pass] [hand::decimal [hand::figure $output pm_deg]]
 } -result {0.000000e+00 0.000000e+00 1}
+
+# PASS EDGES OF THE LOOP BENCH
+# One pole at 1 kohm with c1 and a second at ro with the 10 pF load. Gain
+# 65.9 and 66.1 dB at 3 MHz (c1 106.1 nF); UGF 1.98 and 2.02 MHz at 80 dB
+# (c1 803.8 and 787.9 nF); 80 dB at 3 MHz (c1 530.5 nF) with ro 4604.1 and
+# 4469.7 ohm puts the margin at 54.7 and 55.3 degrees, solved numerically.
+foreach {name gain c1 ro figure expected pass} {
+    gain_under 1972.4 106.1n 10 gain_db 65.90 0.000000e+00
+    gain_over 2018.4 106.1n 10 gain_db 66.10 1.000000e+00
+    ugf_under 10000 803.8n 10 ugf_mhz 1.98 0.000000e+00
+    ugf_over 10000 787.9n 10 ugf_mhz 2.02 1.000000e+00
+    pm_under 10000 530.5n 4604.1 pm_deg 54.70 0.000000e+00
+    pm_over 10000 530.5n 4469.7 pm_deg 55.30 1.000000e+00
+} {
+    test loop-pass-$name "loop bench pass at $figure [format %.2f $expected]" -body [list apply {{name gain c1 ro figure} {
+        set output [idealrun $name $gain $c1 $ro]
+        list [format %.2f [hand::figure $output $figure]] [hand::figure $output pass]
+    }} $name $gain $c1 $ro $figure] -result [list $expected $pass]
+}
+
+# SUPPLY AND START-UP EDGES
+# The ideal OTA draws only its own current source from vdd. It carries the
+# inner nodes tail and x1 that the supply bench probes.
+test supply-pass-under {39.9 uA passes the supply bench} {
+    set output [idealrun supply_under 1000 159.155n 100 39.9u supply]
+    list [format %.1f [hand::figure $output idd_ua]] [hand::figure $output pass]
+} {39.9 1.000000e+00}
+test supply-pass-over {40.1 uA fails the supply bench} {
+    set output [idealrun supply_over 1000 159.155n 100 40.1u supply]
+    list [format %.1f [hand::figure $output idd_ua]] [hand::figure $output pass]
+} {40.1 0.000000e+00}
+test startup-floor-under {9.9 uA counts as a dead bias} {
+    hand::figure [idealrun floor_under 1000 159.155n 100 9.9u startup] start_us
+} 1.000000e+03
+test startup-floor-over {10.1 uA, steady from the start, starts at once} {
+    hand::figure [idealrun floor_over 1000 159.155n 100 10.1u startup] start_us
+} 0.000000e+00
+test startup-last-entry {a surge at 5 us is not the start; the last entry at 30 us is} {
+    set output [idealrun surge 1000 159.155n 100 "dc 20u pwl(0 0 5u 0 5.1u 20u 6u 20u 6.1u 0 30u 0 30.1u 20u)" startup]
+    expr {abs([hand::figure $output start_us] - 30.1) < 0.1}
+} 1
+test startup-leaves-band {a current that leaves the band before the end never counts as started} {
+    hand::figure [idealrun leaves 1000 159.155n 100 "dc 20u pwl(0 20u 50u 20u 50.1u 0)" startup] start_us
+} 1.000000e+03

@@ -188,3 +188,19 @@ test record-devices {the record of a pair holds every finger with its nets} -bod
     }
     list [llength [dict get $record devices]] [lsort -stride 2 $nets] [llength [dict get $record rings]]
 } -result {18 {{da tail} 8 {db tail} 8 {tail tail} 2} 1}
+
+# MORE BROKEN RECORDS
+foreach {name line text} {
+    type-unknown {device m1 bjt_npn gate {0 0 1 2} w 2 l 1 d a g b s c b d} {has a device type it does not know}
+    no-width {device m1 pfet_01v8_lvt gate {0 0 1 2} w 0 l 1 d a g b s c b d} {has a device of no size}
+    ring-empty {ring ptap {}} {has a ring with no rectangle}
+    ring-type {ring pwell {{0 0 1 1}}} {not understood}
+} {
+    test record-$name "a record line that fails: $text" -body [list apply {{name line} {
+        set path $lp::build/cases/$name.rec
+        set out [open $path w]
+        puts $out "cell lp_case\n$line"
+        close $out
+        run $path
+    }} $name $line] -match glob -result "1 {FAIL *$text*}"
+}

@@ -299,36 +299,6 @@ proc hand::lambda {i1 v1 i2 v2} {
     return [expr {($i2 - $i1) / $denominator}]
 }
 
-# gm/ID against ID/(W/L) from a sweep, and the density at each asked gm/ID
-proc hand::gmid {rows ratio targets} {
-    set points {}
-    set n [llength $rows]
-    for {set k 1} {$k < $n - 1} {incr k} {
-        lassign [lindex $rows [expr {$k - 1}]] v0 i0
-        lassign [lindex $rows $k] v i
-        lassign [lindex $rows [expr {$k + 1}]] v1 i1
-        if {$i <= 0} continue
-        lappend points [list [expr {($i1 - $i0) / ($v1 - $v0) / $i}] [expr {$i / $ratio}]]
-    }
-    set result {}
-    foreach target $targets {
-        set found {}
-        foreach p [lrange $points 0 end-1] q [lrange $points 1 end] {
-            lassign $p g0 d0
-            lassign $q g1 d1
-            if {($g0 - $target) * ($g1 - $target) <= 0 && $g0 != $g1 && $d0 > 0 && $d1 > 0} {
-                set t [expr {($target - $g0) / ($g1 - $g0)}]
-                set found [expr {exp(log($d0) + $t * (log($d1) - log($d0)))}]
-            }
-        }
-        if {$found eq ""} {
-            error "gm/ID of $target is not reached in the sweep"
-        }
-        dict set result $target $found
-    }
-    return $result
-}
-
 # DEVICE MODELS
 # A square-law model {kind square kprime K vt VT lambda L spread S cox C},
 # or a gm/ID model {kind gmid table {{density gmid vgs lambda} ...} cgg C}
@@ -406,14 +376,6 @@ proc hand::current {model gm S} {
         error "current: no current in the table gives gm [format %.4g $gm] at S [format %.4g $S]"
     }
     return $I
-}
-
-# Gate-source voltage magnitude at current I and aspect ratio S
-proc hand::gatevoltage {model I S} {
-    if {[dict get $model kind] eq "square"} {
-        return [expr {abs([dict get $model vt]) + sqrt(2.0 * $I / ([dict get $model kprime] * $S))}]
-    }
-    return [expr {abs([lookup [dict get $model table] 0 [expr {$I / $S}] 2])}]
 }
 
 # PROCEDURE HELPERS

@@ -147,7 +147,8 @@ xmsu2_1 vbp su vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 
 * VCM REPLICA
 * The window's bottom edge, VGS3 - |VGS1|, raised by an NMOS diode mro, all
-* referred to vss: mr3 copies M3's density and mr1 copies the pair's.
+* referred to vss. mr3 copies M3's density; mr1 runs at about 8 times the
+* pair's, which lowers vcm to sit between the window's edges.
 xmr3_1 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 xmro_1 rb rb ra vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 xmro_2 rb rb ra vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2

@@ -81,7 +81,10 @@ The drops across M5 and M1 at vcm, printed by the supply bench in
 A loop that never crosses 0 dB prints a UGF of 0 and still prints a margin.
 `tests/ota.test` runs the loop bench on a single-pole loop whose figures are
 worked by hand (60 dB, 1 MHz, 89.7 degrees), and on one that never reaches
-0 dB.
+0 dB. It also runs the benches on ideal OTAs just either side of each limit
+they judge: 65.9 and 66.1 dB, 1.98 and 2.02 MHz, 54.7 and 55.3 degrees,
+39.9 and 40.1 uA, a running current of 9.9 and 10.1 uA, a surge before the
+real start, and a current that leaves the band before the run ends.
 
 ## Results
 
