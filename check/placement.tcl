@@ -137,10 +137,14 @@ proc placement::shorted {device} {
 }
 
 # The net that a main terminal of every active device is on (the tail of a
-# pair, the source rail of a mirror, the shared bottom plate), or none
+# pair, the source rail of a mirror, the shared bottom plate), or none.
+# Devices all in parallel share both nets. Then the bottom plate of a
+# capacitor is the common net, and of a MOS device the terminal on its bulk,
+# since Magic names drain and source by position, not by bias.
 proc placement::common {devices} {
     set shared {}
     set first 1
+    set sides {}
     foreach device $devices {
         if {[shorted $device]} {
             continue
@@ -152,8 +156,22 @@ proc placement::common {devices} {
         } else {
             set shared [lmap net $shared {expr {$net in $nets ? $net : [continue]}}]
         }
+        switch -- [dict get $device kind] {
+            cap {lappend sides [dict get $device bottom]}
+            mos {lappend sides [dict get $device b]}
+            default {lappend sides ""}
+        }
     }
-    return [expr {[llength $shared] == 1 ? [lindex $shared 0] : ""}]
+    if {[llength $shared] == 1} {
+        return [lindex $shared 0]
+    }
+
+    # Parallel devices: one side, the same for all
+    set sides [lsort -unique $sides]
+    if {[llength $shared] == 2 && [llength $sides] == 1 && [lindex $sides 0] in $shared} {
+        return [lindex $sides 0]
+    }
+    return ""
 }
 
 # Active devices joined through any main net but the common one form the
@@ -291,6 +309,9 @@ proc placement::dummy {device common supplies} {
         return "$first $net and $second $other differ"
     }
     if {$net ne $common && $net ni $supplies} {
+        if {$common eq ""} {
+            return "$first and $second on $net, not a supply, and the devices share no common net"
+        }
         return "$first and $second on $net, neither a supply nor $common"
     }
     if {[dict get $device kind] ne "mos"} {

@@ -2,12 +2,15 @@ namespace import -force tcltest::*
 source check/placement.tcl
 
 # HELPERS
-# A record from device lines {name type gate w d g s} and ring lines
+# A record from device lines {name type gate w d g s ?b?} and ring lines
 proc record {devices {rings {}}} {
     set lines [list "cell lp_case"]
     foreach d $devices {
-        lassign $d name type gate w d g s
-        lappend lines [list device $name $type gate $gate w $w l 1 d $d g $g s $s b tail]
+        lassign $d name type gate w d g s b
+        if {$b eq ""} {
+            set b tail
+        }
+        lappend lines [list device $name $type gate $gate w $w l 1 d $d g $g s $s b $b]
     }
     foreach r $rings {
         lappend lines [list ring {*}$r]
@@ -105,6 +108,153 @@ test dummies-on-signal {a dummy with source and drain on a signal net fails} {
     lindex [placement::dummies [placement::read [record [row [list m1 $P {0 0 1 2} 2 da da da] \
         [list m6 $P {5 0 6 2} 2 tail tail tail]]]]] 0
 } 0
+
+# DEVICES IN PARALLEL
+# The fingers of one device: every active finger sits on the drain and on the
+# source, which Magic names by position, so d and s alternate. Dummies at
+# both ends, the bulk of every finger given.
+proc fingers {drain source bulk {left {}} {right {}}} {
+    global P
+    if {$left eq ""} {
+        set left [list m1 $P {0 0 1 2} 2 $source $source $source $bulk]
+    }
+    if {$right eq ""} {
+        set right [list m6 $P {5 0 6 2} 2 $source $source $source $bulk]
+    }
+    return [list $left \
+        [list m2 $P {1 0 2 2} 2 $drain gin $source $bulk] [list m3 $P {2 0 3 2} 2 $source gin $drain $bulk] \
+        [list m4 $P {3 0 4 2} 2 $drain gin $source $bulk] [list m5 $P {4 0 5 2} 2 $source gin $drain $bulk] $right]
+}
+test parallel-source {the source on the bulk is the common net, the drain named first or last, fingers in either order} {
+    lmap devices [list [fingers da tail tail] [lreverse [fingers da tail tail]] \
+        [fingers zd tail tail] [lreverse [fingers zd tail tail]]] {
+        placement::common [dict get [placement::read [record $devices]] devices]
+    }
+} {tail tail tail tail}
+test parallel-clean {one device's fingers with dummies on the source pass} {
+    placement::dummies [placement::read [record [fingers da tail tail]]]
+} {1 {PASS lp_case dummies: the row ends in dummies on tail or a supply}}
+test parallel-dummy-drain {a dummy on the drain net fails, the drain named first} {
+    placement::dummies [placement::read [record [fingers da tail tail [list m1 $P {0 0 1 2} 2 da da da tail]]]]
+} {0 {FAIL lp_case: dummy missing, row at y 0.000 m1 on the left: drain and source on da, neither a supply nor tail}}
+test parallel-dummy-drain-last {a dummy on the drain net fails, the drain named last} {
+    placement::dummies [placement::read [record [fingers zd tail tail {} [list m6 $P {5 0 6 2} 2 zd zd zd tail]]]]
+} {0 {FAIL lp_case: dummy missing, row at y 0.000 m6 on the right: drain and source on zd, neither a supply nor tail}}
+test parallel-off-bulk {with the bulk on neither net there is no common net, and dummies on the source fail} {
+    set record [placement::read [record [fingers da tail vdd]]]
+    list [placement::common [dict get $record devices]] [placement::dummies $record]
+} {{} {0 {FAIL lp_case: dummy missing, row at y 0.000 m1 on the left: drain and source on tail, not a supply, and the devices share no common net; row at y 0.000 m6 on the right: drain and source on tail, not a supply, and the devices share no common net}}}
+test parallel-off-bulk-supply {with the bulk on neither net, dummies on vdd pass} {
+    set off [list $P {0 0 1 2} 2 vdd vdd vdd vdd]
+    set devices [fingers da tail vdd [list m1 {*}$off] [list m6 $P {5 0 6 2} 2 vdd vdd vdd vdd]]
+    lindex [placement::dummies [placement::read [record $devices]]] 0
+} 1
+test parallel-bulks-differ {fingers whose bulks differ give no common net, in either order} {
+    set devices [fingers da tail tail]
+    lset devices 2 7 da
+    list [placement::common [dict get [placement::read [record $devices]] devices]] \
+        [placement::common [dict get [placement::read [record [lreverse $devices]]] devices]]
+} {{} {}}
+test parallel-resistors {resistors in parallel have no common net, so dummies on one end fail} -body {
+    set path $lp::build/cases/parallel.rec
+    set out [open $path w]
+    puts $out "cell lp_case"
+    foreach {name x plus minus} {r1 0 a a r2 1 a b r3 2 b a r4 3 a a} {
+        puts $out [list device $name res_high_po_0p35 body [list $x 0 [expr {$x + 0.35}] 5] w 0.35 l 5 plus $plus minus $minus b vss]
+    }
+    close $out
+    set record [placement::read $path]
+    list [placement::common [dict get $record devices]] [lindex [placement::dummies $record] 0]
+} -result {{} 0}
+
+# A ONE-CAPACITOR ARRAY
+# tests/cases/lp_mim_single.rec is the record that lp::mimarray writes for
+# -nx 2 -ny 2 -size 5 -ratio 1 -dummies 1: a ring of dummies around four
+# units of one capacitor, each active unit on both top and bottom.
+set single tests/cases/lp_mim_single.rec
+
+# The case with its nets renamed by rename and its device lines changed by
+# edits (device name, then fields to set or "drop"), under build/test
+proc recase {name rename {edits {}}} {
+    global single
+    set in [open $single]
+    set lines {}
+    foreach line [split [string trim [read $in]] \n] {
+        if {[lindex $line 0] eq "device"} {
+            set device [lindex $line 1]
+            set fields [lrange $line 3 end]
+            foreach key {top bottom} {
+                set net [dict get $fields $key]
+                if {[dict exists $rename $net]} {
+                    dict set fields $key [dict get $rename $net]
+                }
+            }
+            if {[dict exists $edits $device]} {
+                set change [dict get $edits $device]
+                if {$change eq "drop"} {
+                    continue
+                }
+                set fields [dict merge $fields $change]
+            }
+            set line [list {*}[lrange $line 0 2] {*}$fields]
+        }
+        lappend lines $line
+    }
+    close $in
+    set path $lp::build/cases/$name.rec
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+
+test single-current {the case is the record the generator writes today} -setup {
+    lp::mimarray lp_mim_single -nx 2 -ny 2 -size 5 -ratio 1 -dummies 1
+} -body {
+    set texts {}
+    foreach path [list $single $lp::build/records/lp_mim_single.rec] {
+        set in [open $path]
+        lappend texts [read $in]
+        close $in
+    }
+    expr {[lindex $texts 0] eq [lindex $texts 1]}
+} -result 1
+test single-passes {the checker as CI runs it passes the case} {
+    run $single
+} {0 {PASS lp_mim_single matching: 1 group, nothing to compare
+PASS lp_mim_single dummies: all 4 rows end in dummies on bottom or a supply}}
+test single-bottom-order {the bottom plate is the common net, named first or last, units in either order} {
+    set result {}
+    foreach rename {{top n2 bottom n1} {top n1 bottom n2}} {
+        set devices [dict get [placement::read [recase order $rename]] devices]
+        lappend result [placement::common $devices] [placement::common [lreverse $devices]]
+    }
+    set result
+} {n1 n1 n2 n2}
+test single-dummy-on-top {a dummy with both plates on the top net fails} {
+    run [recase top {} {c1 {top top bottom top}}]
+} {1 {PASS lp_mim_single matching: 1 group, nothing to compare
+FAIL lp_mim_single: dummy missing, row at y 4.500 c1 on the left: top and bottom on top, neither a supply nor bottom}}
+test single-dummy-on-top-order {a dummy on the top net fails whether the top net is named first or last} {
+    lmap {rename net} {{top n1 bottom n2} n1 {top n2 bottom n1} n2} {
+        lassign [run [recase top $rename [list c8 [list top $net bottom $net]]]] status output
+        list $status [string match "*dummy missing, row at y 14.000 c8 on the right: top and bottom on $net, neither a supply nor *" $output]
+    }
+} {{1 1} {1 1}}
+test single-end-dropped {a row whose right dummy is gone fails} {
+    run [recase end {} {c8 drop}]
+} {1 {PASS lp_mim_single matching: 1 group, nothing to compare
+FAIL lp_mim_single: dummy missing, row at y 14.000 c7 on the right: top top and bottom bottom differ}}
+test single-unit-swapped {a unit with its plates swapped leaves no common net, and every dummy fails} {
+    lassign [run [recase swapped {} {c6 {top bottom bottom top}}]] status output
+    list $status [regexp -all {on bottom, not a supply, and the devices share no common net} $output]
+} {1 8}
+test single-no-dummies {an array drawn with -dummies 0 fails the dummy rule} -setup {
+    lp::mimarray lp_mim_bare -nx 2 -ny 2 -size 5 -ratio 1 -dummies 0
+} -body {
+    lassign [run $lp::build/records/lp_mim_bare.rec] status output
+    list $status [string match "*FAIL lp_mim_bare: dummy missing, row at y 4.500 c1 on the left: top top and bottom bottom differ*" $output]
+} -result {1 1}
 
 # RINGS
 # A 10 by 5 um loop of 0.41 um tap, cut where asked

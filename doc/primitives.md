@@ -147,9 +147,15 @@ it on every record under `build/records/`.
 A device whose two main terminals (drain and source, top and bottom, or the
 two ends) share a net is a dummy. The common net is the one that a main
 terminal of every other device is on: the tail of a pair, the source rail of a
-mirror, the bottom plate of a capacitor array. The other devices join into
-groups through any other shared net, which makes a resistor's series strips
-one group. MOS devices weigh by W, capacitors and resistors by W times L. A
+mirror, the bottom plate of a capacitor array. When all those devices are in
+parallel, as in a one-capacitor array or the fingers of one transistor, both
+of their nets qualify. The common net is then the bottom plate of the
+capacitors, or the MOS terminal that sits on the bulk of every finger, since
+Magic names drain and source by position. Parallel resistors, fingers with
+neither net on their bulk, and capacitors that disagree on their bottom plate
+have no common net, and their dummies must sit on a supply. The other
+devices join into groups through any other shared net, which makes a
+resistor's series strips one group. MOS devices weigh by W, capacitors and resistors by W times L. A
 row is the set of devices whose boxes span the same y. A record that is missing, empty or
 has a line the checker can't parse fails with its own message, which holds
 none of the three failure texts.
