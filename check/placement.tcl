@@ -6,9 +6,10 @@ namespace eval placement {
     variable supplies {vdd vss}
 }
 
-# A plain decimal number; Tcl would also take nan, inf and hex
+# A plain decimal number. Tcl would also take nan, inf and hex, and would read
+# a whole number with a leading zero, such as 010, as octal.
 proc placement::decimal {value} {
-    return [regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $value]
+    return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
 # READING

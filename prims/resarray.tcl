@@ -30,6 +30,7 @@ proc lp::resarray {name args} {
     if {$L < 1000 || $L > 100000} {
         fail $who "-length ${-length} is outside the strip range 1 to 100 um"
     }
+    check_list $who -units ${-units}
     if {[llength ${-units}] < 2} {
         fail $who "-units {${-units}} names fewer than two resistors"
     }

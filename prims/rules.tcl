@@ -66,9 +66,10 @@ proc lp::u {nm} {
 }
 
 
-# A plain decimal number; Tcl would also take nan, inf and hex
+# A plain decimal number. Tcl would also take nan, inf and hex, and would read
+# a whole number with a leading zero, such as 010, as octal.
 proc lp::decimal {value} {
-    return [regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $value]
+    return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
 # INPUT CHECKS
@@ -139,9 +140,19 @@ proc lp::check_range {who option devname kind nm} {
     }
 }
 
+# A count in plain decimal digits. Tcl's own integer test takes hex, 0o and
+# 0b forms, signs and spaces, and reads 010 as octal 8.
 proc lp::check_count {who option value} {
-    if {![string is integer -strict $value] || $value < 1} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
         fail $who "$option $value is not a whole number of at least 1"
+    }
+    return $value
+}
+
+# A value that Tcl must read as a list, such as a list of counts
+proc lp::check_list {who option value} {
+    if {[catch {llength $value}]} {
+        fail $who "$option {$value} is not a list"
     }
     return $value
 }

@@ -33,6 +33,21 @@ test size-nan {a W that Tcl would read as not a number} {
 test size-hex {a W written in hex} {
     refusal lp::pair lp_test -w 0x2
 } {lp::pair: -w 0x2 is not a number}
+test size-octal {a W with a leading zero, which Tcl reads as octal 8} {
+    refusal lp::pair lp_test -w 010
+} {lp::pair: -w 010 is not a number}
+test size-leading-zero {a W of 08, no octal number} {
+    refusal lp::pair lp_test -w 08
+} {lp::pair: -w 08 is not a number}
+test size-zero-point {a W below 1 um written with its zero} {
+    refusal lp::pair lp_test -w 0.5
+} none
+test size-other-digit {a W in digits of another script} {
+    refusal lp::mirror lp_test -w "\u0662"
+} "lp::mirror: -w \u0662 is not a number"
+test size-mim-octal {a MiM unit size with a leading zero} {
+    refusal lp::mimarray lp_test -size 010
+} {lp::mimarray: -size 010 is not a number}
 test grid-below {W one nanometre under a grid point} {
     refusal lp::pair lp_test -w 1.999
 } {lp::pair: -w 1.999 is off the 5 nm grid}
@@ -112,6 +127,52 @@ test mirror-one-odd {1:2 leaves one odd group} {
 test mirror-two-outputs {1:2:4 with two outputs} {
     refusal lp::mirror lp_test -units 2 -ratio {1 2}
 } none
+
+# COUNT FORMS
+# A count is plain decimal digits; each form below would reach the generator
+# as a number through Tcl's own integer test
+foreach {name value} {
+    hex 0x8 octal 010 leading-zero 08 octal-prefix 0o10 binary 0b1000
+    plus +8 minus -8 space-before { 8} space-after {8 } exponent 8e0
+    point 8.0 empty {}
+} {
+    test count-$name "a finger count of $value refused" [list refusal lp::pair lp_test -fingers $value] \
+        "lp::pair: -fingers $value is not a whole number of at least 1"
+}
+test count-other-digit {a count in digits of another script} {
+    refusal lp::pair lp_test -fingers "\u0668"
+} "lp::pair: -fingers \u0668 is not a whole number of at least 1"
+test count-eight {-fingers 8 still draws a one-row pair} {
+    refusal lp::pair lp_test -fingers 8
+} none
+test count-mirror-units {mirror -units in hex} {
+    refusal lp::mirror lp_test -units 0x2
+} {lp::mirror: -units 0x2 is not a whole number of at least 1}
+test count-mirror-ratio {mirror -ratio with a leading zero} {
+    refusal lp::mirror lp_test -ratio {1 03}
+} {lp::mirror: -ratio 03 is not a whole number of at least 1}
+test count-mim-nx {MiM -nx in hex} {
+    refusal lp::mimarray lp_test -nx 0x2
+} {lp::mimarray: -nx 0x2 is not a whole number of at least 1}
+test count-mim-ny {MiM -ny with a leading zero} {
+    refusal lp::mimarray lp_test -ny 02
+} {lp::mimarray: -ny 02 is not a whole number of at least 1}
+test count-mim-ratio {MiM -ratio with a sign} {
+    refusal lp::mimarray lp_test -nx 4 -ny 2 -ratio {1 +3}
+} {lp::mimarray: -ratio +3 is not a whole number of at least 1}
+test count-mim-plain {MiM counts in plain digits still draw} {
+    refusal lp::mimarray lp_test -nx 2 -ny 2 -size 2 -ratio 1 -dummies 0
+} none
+test count-res-units {resistor -units in octal} {
+    refusal lp::resarray lp_test -units {2 010}
+} {lp::resarray: -units 010 is not a whole number of at least 1}
+test count-res-garbled {resistor -units that Tcl can't read as a list} {
+    refusal lp::resarray lp_test -units "\{2 4"
+} "lp::resarray: -units {\{2 4} is not a list"
+foreach {name value} {hex 0x1 leading-zero 01 word true space { 1} point 1.0} {
+    test flag-dummies-$name "MiM dummies flag of $value refused" \
+        [list refusal lp::mimarray lp_test -dummies $value] "lp::mimarray: -dummies $value is not 0 or 1"
+}
 
 # NAMES
 test style-unknown {a style that does not exist} {

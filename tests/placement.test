@@ -345,6 +345,7 @@ foreach {name line text} {
     no-width {device m1 pfet_01v8_lvt gate {0 0 1 2} w 0 l 1 d a g b s c b d} {has a device of no size}
     ring-empty {ring ptap {}} {has a ring with no rectangle}
     ring-type {ring pwell {{0 0 1 1}}} {not understood}
+    box-octal {device m1 pfet_01v8_lvt gate {0 0 010 2} w 2 l 1 d a g b s c b d} {010 is not a number}
 } {
     test record-$name "a record line that fails: $text" -body [list apply {{name line} {
         set path $lp::build/cases/$name.rec

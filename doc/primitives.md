@@ -163,7 +163,10 @@ none of the three failure texts.
 ## Input checks
 
 Each generator checks its inputs before it draws and stops with an error that
-names the parameter. A size must be a positive number on the 5 nm grid. L and
+names the parameter. A size must be a positive number in plain decimal, on
+the 5 nm grid. A count (fingers, units, ratio terms, array sides) must be
+plain decimal digits of at least 1, with no sign, space, base prefix or
+leading zero, because Tcl would read 0x8 as 8 and 010 as octal 8. L and
 W must lie within the kit's continuous model bins.
 
 | device | L (um) | W per finger (um) |
