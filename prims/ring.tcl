@@ -21,7 +21,7 @@ proc lp::ring {name args} {
     if {![dict exists $ringtype ${-type}]} {
         fail $who "-type ${-type} is not one of [dict keys $ringtype]"
     }
-    if {[llength ${-box}] != 4} {
+    if {[catch {llength ${-box}} count] || $count != 4} {
         fail $who "-box {${-box}} is not four numbers x0 y0 x1 y1"
     }
     set box {}
@@ -29,6 +29,16 @@ proc lp::ring {name args} {
         lappend box [check_coordinate $who "-box $corner" $value]
     }
     lassign $box x0 y0 x1 y1
+    set inverted {}
+    if {$x1 < $x0} {
+        lappend inverted "x1 below x0"
+    }
+    if {$y1 < $y0} {
+        lappend inverted "y1 below y0"
+    }
+    if {[llength $inverted]} {
+        fail $who "-box {${-box}} is inverted, with [join $inverted { and }]"
+    }
     set space [r diff/tap.3]
     if {$x1 - $x0 < $space || $y1 - $y0 < $space} {
         fail $who "-box {${-box}} is under [expr {$space / 1000.0}] um across, the tap's own spacing"
@@ -37,7 +47,7 @@ proc lp::ring {name args} {
     if {$net eq ""} {
         set net [expr {${-type} eq "ptap" ? "vss" : "vdd"}]
     }
-    check_name $who $net
+    check_net $who -net $net
 
     cell $name {
         set top [lindex [dict get [loop ${-type} $net $box] tracks] 0]

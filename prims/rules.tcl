@@ -94,6 +94,12 @@ proc lp::check_name {who name} {
     }
 }
 
+proc lp::check_net {who option name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        fail $who "$option '$name' is not a net name, a letter followed by letters, digits and underscores"
+    }
+}
+
 proc lp::check_device {who name} {
     variable device
     if {![info exists device($name)]} {

@@ -37,13 +37,43 @@ test ring-low {a box one grid step under 0.27 um high} {
 } {lp::ring: -box {0 0 5 0.265} is under 0.27 um across, the tap's own spacing}
 test ring-inverted {a box given right to left} {
     refusal lp::ring lp_test_ring -box {10 0 0 5}
-} {lp::ring: -box {10 0 0 5} is under 0.27 um across, the tap's own spacing}
+} {lp::ring: -box {10 0 0 5} is inverted, with x1 below x0}
+test ring-inverted-y {a box given top to bottom} {
+    refusal lp::ring lp_test_ring -box {0 5 10 0}
+} {lp::ring: -box {0 5 10 0} is inverted, with y1 below y0}
+test ring-inverted-both {a box given upper right corner first} {
+    refusal lp::ring lp_test_ring -box {5 5 0 0}
+} {lp::ring: -box {5 5 0 0} is inverted, with x1 below x0 and y1 below y0}
+test ring-inverted-step {a box one grid step inverted} {
+    refusal lp::ring lp_test_ring -box {0 0 10 -0.005}
+} {lp::ring: -box {0 0 10 -0.005} is inverted, with y1 below y0}
+test ring-flat {a box of no width is too small, not inverted} {
+    refusal lp::ring lp_test_ring -box {3 0 3 5}
+} {lp::ring: -box {3 0 3 5} is under 0.27 um across, the tap's own spacing}
 test ring-smallest {a box of 0.27 um square} {
     refusal lp::ring lp_test_ring -box {0 0 0.27 0.27}
 } none
+test ring-narrowest {a box 0.27 um wide and 5 um high} {
+    refusal lp::ring lp_test_ring -type nwell -box {0 0 0.27 5}
+} none
+test ring-box-garbled {a box that Tcl can't read as a list} {
+    refusal lp::ring lp_test_ring -box "\{0 0 10 5"
+} "lp::ring: -box {\{0 0 10 5} is not four numbers x0 y0 x1 y1"
+test ring-box-octal {a corner with a leading zero, which Tcl reads as octal} {
+    refusal lp::ring lp_test_ring -box {010 0 20 5}
+} {lp::ring: -box x0 010 is not a number}
 test ring-net {a net name Magic would not keep} {
     refusal lp::ring lp_test_ring -net {v ss}
-} {lp::ring: cell name 'v ss' is not a letter followed by letters, digits and underscores}
+} {lp::ring: -net 'v ss' is not a net name, a letter followed by letters, digits and underscores}
+test ring-net-bang {a net name with a global mark} {
+    refusal lp::ring lp_test_ring -net VDD!
+} {lp::ring: -net 'VDD!' is not a net name, a letter followed by letters, digits and underscores}
+test ring-net-upper {a net name in capitals} {
+    refusal lp::ring lp_test_ring -type nwell -net VDD
+} none
+test ring-name {a cell name keeps its own message} {
+    refusal lp::ring lp_test!
+} {lp::ring: cell name 'lp_test!' is not a letter followed by letters, digits and underscores}
 test ring-kit {a made-up kit} {
     refusal lp::ring lp_test_ring -kit nokit
 } {lp::ring: -kit nokit is not a kit lieprim draws for (only sky130)}

@@ -31,8 +31,10 @@ The ring is a closed loop of tap diffusion 0.41 um wide outside the box, with
 contact and mcon strips, local interconnect and a metal1 strap. The strips of
 the left and right sides stop a cut spacing short of the top and bottom ones.
 An n-well ring has its own well, at least 0.84 um wide under the loop. A hole
-in that well narrower than the 1.27 um well spacing is filled. The box must be
-at least 0.27 um across, the tap's own spacing. The net defaults to vss for a
+in that well narrower than the 1.27 um well spacing is filled. The box is
+given lower left corner first, and one with x1 below x0 or y1 below y0 is
+refused as inverted. It must be at least 0.27 um across, the tap's own
+spacing. The net defaults to vss for a
 p-tap ring and vdd for an n-well ring, and is the cell's one port, labelled on
 the metal1 strap.
 
