@@ -83,6 +83,8 @@ point-symmetrically about the centre and each capacitor takes whole pairs,
 spread over the order of distance from the centre, so every centroid is the
 centre of the array. An odd capacitor takes the centre unit of an odd array,
 and any other odd count is refused. `-dummies 1` adds a ring of dummy units.
+The placement checker wants every row to end in dummies, so an array drawn
+with `-dummies 0` fails the check with "dummy missing".
 
 All units share one metal3 bottom plate. Each unit's top contacts fill the
 unit 0.3 um inside its edge, under a metal4 plate. A metal4 stub drops from
