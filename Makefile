@@ -1,6 +1,6 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PRIMS = $(wildcard prims/*.tcl)
-SAMPLES = lp_pair_abba lp_pair_centroid lp_mirror_1to4 lp_ring_ptap lp_ring_nwell lp_mim_1to3 lp_res_2and4
+SAMPLES = lp_pair_abba lp_pair_centroid lp_mirror_1to4 lp_mirror_rows3 lp_ring_ptap lp_ring_nwell lp_mim_1to3 lp_res_2and4
 
 all: check hand signoff
 

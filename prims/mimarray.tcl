@@ -49,7 +49,7 @@ proc lp::mimarray {name args} {
     }
 
     # PLACEMENT
-    set grid [mimplace $nx $ny $counts]
+    set grid [centroidgrid $nx $ny $counts]
     if {${-dummies}} {
         set framed {}
         set blank [lrepeat [expr {$nx + 2}] dummy]
@@ -69,45 +69,6 @@ proc lp::mimarray {name args} {
         views $who $name $ports $lines
     }
     return $name
-}
-
-# Rows of cell entries (0 or 1 for a capacitor, or dummy), bottom row first.
-# Units pair off point-symmetrically about the centre and each capacitor
-# takes whole pairs, spread over the distance order; an odd capacitor takes
-# the centre unit of an odd array.
-proc lp::mimplace {nx ny counts} {
-    set pairs {}
-    for {set j 0} {$j < $ny} {incr j} {
-        for {set i 0} {$i < $nx} {incr i} {
-            set k [expr {$j * $nx + $i}]
-            set mirror [expr {$nx * $ny - 1 - $k}]
-            if {$k < $mirror} {
-                set d [expr {($i - ($nx - 1) / 2.0) ** 2 + ($j - ($ny - 1) / 2.0) ** 2}]
-                lappend pairs [list $d $k $mirror]
-            } elseif {$k == $mirror} {
-                set centre $k
-            }
-        }
-    }
-    set pairs [lsort -real -index 0 $pairs]
-    set order [centroid [lmap c $counts {expr {2 * ($c / 2)}}]]
-    set half [lrange $order 0 [expr {[llength $pairs] - 1}]]
-    set cells [lrepeat [expr {$nx * $ny}] {}]
-    foreach pair $pairs group $half {
-        lassign $pair - a b
-        lset cells $a $group
-        lset cells $b $group
-    }
-    foreach c $counts k [range [llength $counts]] {
-        if {$c % 2} {
-            lset cells $centre $k
-        }
-    }
-    set rows {}
-    for {set j 0} {$j < $ny} {incr j} {
-        lappend rows [lrange $cells [expr {$j * $nx}] [expr {$j * $nx + $nx - 1}]]
-    }
-    return $rows
 }
 
 # Paint the array; returns the subcircuit lines, one a unit

@@ -2,12 +2,15 @@
 # around its drain with the source on both outer columns. The reference has
 # -units units and output k has k's ratio times as many; the units sit in a
 # palindromic order, so every group's centroid is the row's centre. All gates
-# share the top strap, which the bus joins to the reference drain.
+# share the top strap, which the bus joins to the reference drain. With
+# -rows the units fold into rows in 2-D common centroid, each unit paired with
+# its reflection through the array's centre. Every row carries the same rails
+# and its own end dummies, so the rows stack at one pitch inside one ring.
 
 proc lp::mirror {name args} {
     set who lp::mirror
     set o [options $who {
-        -device nfet_01v8_lvt -w 2 -l 2 -units 1 -ratio 4 -kit sky130
+        -device nfet_01v8_lvt -w 2 -l 2 -units 1 -ratio 4 -rows 1 -kit sky130
     } $args]
     dict with o {}
 
@@ -27,12 +30,27 @@ proc lp::mirror {name args} {
     foreach n ${-ratio} {
         lappend counts [expr {$units * [check_count $who -ratio $n]}]
     }
+    set rows [check_count $who -rows ${-rows}]
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total % $rows} {
+        fail $who "-rows $rows does not divide the $total units of -units $units -ratio {${-ratio}}"
+    }
     set odd 0
     foreach c $counts {
         incr odd [expr {$c % 2}]
     }
-    if {$odd > 1} {
+    if {$rows == 1 && $odd > 1} {
         fail $who "-units $units -ratio {${-ratio}}: $odd groups have an odd unit count, and a one-row common centroid takes at most one"
+    }
+    if {$rows > 1 && $odd > $total % 2} {
+        fail $who "-units $units -ratio {${-ratio}} -rows $rows: $odd groups have an odd unit count, and a common centroid over rows takes one only in the centre unit of an odd total"
+    }
+
+    # UNIT ORDER
+    if {$rows == 1} {
+        set grid [list [centroid $counts]]
+    } else {
+        set grid [centroidgrid [expr {$total / $rows}] $rows $counts]
     }
 
     # NETS
@@ -52,24 +70,32 @@ proc lp::mirror {name args} {
 
     variable trackspace
     cell $name {
-        set fingers [list [list dummy $source]]
-        set sd [list $source $source]
-        foreach group [centroid $counts] {
-            set label [expr {$group ? [lindex $drains $group] : "ref"}]
-            lappend fingers [list $label in] [list $label in]
-            lappend sd [lindex $drains $group] $source
-        }
-        lappend fingers [list dummy $source]
-        lappend sd $source
-        set row [row -device ${-device} -w $W -l $L -fingers $fingers -sd $sd \
-            -topgate in -bottomgate {} -top [list in $source] -bottom $outputs]
+        set tracks {}
+        set boxes {}
         set lines {}
         set count {}
-        foreach d [dict get $row devices] {
-            lappend lines [instance $d $source $source count]
+        set y 0
+        foreach order $grid {
+            set fingers [list [list dummy $source]]
+            set sd [list $source $source]
+            foreach group $order {
+                set label [expr {$group ? [lindex $drains $group] : "ref"}]
+                lappend fingers [list $label in] [list $label in]
+                lappend sd [lindex $drains $group] $source
+            }
+            lappend fingers [list dummy $source]
+            lappend sd $source
+            set row [row -device ${-device} -w $W -l $L -fingers $fingers -sd $sd \
+                -topgate in -bottomgate {} -top [list in $source] -bottom $outputs -origin [list 0 $y]]
+            lappend tracks {*}[dict get $row tracks]
+            lappend boxes [dict get $row box] [dict get $row diff]
+            foreach d [dict get $row devices] {
+                lappend lines [instance $d $source $source count]
+            }
+            lassign [dict get $row box] x0 y0 x1 y1
+            set y [expr {$y + $y1 - $y0 + $trackspace}]
         }
-        finish $who $name ${-device} $W $L [list [dict get $row box] [dict get $row diff]] \
-            [dict get $row tracks] $source $ports $lines
+        finish $who $name ${-device} $W $L $boxes $tracks $source $ports $lines
     }
     return $name
 }

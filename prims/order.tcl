@@ -29,3 +29,42 @@ proc lp::centroid {counts} {
     }
     return [concat $left $middle [lreverse $left]]
 }
+
+# Rows of group indices on an nx by ny array, bottom row first. Units pair
+# off point-symmetrically about the centre and each group takes whole pairs,
+# spread over the distance order, so every group's centroid is the centre.
+# An odd group takes the centre unit of an odd array.
+proc lp::centroidgrid {nx ny counts} {
+    set pairs {}
+    for {set j 0} {$j < $ny} {incr j} {
+        for {set i 0} {$i < $nx} {incr i} {
+            set k [expr {$j * $nx + $i}]
+            set partner [expr {$nx * $ny - 1 - $k}]
+            if {$k < $partner} {
+                set d [expr {($i - ($nx - 1) / 2.0) ** 2 + ($j - ($ny - 1) / 2.0) ** 2}]
+                lappend pairs [list $d $k $partner]
+            } elseif {$k == $partner} {
+                set centre $k
+            }
+        }
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set order [centroid [lmap c $counts {expr {2 * ($c / 2)}}]]
+    set half [lrange $order 0 [expr {[llength $pairs] - 1}]]
+    set cells [lrepeat [expr {$nx * $ny}] {}]
+    foreach pair $pairs group $half {
+        lassign $pair - a b
+        lset cells $a $group
+        lset cells $b $group
+    }
+    foreach c $counts k [range [llength $counts]] {
+        if {$c % 2} {
+            lset cells $centre $k
+        }
+    }
+    set rows {}
+    for {set j 0} {$j < $ny} {incr j} {
+        lappend rows [lrange $cells [expr {$j * $nx}] [expr {$j * $nx + $nx - 1}]]
+    }
+    return $rows
+}

@@ -139,8 +139,10 @@ proc lp::check_range {who option devname kind nm} {
     }
 }
 
+# Decimal digits alone, because Tcl's integer test also takes hex, octal
+# with a leading zero and surrounding spaces
 proc lp::check_count {who option value} {
-    if {![string is integer -strict $value] || $value < 1} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
         fail $who "$option $value is not a whole number of at least 1"
     }
     return $value

@@ -51,7 +51,7 @@ test mim-kit {a made-up kit} {
     refusal lp::mimarray lp_test_mim -kit nokit
 } {lp::mimarray: -kit nokit is not a kit lieprim draws for (only sky130)}
 test mim-order {1:3 on 4 by 2: capacitor 1 takes the centre pair} {
-    lp::mimplace 4 2 {2 6}
+    lp::centroidgrid 4 2 {2 6}
 } {{1 1 0 1} {1 0 1 1}}
 
 # RESISTOR ARRAY INPUTS

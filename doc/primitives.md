@@ -57,12 +57,39 @@ outer columns. `-fingers` is the count a side and must be a multiple of 4.
 
 ## Ratioed mirror
 
-    lp::mirror NAME -device nfet_01v8_lvt -w 2 -l 2 -units 1 -ratio {4}
+    lp::mirror NAME -device nfet_01v8_lvt -w 2 -l 2 -units 1 -ratio {4} -rows 1
 
 The reference has `-units` units of two fingers and output k has `-units`
 times its ratio. The units sit in a palindromic order, so every group's
 centroid is the row's centre. At most one group may have an odd unit count,
 which takes the middle. A 1:4 mirror is `out out ref out out`.
+
+`-rows N` folds the units into N rows of equal length in 2-D common centroid,
+for a ratio too long for one row. The units pair off point-symmetrically, row
+r and column c with row N-1-r and column C-1-c, and each group takes whole
+pairs in the order of distance from the centre, as in the MiM array
+(`lp::centroidgrid` in `prims/order.tcl`). An odd group takes the centre unit,
+so every group's centroid is the array's centre in x and in y. A 1:2:6 mirror
+on 3 rows is `out2 out2 out2` over `out1 ref out1` over `out2 out2 out2`.
+Every row has its own end dummies and the same rails, so the rows stack at
+one pitch, and one ring and one port bus enclose them all. `-rows 1`, the
+default, draws the one-row order above.
+
+We refuse, before drawing:
+
+- a row count that is not a whole number of at least 1 written in decimal
+  digits (2.5, x, 0x2 and 010 are refused),
+- a row count that does not divide the total unit count,
+- for two rows or more, more than one group with an odd unit count, or an
+  odd group when the total is even. The second can't arise, because an even
+  total has an even number of odd groups.
+
+The ring is the only tap, and Magic's latch-up rules want all n-diffusion
+within 15 um of a p-tap (LU.2) and all p-diffusion within 15 um of an n-tap
+(LU.3). A PMOS trial of 48 units of W 5.25 um and L 4 um passes lvs on 4, 6
+and 8 rows, but its inner rows (2 of 4, 4 of 6, 6 of 8) fail LU.3 in the
+columns more than 15 um from the ring's sides. An array of that size needs
+tap strips between its rows.
 
 | port | net |
 |---|---|
@@ -180,6 +207,7 @@ the generators.
 | lp_pair_abba | pfet_01v8_lvt, abba, 4 fingers a side, W 2 um, L 1 um, n-well ring on tail | 124.72 |
 | lp_pair_centroid | pfet_01v8_lvt, centroid, 4 fingers a side, W 2 um, L 1 um, n-well ring on tail | 158.23 |
 | lp_mirror_1to4 | nfet_01v8_lvt, 1:4, W 2 um, L 2 um, p-tap ring on vss | 209.44 |
+| lp_mirror_rows3 | pfet_01v8_lvt, 1:2:6 on 3 rows, W 2 um, L 1 um, n-well ring on vdd | 286.25 |
 | lp_ring_ptap | p-tap ring on vss around a 10 by 5 um box | 67.195 |
 | lp_ring_nwell | n-well ring on vdd around a 10 by 5 um box | 70.312 |
 | lp_mim_1to3 | 4 by 2 units of 10 um, 1:3, with a dummy ring | 4430.9 |
