@@ -169,6 +169,12 @@ test count-res-units {resistor -units in octal} {
 test count-res-garbled {resistor -units that Tcl can't read as a list} {
     refusal lp::resarray lp_test -units "\{2 4"
 } "lp::resarray: -units {\{2 4} is not a list"
+test count-mirror-garbled {mirror -ratio that Tcl can't read as a list} {
+    refusal lp::mirror lp_test -ratio "\{1 4"
+} "lp::mirror: -ratio {\{1 4} is not a list"
+test count-mim-garbled {MiM -ratio that Tcl can't read as a list} {
+    refusal lp::mimarray lp_test -ratio "\{1 3"
+} "lp::mimarray: -ratio {\{1 3} is not a list"
 foreach {name value} {hex 0x1 leading-zero 01 word true space { 1} point 1.0} {
     test flag-dummies-$name "MiM dummies flag of $value refused" \
         [list refusal lp::mimarray lp_test -dummies $value] "lp::mimarray: -dummies $value is not 0 or 1"
