@@ -18,13 +18,21 @@ proc bench {name} {
     return [join [lrange [split $text \n] 1 end] \n]
 }
 
-# A row's figures as signoff sim prints them on the schematic at one corner
-proc signoffsim {bench corner} {
-    set output [exec signoff sim signoff/ota.toml $bench --schematic --corner $corner 2>@1]
-    if {![regexp -line "^$bench $corner cload=10p(?: mismatch)?: (.*)$" $output -> figures]} {
+# A bench's figures as signoff sim prints them on the schematic at one corner
+proc signoffsim {bench corner args} {
+    set output [exec signoff sim signoff/ota.toml $bench --schematic --corner $corner {*}$args 2>@1]
+    if {![regexp -line "^$bench ${corner}(?: cload=10p)?(?: mismatch)?: (.*)$" $output -> figures]} {
         error "signoff sim printed no line for $bench at $corner: $output"
     }
     return $figures
+}
+
+# One figure out of a line that signoffsim returns
+proc simfigure {figures name} {
+    if {![regexp "(?:^|, )$name=(\\S+?)(?:,|$)" $figures -> value] || ![hand::decimal $value]} {
+        error "no figure $name in: $figures"
+    }
+    return $value
 }
 
 set root [file join $lp::build ota]
@@ -65,26 +73,6 @@ print gain_db ugf_mhz
 .end
 }
 
-# A 10 mV step into the follower; overshoot over the step
-set step {
-xdut inp out out vcm vdd 0 ota
-vdd vdd 0 {vdd}
-cl out 0 {cload}
-rbias quiet vcm 1meg
-cbias quiet 0 1u
-vin inp quiet dc 0 pulse(0 10m 20u 1n 1n 1 2)
-.options reltol=1e-5
-.control
-set num_threads=1
-tran 2n 40u
-let v0 = v(out)[0]
-let settled = v(out)[length(v(out))-1]
-let overshoot = (vecmax(v(out)) - settled)/(settled - v0)
-print overshoot
-.endc
-.end
-}
-
 test loop-against-openloop {gain and UGF from the loop probe agree with the open loop at tt} -body {
     set outputs [hand::simulate $root [list \
         [list loop [otadeck loop tt 27 1.2 [bench loop]]] \
@@ -112,12 +100,14 @@ test margin-hand {a 4.3 % overshoot is a 65.5 degree margin} {
     format %.1f [marginfromovershoot 0.0432]
 } 65.5
 
-test pm-against-step {the probe's phase margin agrees within 5 degrees with the step's overshoot at tt} -body {
-    set outputs [hand::simulate $root [list [list step [otadeck step tt 27 1.2 $step]]]]
-    set overshoot [hand::figure [dict get $outputs step] overshoot]
+# At fs_hot_1v32, the corner with the least margin, where the step still
+# overshoots by a measurable amount
+test pm-against-step {the probe's phase margin agrees within 5 degrees with the step bench's overshoot} -body {
+    set corner fs_hot_1v32
+    set overshoot [expr {[simfigure [signoffsim step $corner --samples 0] overshoot_pct] / 100.0}]
+    set probe [simfigure [signoffsim loop $corner --samples 0] pm_deg]
     set estimate [marginfromovershoot $overshoot]
-    set probe [hand::figure [dict get [hand::simulate $root [list [list loop [otadeck loop tt 27 1.2 [bench loop]]]]] loop] pm_deg]
-    puts [format "ota tt: overshoot %.3f %%, second-order margin %.1f deg, loop probe %.1f deg" [expr {$overshoot * 100}] $estimate $probe]
+    puts [format "ota %s: overshoot %.3f %%, second-order margin %.1f deg, loop probe %.1f deg" $corner [expr {$overshoot * 100}] $estimate $probe]
     expr {abs($estimate - $probe) <= 5.0}
 } -result 1
 
@@ -142,8 +132,8 @@ test idd-against-hand {supply current at tt within a factor of 2 of the hand ana
     expr {$simulated / $hand > 0.5 && $simulated / $hand < 2}
 } -result 1
 
-# Pelgrom for the netlist's own sizes: M1 16 fingers of 25 by 2 um, M3 two of
-# 8 by 2 um, with gm3/gm1 from the tt operating point
+# Pelgrom for the netlist's own sizes: M1 16 fingers of 25 by 2 um, M3 four
+# of 2.35 by 2.5 um, with gm3/gm1 from the tt operating point
 test offset-against-pelgrom {offset sigma at tt within a factor of 2 of Pelgrom} -body {
     regexp {sigma ([0-9.]+)\)} [signoffsim offset tt] -> simulated
     set an [handfigure {([0-9.]+) mV um for nfet_01v8_lvt}]
@@ -157,16 +147,41 @@ rbias inp vcm 1meg
 set num_threads=1
 op
 let gm1 = @m.xdut.xm1_1.msky130_fd_pr__pfet_01v8_lvt[gm]*16
-let gm3 = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[gm]*2
+let gm3 = @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[gm]*4
 print gm1 gm3
 .endc
 .end
 }]]]] op]
     set ratio [expr {[hand::figure $output gm3] / [hand::figure $output gm1]}]
-    set pelgrom [expr {sqrt(($ap / sqrt(16 * 25 * 2.0)) ** 2 + ($ratio * $an / sqrt(2 * 8 * 2.0)) ** 2)}]
+    set pelgrom [expr {sqrt(($ap / sqrt(16 * 25 * 2.0)) ** 2 + ($ratio * $an / sqrt(4 * 2.35 * 2.5)) ** 2)}]
     puts [format "ota tt: offset sigma %.3f mV simulated, %.3f mV by Pelgrom" $simulated $pelgrom]
     expr {$simulated / $pelgrom > 0.5 && $simulated / $pelgrom < 2}
 } -result 1
+
+# VCM CARRIES SUPPLY RIPPLE
+# The follower with its input on the vcm pin, as a sensor biased from vcm
+# sees it. The second figure is the ripple on the vcm pin itself, which the
+# follower passes at unity gain, so the two agree where the ripple comes in
+# through vcm.
+test vcm-ripple {1 kHz ripple on vdd reaches the output through vcm, above -60 dB, at tt} -body {
+    set output [dict get [hand::simulate $root [list [list ripple [otadeck ripple tt 27 1.2 {
+xdut vcm out out vcm vdd 0 ota
+vdd vdd 0 dc {vdd} ac 1
+cl out 0 {cload}
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let out_db = db(v(out))
+let vcm_db = db(v(vcm))
+print out_db vcm_db
+.endc
+.end
+}]]]] ripple]
+    set out [hand::figure $output out_db]
+    set vcm [hand::figure $output vcm_db]
+    puts [format "ota tt: 1 kHz ripple from vdd %.1f dB at out, %.1f dB on the vcm pin" $out $vcm]
+    list [expr {abs($out - $vcm) <= 2.0}] [expr {$out > -60}]
+} -result {1 1}
 
 # START-UP BRANCH CUT
 test startup-cut {without its start-up branch the bias stays dead at ss_cold} -body {

@@ -28,20 +28,52 @@ netlist, and the end dummies that the primitives draw are in it too.
 | device | role | size |
 |---|---|---|
 | M1, M2 | PMOS input pair on the tail, in its own well | 16 fingers of 25 um a side |
-| M3, M4 | NMOS mirror load | 2 fingers of 8 um each |
-| M5 | PMOS tail source | 4 fingers of 21 by 4 um |
-| M6 | NMOS second stage | 8 fingers of 17.25 um |
-| M7 | PMOS output source | 17 fingers of 21 by 4 um |
-| M8 | PMOS diode of the reference, gate vbp | 1 finger of 21 by 4 um |
-| Cc | Miller capacitor, cap_mim_m3_1, bottom plates on out | 6 units of 16.5 um, 3.33 pF |
-| Rz | nulling resistor, res_high_po_0p35 | 2 units of 12.5 um, 26.8 kohm |
-| MN1, MN2 | reference NMOS, 1 to 8 | 10 um fingers |
-| Rref | reference resistor, res_high_po_0p35 | 5 units of 12.5 um, 67 kohm |
-| msu1, msu2, msu3 | start-up branch | 0.42 by 20 um, 4 by 1 um, 4 by 1 um |
+| M3, M4 | NMOS mirror load | 4 fingers of 2.35 by 2.5 um a side |
+| M6 | NMOS second stage | 4 fingers of 12 um |
+| M8, M5, M7 | PMOS mirror: reference diode, tail, output source | 2, 10 and 32 units of two fingers of 5.25 by 4 um |
+| Cc | Miller capacitor, cap_mim_m3_1, bottom plates on out | 4 units of 17.5 um, 2.49 pF |
+| Rz | nulling resistor, res_high_po_0p35 | 2 units of l = 7.9 um, 17.6 kohm |
+| MN1, MN2 | reference NMOS, 1 to 8 | 2 fingers of 5 um, 8 fingers of 10 um |
+| MP2 | reference's second PMOS branch, in the PMOS mirror | 2 units |
+| Rref | reference resistor, res_high_po_0p35 | 8 units of l = 7.9 um, 70.6 kohm |
+| msu1, msu2, msu3 | start-up branch | 4 of 0.42 by 20 um, 2 of 2 by 1 um, 2 of 2 by 1 um |
 | mr3, mro, mr1, mra, mrs | vcm replica | see the netlist |
 
-The reference sets 1.1 uA in M8 at tt, so I5 is 4.4 uA and I7 18.7 uA. Rz
-and Rref are units of one resistor, so Rz gm6 holds over process.
+The reference sets 1.08 uA in M8 at tt, so I5 is 5.4 uA and I6 17.5 uA
+(operating point of the supply bench's circuit). Rz and Rref are units of one
+resistor, so Rz gm6 holds over process. The resistor values are ngspice
+operating points of one unit at tt: 8.82 kohm for l = 7.9 um, and one MiM
+unit of 17.5 um gives 0.623 pF at 1 MHz.
+
+## Netlist for the primitives
+
+The resistor and capacitor blocks will hold exactly the units that the
+netlist names, so the netlist now holds finger counts that the primitives
+place. A mirror unit is two fingers around a drain with the source on both
+outer columns, a row of one device is made of such units too, so every row
+ends on a source with a dummy tied to it, and a mirror row places at most one
+group with an odd unit count.
+
+| change | reason |
+|---|---|
+| PMOS mirror from 24 fingers of 21 um (M8 1, M5 4, M7 17, MP2 1, mra 1) to 48 units of two fingers of 5.25 um (M8 2, M5 10, M7 32, MP2 2, mra 2) | four groups of one finger each had an odd count; in units of half width every group is even, and `lp::mirror -units 2 -ratio {5 16 1 1} -rows 8` folds the 96 fingers into eight rows of six units, 66 um wide, where one row would be 426 um; its inner rows still need n-tap strips for the latch-up rule LU.3 (doc/primitives.md) |
+| 16 PMOS mirror dummies, from 2 | two per row of the eight rows |
+| pair dummies from 2 to 4 | the pair is drawn by `lp::pair -style centroid`, two rows of 8 units, each row with its own dummies |
+| M3, M4 from 2 fingers of 8 um to 4 of 2.35 by 2.5 um a side | `lp::mirror -units 2 -ratio 1` places a 1:1 mirror in ABBA only with two units a side; the size follows M6 (below) |
+| MN1 from 1 finger of 10 um to 2 of 5 um, with 2 dummies | a one-finger row ends on its drain, vbn |
+| MN2 on a row of its own, dummies on ns | its source is ns, which no other NMOS shares; the old reference dummies on vss are gone |
+| mr3, mr1, mrs, msu2, msu3 from one finger to two of half width, each row with 2 dummies | as MN1 |
+| msu1 from one 0.42 by 20 um device to two series pairs of them in parallel, with 2 dummies | a single finger ends on su; the width is at the model's minimum, so two fingers in parallel would double the always-on current, and the start-up node then stayed at 0.78 V at ff_hot_1v32 with msu2 half on (a probe outside CI, ngspice operating point); the series pairs keep the original strength |
+| mro keeps 4 fingers of 10 um | its row ends on its source ra at both sides, and its dummies sit on ra |
+| Rref from 5 units of 13.4 kohm to 8 units of 8.8 kohm, with Rz in the same array | Rz of two units needs an even count beside it or one odd group only; 8 and 2 are both even, and 70.6 kohm keeps the supply current of the earlier netlist (26.4 against 26.35 uA at tt) once the narrower PMOS fingers are counted |
+| Cc from 6 units of 16.5 um to 4 of 17.5 um, 12 dummy units in the ring | the compensation below |
+| M6 from 8 fingers of 17.25 um to 4 of 12 um | the compensation below |
+
+The ota_nmos block therefore holds these rows, each with its two end
+dummies: M3 and M4, M6, MN2, MN1, mr3, mro, mrs, msu3 and msu2. ota_pmos
+holds the eight mirror rows and the msu1 row, and mr1 sits in its own well
+on rb. Rows that share W, L and source net could later be merged to save
+area, which drops their inner dummies from the netlist.
 
 ## Operating point
 
@@ -49,25 +81,92 @@ The input window of the pair runs from VGS3 + VSD1,sat - |VGS1| to
 VDD - VSD5,sat - |VGS1|. It is about 0.4 V wide and moves with the PMOS
 threshold, so no fixed common mode fits every corner. The replica builds vcm
 from VSS as VGS3 plus the drop of an NMOS diode, less |VGS| of a PMOS copy of
-the pair run at a higher density. vcm therefore follows the window's bottom
-edge and carries no supply ripple. The loop and offset benches bias inp
-from the vcm pin through 1 Mohm with 1 uF to ground, as a sensor biased from
-vcm would see it, because the vcm pin is too weak to hold the input against
-the pair's gate capacitance at the loop's UGF. The supply and startup benches
-tie inp to vcm directly, so the input follows vcm as the supply ramps.
+the pair run at a higher density, so vcm follows the window's bottom edge.
 
-The drops across M5 and M1 at vcm, printed by the supply bench in
-`signoff sim signoff/ota.toml supply --schematic`:
+vcm is not free of supply ripple. Its replica draws its current from the
+PMOS mirror, whose VSG moves with VDD, so with the input tied to the vcm pin,
+as a sensor biased from vcm is, 1 kHz ripple on VDD reaches the output at
+-35.0 dB at tt, 1.2 V. The ripple on the vcm pin itself is the same
+-35.0 dB, so nearly all of it comes in through vcm (`tests/ota.test`,
+vcm-ripple, in `make test`). The psrr stretch row asks for 60 dB with the
+input on the vcm pin, so a vcm whose replica current does not follow VDD is
+the lever there.
+
+The loop, offset and step benches bias inp from the vcm pin through 1 Mohm
+with 1 uF to ground, because the vcm pin is too weak to hold the input
+against the pair's gate capacitance at the loop's UGF. The supply and
+startup benches tie inp to vcm directly, so the input follows vcm as the
+supply ramps.
+
+The drops across M5 and M1 at vcm, printed by the supply bench in the
+`signoff run signoff/ota.toml` of the commit that added this note:
 
 | corner | vcm (V) | VSD of M5 (V) | VSD of M1 (V) | supply current (uA) |
 |---|---|---|---|---|
-| tt | 0.432 | 0.408 | 0.341 | 26.4 |
-| ss_cold | 0.358 | 0.176 | 0.400 | 27.2 |
-| ss_hot | 0.407 | 0.347 | 0.299 | 25.7 |
-| ff_hot | 0.479 | 0.445 | 0.243 | 25.0 |
-| ff_hot_1v32 | 0.492 | 0.653 | 0.258 | 35.2 |
-| sf_cold | 0.218 | 0.269 | 0.363 | 22.4 |
-| fs_hot | 0.645 | 0.331 | 0.300 | 29.6 |
+| tt | 0.435 | 0.393 | 0.305 | 26.4 |
+| ss_cold | 0.365 | 0.157 | 0.368 | 27.8 |
+| ss_hot | 0.411 | 0.330 | 0.260 | 25.5 |
+| ff_hot | 0.476 | 0.435 | 0.201 | 24.6 |
+| ff_hot_1v32 | 0.489 | 0.644 | 0.211 | 34.6 |
+| sf_cold | 0.223 | 0.253 | 0.333 | 22.7 |
+| fs_hot | 0.647 | 0.316 | 0.258 | 29.4 |
+| sf_cold_slow | 0.220 | 0.262 | 0.330 | 19.8 |
+| fs_hot_1v32 | 0.660 | 0.531 | 0.270 | 36.2 |
+
+## Compensation
+
+The earlier netlist had Rz of 26.8 kohm with Cc of 3.33 pF. Its
+left-half-plane zero sat near 1.9 MHz, under the UGF, and the loop gain had a
+shelf near 0 dB, so a small change of gain moved the crossover a long way:
+margins above 90 degrees at the cold corners, a UGF that spread from 2.19 to
+3.74 MHz over mismatch at sf_cold_slow, and 53.27 degrees for sample 6 at
+fs_hot_1v32, under the 55 degree pm_mismatch row.
+
+We now follow the procedure. The zero goes onto the second pole, Rz =
+(CL + Cc)/(gm6 Cc), and nothing below the crossover lifts the loop gain. The
+UGF is then gm1/Cc, and its spread over the corners is set by the passives
+(gm1 follows 1/R in a constant-gm reference), about 1.7 times from
+sf_cold_slow to fs_hot_1v32. So the slowest corner sets gm1/Cc, and the phase
+margin at the fastest corner depends on how far the poles beyond the
+crossover lie. The one that limits it is the pole of Rz with the capacitance
+at x2, which is mostly the gate of M6.
+
+The netlist's choices, with the tt figures that `make hand` and an operating
+point of the netlist give:
+
+| quantity | value | reason |
+|---|---|---|
+| Cc | 2.49 pF, 4 units | 0.25 CL, a little over the rule's 0.22 CL, for margin at the fast corners after layout |
+| I5 | 5.4 uA, M5 10 units | gm1 of 52.4 uS holds the UGF at 2.42 MHz at sf_cold_slow; I7 went from 18.7 to 17.5 uA to pay for it |
+| M6 | 4 fingers of 12 um | its gate is 0.47 pF, against 1.27 pF for 8 of 17.25 um, for gm6 of 325 against 408 uS |
+| M3, M4 | 4 fingers of 2.35 by 2.5 um | the same current density as M6 (I6/I4 = S6/S4 = 6.4), so no systematic offset (mean of 40 samples -0.04 mV) |
+| Rz | 17.6 kohm, 2 units | the rule gives 15.3 kohm; two units put the zero 1/(Cc (Rz - 1/gm6)) at 4.4 MHz, just above the second pole gm6 Cc/(C1 CL + Cc (C1 + CL)) at 4.2 MHz, with the gate of M6 alone as C1 |
+
+The pole of Rz with the 0.47 pF of M6's gate alone then lies at 19 MHz at
+tt, near six times the UGF of 3.25 MHz. The figures of the candidates tried on the way,
+from a probe outside CI (`signoff sim CONFIG loop --schematic --corner
+ff_hot_1v32,fs_hot_1v32,sf_cold_slow,ss_hot,sf_cold` on copies of the
+netlist with the change, with 40 samples at each corner; the copies are not
+kept), all with the netlist in units as above:
+
+| candidate | UGF at sf_cold_slow, nominal and least of 40 (MHz) | least nominal margin (deg) | least margin over 40 at 1.32 V, 85 C (deg) | margin at sf_cold_slow (deg) |
+|---|---|---|---|---|
+| earlier compensation, M6 8 of 17.25 um | 3.23, 2.30 | 56.6 | 51.1 | 83.3 |
+| M6 4 of 17.25 um | 2.86, 2.40 | 73.2 | 69.3 | 98.9 |
+| zero on p2: Cc 2.2 pF, Rz 16.8 kohm, I5 4.4 uA | 2.27, 2.04 | 62.7 | 61.7 | 78.6 |
+| as above with I5 5.5 uA, I7 17.6 uA, M3 and M4 at M6's density | 2.76, 2.46 | 58.8 | 57.9 | 75.3 |
+| as above with M6 4 of 12 um | 2.71, 2.43 | 61.2 | 60.2 | 77.2 |
+| as above with Cc 2.5 pF, M3 and M4 at L = 2 um | 2.53, 2.25 | 66.2 | 65.1 | 81.7 |
+| netlist: M3 and M4 at L = 2.5 um, Rz and Rref of 8.8 kohm units | 2.42, 2.20 | 65.6 | 65.0 | 81.1 |
+
+The second row meets the rows, but again with the zero under the crossover
+(99 degrees at sf_cold_slow). The last step took the offset sigma at tt from
+1.99 to 1.64 mV for 0.6 degrees of margin.
+
+The follower's step settles faster than before: a 10 mV step settles to
+1 % in 0.15 to 0.32 us over the nine corners, where the netlist of commit
+fb102ab took 0.35 to 0.75 us (`signoff sim CONFIG step --schematic
+--samples 0`, on each netlist).
 
 ## Benches
 
@@ -77,6 +176,7 @@ The drops across M5 and M1 at vcm, printed by the supply bench in
 | supply | idd_ua, pass, vcm_v, vsd5_v, vsd1_v | follower operating point; pass when idd is at most 40 uA |
 | offset | vos_mv | follower, out less inp |
 | startup | start_us | supply ramp from 0 in 10 us; 1000 unless the operating-point current exceeds 10 uA, else the last entry into a 10 % band around it that holds to 60 us |
+| step | overshoot_pct, settle_us | follower, 10 mV step at 1 us; overshoot over the level at 6 us, and the last time outside 1 % of the step; no row, run by `signoff sim` |
 
 A loop that never crosses 0 dB prints a UGF of 0 and still prints a margin.
 `tests/ota.test` runs the loop bench on a single-pole loop whose figures are
@@ -89,46 +189,63 @@ real start, and a current that leaves the band before the run ends.
 ## Results
 
 `signoff run signoff/ota.toml` on the commit that added this note, on the
-schematic at the seven locked corners with 10 pF load:
+schematic at the nine locked corners with 10 pF load:
+
+| corner | gain (dB) | UGF (MHz) | margin (deg) | idd (uA) | start-up (us) | 1 % settling (us) |
+|---|---|---|---|---|---|---|
+| tt | 72.55 | 3.25 | 74.2 | 26.4 | 11.3 | 0.19 |
+| ss_cold | 72.04 | 3.74 | 69.3 | 27.8 | 15.2 | 0.17 |
+| ss_hot | 71.93 | 2.72 | 77.9 | 25.5 | 12.4 | 0.28 |
+| ff_hot | 69.72 | 2.63 | 78.9 | 24.6 | 10.9 | 0.31 |
+| ff_hot_1v32 | 70.78 | 4.04 | 66.2 | 34.6 | 9.4 | 0.15 |
+| sf_cold | 69.65 | 2.94 | 75.6 | 22.7 | 15.8 | 0.20 |
+| fs_hot | 71.91 | 3.28 | 72.4 | 29.4 | 11.1 | 0.18 |
+| sf_cold_slow | 69.44 | 2.42 | 81.1 | 19.8 | 16.3 | 0.32 |
+| fs_hot_1v32 | 73.44 | 4.22 | 65.6 | 36.2 | 9.7 | 0.15 |
+
+The settling column is from the step bench in `signoff sim signoff/ota.toml
+step --schematic --samples 0` on the same netlist.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain | at least 66 dB | 68.27 dB | sf_cold |
-| ugf | at least 2 MHz | 2.98 MHz | sf_cold |
-| pm | at least 55 deg | 61.1 deg | ff_hot_1v32 |
-| idd | at most 40 uA | 35.2 uA | ff_hot_1v32 |
-| offset_sigma | at most 2.5 mV | 1.47 mV | tt, 40 samples |
+| gain | at least 66 dB | 69.44 dB | sf_cold_slow |
+| ugf | at least 2 MHz | 2.42 MHz | sf_cold_slow |
+| pm | at least 55 deg | 65.6 deg | fs_hot_1v32 |
+| idd | at most 40 uA | 36.2 uA | fs_hot_1v32 |
+| offset_sigma | at most 2.5 mV | 1.64 mV | tt, 40 samples |
 | yield_1v08 | at least 0.95 | 1 | every corner, 40 samples at 1.08 V |
-| startup | at most 20 us | 15.8 us | sf_cold |
-| idd_yield (own row) | at least 0.95 | 1 | ff_hot_1v32, 40 samples |
-| gain_74 (stretch) | at least 74 dB | 68.27 dB, missed | sf_cold |
+| startup | at most 20 us | 16.3 us | sf_cold_slow |
+| idd_yield | at least 0.95 | 1 | ff_hot_1v32 and fs_hot_1v32, 40 samples |
+| pm_mismatch | at least 55 deg, every sample | 65.0 deg | fs_hot_1v32, 40 samples |
+| gain_74 (stretch) | at least 74 dB | 69.44 dB, missed | sf_cold_slow |
 
-Over mismatch at 1.08 V the loop bench's least figures are 67.9 dB and
-2.62 MHz at sf_cold and 56.9 degrees at ff_hot_1v32
-(`signoff sim signoff/ota.toml loop --schematic`). Supply current over
-40 samples at ff_hot_1v32 runs from 33.7 to 38.3 uA.
+Over mismatch at 1.08 V the least figures are 68.73 dB at ff_hot,
+2.20 MHz at sf_cold_slow and 64.9 degrees at fs_hot_1v32. Supply current over
+40 samples runs from 33.25 to 35.86 uA at ff_hot_1v32 and from 34.83 to
+37.47 uA at fs_hot_1v32. The phase margin over 40 samples at 1.32 V and
+85 C runs from 65.6 to 66.9 degrees at ff_hot_1v32 and from 65.0 to 66.2 at
+fs_hot_1v32.
 
 The other stretch rows (slew, cmrr, psrr, noise, area) have no bench or
 layout yet.
 
 ## Cross-checks
 
-`tests/ota.test`, at tt:
+`tests/ota.test`, in `make test` on the commit that added this note:
 
 | figure | bench | second simulation or hand figure |
 |---|---|---|
-| gain | 70.95 dB, loop probe | 70.95 dB, open loop with a DC servo |
-| UGF | 3.87 MHz, loop probe | 4.19 MHz, open loop |
-| phase margin | 74.3 deg, loop probe | 75.4 deg from a 0.001 % step overshoot, second order |
-| supply current | 26.35 uA | 25.7 uA, hand analysis |
-| offset sigma | 1.47 mV | 1.36 mV, Pelgrom with the hand analysis's A_VT |
+| gain, tt | 72.55 dB, loop probe | 72.55 dB, open loop with a DC servo |
+| UGF, tt | 3.245 MHz, loop probe | 3.363 MHz, open loop |
+| phase margin, fs_hot_1v32 | 65.6 deg, loop probe | 68.3 deg from the step bench's 2.39 % overshoot, second order |
+| supply current, tt | 26.45 uA | 25.70 uA, hand analysis |
+| offset sigma, tt | 1.64 mV | 1.35 mV, Pelgrom with the hand analysis's A_VT |
+| supply ripple at out, tt | -35.0 dB | -35.0 dB on the vcm pin |
 
-At tt the margin is so large that the step barely overshoots, so the
-second-order estimate there is weak evidence; the test still holds it to
-5 degrees.
+The step comparison runs at fs_hot_1v32, the corner with the least margin,
+where the step overshoots enough to read; at tt the overshoot is 0.004 %.
 
 Without its start-up branch the reference stays dead at ss_cold and the
 startup bench prints 1000 (`tests/ota.test`, and the startup_cut fault in
 `signoff run`). Note that the supply bench's operating point finds the
-running state even then, at 22.9 uA, which is why start-up is judged from
-the transient.
+running state even then, which is why start-up is judged from the transient.
