@@ -8,14 +8,16 @@ mirrors, capacitor and resistor arrays and guard rings, and each one emits its
 layout, its SPICE subcircuit and a placement record read back from the finished
 cell.
 
-This note is our table of the findings in the plan's review and how the project
-covers each one. The transistor primitives, the guard rings, the MiM and
-resistor arrays, the placement records, the placement checker, the hand
-analysis, and the OTA's netlist and four binding benches exist, with the
-pair_aabb, ring_gap and startup_cut faults. The OTA layout, the other benches,
-the mux and the other faults are not built yet. For those, the
-coverage entry names the test or run that will cover the finding once its part
-lands.
+This note is our table of the findings in the plan's reviews and how the
+project covers each one. The transistor primitives with the multi-row mirror,
+the guard rings, the MiM and resistor arrays, the placement records, the
+placement checker, the hand analysis, and the OTA's netlist with its four
+binding benches and the step bench exist, with the pair_aabb, ring_gap and
+startup_cut faults. Every binding row is judged on the schematic at the nine
+locked corners by ``signoff run signoff/ota.toml``. The OTA layout, the
+stretch benches, the mux and the Miller and mux faults are not built yet. For
+those, the coverage entry names the test or run that will cover the finding
+once its part lands.
 
 Findings of the plan's review
 -----------------------------
@@ -40,8 +42,11 @@ Findings of the plan's review
        and fs_hot are locked.
      - ``make hand`` (``doc/ota_hand.md``) checks the window and the M6
        headroom at sf_cold before it sizes anything, and prints both edges
-       and vcm at the seven locked corners. Not built yet: the gain and
-       yield_1v08 rows at sf_cold and fs_hot, and the crossing study
+       and vcm at the locked corners. The gain and yield_1v08 rows run at
+       sf_cold and fs_hot (and at sf_cold_slow and fs_hot_1v32) on the
+       schematic in ``signoff run signoff/ota.toml``, and the supply bench
+       prints vcm and the drops across M5 and M1 at every corner. Not built
+       yet: the crossing study
    * - 2
      - The constant-gm reference draws current as T/R, so supply current peaks
        at 85 C with low resistors. At 1.32 V that is about 42 uA from 30 uA at
@@ -50,8 +55,11 @@ Findings of the plan's review
      - The budget is set at 85 C, low R, 1.32 V (about 1.4 times tt), which
        holds tt near 27 uA. Corner ff_hot_1v32 is locked.
      - ``make hand`` predicts idd at ff_hot_1v32 with currents scaled as T/R.
-       Not built yet: the idd row and the test that compares the prediction
-       with the simulated figure
+       The idd row runs at every corner and idd_yield over 40 samples at
+       ff_hot_1v32 and fs_hot_1v32, on the schematic. ``tests/ota.test``
+       (idd-against-hand) compares the prediction with the simulated figure
+       at tt only; the comparison at every corner is
+       lieprim:study:hand_vs_sim
    * - 3
      - Mirroring I6 from M4 at gm/ID 14 (gm3/gm1 = 0.7) gives I6 near 32 uA,
        which takes the total to 40 uA at tt.
@@ -60,8 +68,9 @@ Findings of the plan's review
        gm1 and I6 near 19 uA. Offset is restored with a pair of at least
        150 um2 and loads of at least 60 um2 each.
      - ``tests/hand.test`` (i6-mirror, i6-gm6): the hand analysis prints I6
-       both ways and keeps the greater. Not built yet: the idd and
-       offset_sigma rows and the hand against simulation comparison
+       both ways and keeps the greater. The idd and offset_sigma rows run on
+       the schematic, and ``tests/ota.test`` (idd-against-hand,
+       offset-against-pelgrom) compares both with the hand figures at tt
    * - 4
      - In a shared-diffusion ABBA row the end dummy shares the tail or a drain,
        so a dummy rule asking for gate, source and drain on one supply fails
@@ -115,15 +124,16 @@ Findings of the plan's review
        "rc" and falls back to "c" with a 'tool:' row if Magic fails.
      - signoff pex items: the transistor sample cells take "rc", and the ring
        samples and the passive arrays lp_mim_1to3 and lp_res_2and4 take "c"
-       and pass. The mux is not built yet
+       and pass, as does the multi-row mirror sample lp_mirror_rows3 with
+       "rc". The mux is not built yet
    * - 9
      - Gain had no budget and closed with less than 2 dB to spare at 85 C,
        where gm/ID drops by about 15 %.
      - medium
      - A per-stage gain budget with 3 dB margin at the hot 1.08 V corners,
        with L = 2 um for M5, M7 and M8 and 2 to 4 um for M3, M4 and M6.
-     - ``make hand`` predicts the gain at every locked corner. Not built
-       yet: the gain row at ss_hot, ff_hot and fs_hot
+     - ``make hand`` predicts the gain at every locked corner, and the gain
+       row runs at ss_hot, ff_hot and fs_hot on the schematic
    * - 10
      - A plain transmission gate misses both mux stretch rows at 1.08 V.
        VTN + \|VTP\| exceeds the mid-rail drive at ss and -20 C, and an off
@@ -138,7 +148,7 @@ Fixing finding 1 adds one constraint. In the follower the output sits at vcm,
 which at sf_cold must stay below the 0.27 V top edge and about 0.2 V above VSS
 to keep M6 saturated. The plan answers with a deep weak-inversion pair and a
 low-saturation tail, which the hand analysis checks first and the gain row at
-sf_cold covers. Neither exists yet.
+sf_cold covers.
 
 The slew stretch row is out of reach for a class-A output stage within 40 uA
 into 10 pF, by the plan's own analysis. It stays printed as unmet with its best
@@ -182,10 +192,9 @@ into the benches and the netlist as those were written.
      - The supply bench prints pass = 1 at or below 40 uA. A binding row of
        our own runs it at ff_hot_1v32 with 40 mismatch samples and needs a mean
        of at least 0.95.
-     - the supply bench prints pass, and the row idd_yield of
-       ``signoff/ota.toml`` takes 40 samples at ff_hot_1v32: mean 1, with
-       33.7 to 38.3 uA. It stands as a stretch row until the layout exists,
-       because the lock lets signoff/pending hold no new signoff row
+     - the supply bench prints pass, and the locked binding row idd_yield
+       takes 40 samples at ff_hot_1v32 and fs_hot_1v32: mean 1 at both on
+       the schematic, with 33.25 to 35.86 uA and 34.83 to 37.47 uA
    * - S4
      - A vcm taken as VDD - VSD5 - \|VGS1\| less 130 mV tracks VDD one for one.
        Supply ripple then reaches the sensor and the follower output, and psrr
@@ -201,6 +210,79 @@ into the benches and the netlist as those were written.
        sf_cold and fs_hot.
      - the vcm replica of ``design/ota/ota.spice`` refers vcm to VSS from
        the bottom edge (VGS3 plus an NMOS diode, less the \|VGS\| of a pair
-       copy), with at least 0.1 V to each edge and 0.218 V over VSS at
-       sf_cold on the schematic. The psrr bench is not written yet
+       copy), and stays 0.22 V over VSS at sf_cold and sf_cold_slow on the
+       schematic. It does not track VDD one for one, but its replica current
+       comes from the PMOS mirror, so 1 kHz ripple on VDD still reaches vcm
+       and the follower's output at -35.0 dB at tt (``tests/ota.test``,
+       vcm-ripple). The psrr bench is not written yet
        (lieprim:stretch:psrr)
+
+Second round: the OTA layout and the mux
+----------------------------------------
+
+The plan's second review (rows L1 to L5 of its design review) read the layout
+section, the mux section and the study paragraphs, with ngspice runs and an
+estimate of the layout's parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by (test or run)
+   * - L1
+     - The PMOS mirror in one row breaks the area row. One row with at most
+       one odd group needs 56 to 96 fingers at a 4.28 um pitch, 240 to
+       420 um long, and signoff's area figure is the bounding box.
+     - medium
+     - ``lp::mirror -rows N`` folds the units into N rows in 2-D common
+       centroid. The netlist's PMOS mirror is 48 units of two fingers for
+       eight rows of six, 66 um wide in a trial build, no wider than the
+       Miller capacitor's block.
+     - the sample lp_mirror_rows3 in ``signoff run signoff/ota.toml`` (drc,
+       lvs and pex with "rc") and ``make check``; ``tests/mirror.test``
+       (rows-clean, rows-swapped, rows-dummy-removed and the input cases).
+       The trial's inner rows fail Magic's latch-up rule LU.3 without n-tap
+       strips between rows. Not built yet: ota_pmos and the area row
+   * - L2
+     - Phase margin after layout is thin: the review's estimate of the
+       parasitics takes 61.1 degrees on the schematic to 57.5 to 58.4 at
+       85 C, 1.32 V with low passives, and 55.6 for the worst of 40 samples.
+     - medium
+     - Size for at least 60 degrees after extraction. The compensation is
+       redesigned by the procedure (zero on the second pole, a smaller M6,
+       I5 raised against I7), and the schematic now holds 65.6 degrees
+       nominal and 65.0 over 40 samples at fs_hot_1v32.
+     - the pm and pm_mismatch rows on the schematic (ROW/schematic items of
+       ``signoff run signoff/ota.toml``) and the step bench's overshoot
+       against the loop probe (``tests/ota.test``, pm-against-step). Not
+       built yet: the layout, the rows after extraction and the crossing
+       study on the extracted netlist
+   * - L3
+     - A fault that patches a generator never reaches the GDS, because
+       signoff builds nothing.
+     - medium
+     - Every fault that patches Tcl has a ``build`` line.
+     - pair_aabb and ring_gap carry ``build = "make cells"`` in
+       ``signoff/ota.toml``. Not built yet: the Miller and mux faults
+   * - L4
+     - A single-capacitor MiM array joins its top plates in metal4 with no
+       via, so removing the capacitor's vias removes nothing.
+     - medium
+     - The via fault removes the via stack where the capacitor's metal4 bus
+       meets nz's route.
+     - not built yet; miller_via_lvs and miller_via_pm with the OTA layout
+   * - L5
+     - The placement checker fails a clean single-capacitor MiM array with
+       dummies, with a blank net name, because the common net of a one-group
+       array is empty. The OTA's Miller capacitor is such an array.
+     - high
+     - The checker takes the bottom plate as the common net of capacitors in
+       parallel, and the terminal on the bulk for MOS devices in parallel.
+     - ``tests/cases/lp_mim_single.rec`` and ``tests/placement.test``
+       (single-passes, single-dummy-on-top, single-end-dropped,
+       parallel-source and the other parallel cases). Not built yet:
+       ``make check`` on the OTA's capacitor block

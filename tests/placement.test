@@ -256,6 +256,28 @@ test single-no-dummies {an array drawn with -dummies 0 fails the dummy rule} -se
     list $status [string match "*FAIL lp_mim_bare: dummy missing, row at y 4.500 c1 on the left: top top and bottom bottom differ*" $output]
 } -result {1 1}
 
+# A BLOCK OF ROWS ON DIFFERENT SOURCES
+# The plan lets a dummy sit on its row's own common source. A block holds
+# rows on different sources, as ota_nmos will: M6 on vss, and MN2 of the
+# reference on ns, whose dummies must sit on ns. The checker finds one common
+# net for the whole record, so this case fails today; it is a listed miss
+# until the rule works row by row.
+test rows-own-source {dummies on each row's own source pass in a block of two rows} -body {
+    set lines [list "cell lp_case"]
+    foreach {name y d g s} {
+        dummy1 0 vss vss vss  m6a 0 out x2 vss  m6b 0 out x2 vss  dummy2 0 vss vss vss
+        dummy3 5 ns ns ns  mn2a 5 vbp vbn ns  mn2b 5 vbp vbn ns  dummy4 5 ns ns ns
+    } x {0 1 2 3 0 1 2 3} {
+        set box [list $x $y [expr {$x + 1}] [expr {$y + 2}]]
+        lappend lines [list device $name nfet_01v8_lvt gate $box w 2 l 1 d $d g $g s $s b vss]
+    }
+    set path [file join $lp::build cases lp_case_block.rec]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    lindex [placement::dummies [placement::read $path]] 0
+} -result 1
+
 # RINGS
 # A 10 by 5 um loop of 0.41 um tap, cut where asked
 proc loop {{gap 0}} {
