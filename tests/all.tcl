@@ -11,6 +11,8 @@ proc main {} {
     set lp::build [file join $root build test]
     file delete -force $lp::build
 
+    uplevel #0 {source tests/helpers.tcl}
+
     # Listed misses
     source tests/verdict.tcl
     set in [open signoff/pending]

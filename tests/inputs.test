@@ -1,17 +1,6 @@
 namespace import -force tcltest::*
 
 # HELPERS
-# The error text of a generator call, or "none" when it draws
-proc refusal {args} {
-    if {[catch {uplevel 1 $args} message options]} {
-        if {[dict get $options -errorcode] ne {LP INPUT}} {
-            return "not an input error: $message"
-        }
-        return $message
-    }
-    return none
-}
-
 proc leftover {name} {
     set files [glob -nocomplain $lp::build/*/$name.*]
     return [list [expr {[cellname list exists $name] ne "0"}] $files]

@@ -2,17 +2,6 @@ namespace import -force tcltest::*
 source check/placement.tcl
 
 # HELPERS
-# The error text of a generator call, or "none" when it draws
-proc refusal {args} {
-    if {[catch {uplevel 1 $args} message options]} {
-        if {[dict get $options -errorcode] ne {LP INPUT}} {
-            return "not an input error: $message"
-        }
-        return $message
-    }
-    return none
-}
-
 # The device lines of a generated cell's record as dicts, and its other lines
 proc recordparts {cell} {
     set in [open $lp::build/records/$cell.rec]

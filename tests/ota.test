@@ -277,3 +277,42 @@ test startup-last-entry {a surge at 5 us is not the start; the last entry at 30 
 test startup-leaves-band {a current that leaves the band before the end never counts as started} {
     hand::figure [idealrun leaves 1000 159.155n 100 "dc 20u pwl(0 20u 50u 20u 50.1u 0)" startup] start_us
 } 1.000000e+03
+
+# STEP BENCH ON A KNOWN LOOP
+# The follower around two poles, p1 = 1/(1 kohm c1) and p2 = 1/(ro 10 pF),
+# with DC gain A closes with wn^2 = p1 p2 (1 + A) and 2 zeta wn = p1 + p2.
+# Its step, over its final level, is 1 - exp(-zeta wn t) (cos wd t +
+# zeta/sqrt(1 - zeta^2) sin wd t) with wd = wn sqrt(1 - zeta^2), and the
+# overshoot is exp(-pi zeta/sqrt(1 - zeta^2)). Settling is the last time
+# this leaves 1 % of the step, found on a 0.1 ns grid.
+proc steptheory {gain c1 ro} {
+    set pi [expr {acos(-1)}]
+    set p1 [expr {1.0 / (1e3 * $c1)}]
+    set p2 [expr {1.0 / ($ro * 10e-12)}]
+    set wn [expr {sqrt($p1 * $p2 * (1 + $gain))}]
+    set zeta [expr {($p1 + $p2) / (2 * $wn)}]
+    set root [expr {sqrt(1 - $zeta * $zeta)}]
+    set wd [expr {$wn * $root}]
+    set settle 0
+    for {set k 1} {$k <= 50000} {incr k} {
+        set t [expr {$k * 1e-10}]
+        set y [expr {1 - exp(-$zeta * $wn * $t) * (cos($wd * $t) + $zeta / $root * sin($wd * $t))}]
+        if {abs($y - 1) > 0.01} {
+            set settle $t
+        }
+    }
+    return [list [expr {100 * exp(-$pi * $zeta / $root)}] [expr {$settle * 1e6}]]
+}
+# 80 dB, p1 at 1885 rad/s, p2 at 22.4 Mrad/s: zeta 0.545, 13.0 % overshoot
+test step-bench-known {the step bench reads the overshoot and 1 % settling of a known second-order loop} -body {
+    lassign [steptheory 10000 530.5e-9 4469.7] overshoot settle
+    set output [idealrun known_step 10000 530.5n 4469.7 0 step]
+    puts [format "step bench on a known loop: %.2f %% and %.3f us, theory %.2f %% and %.3f us" \
+        [hand::figure $output overshoot_pct] [hand::figure $output settle_us] $overshoot $settle]
+    list [expr {abs([hand::figure $output overshoot_pct] - $overshoot) < 0.3}] \
+        [expr {abs([hand::figure $output settle_us] - $settle) < 0.01}]
+} -result {1 1}
+test step-bench-dead {an output that never moves prints 1000 for both figures} -body {
+    set output [idealrun dead_step 0 530.5n 4469.7 0 step]
+    list [hand::figure $output overshoot_pct] [hand::figure $output settle_us]
+} -result {1.000000e+03 1.000000e+03}

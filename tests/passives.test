@@ -1,15 +1,5 @@
 namespace import -force tcltest::*
 
-proc refusal {args} {
-    if {[catch {uplevel 1 $args} message options]} {
-        if {[dict get $options -errorcode] ne {LP INPUT}} {
-            return "not an input error: $message"
-        }
-        return $message
-    }
-    return none
-}
-
 # MIM ARRAY INPUTS
 test mim-size-under {a unit one grid step under 2 um} {
     refusal lp::mimarray lp_test_mim -nx 1 -ny 1 -size 1.995 -dummies 0

@@ -1,15 +1,5 @@
 namespace import -force tcltest::*
 
-proc refusal {args} {
-    if {[catch {uplevel 1 $args} message options]} {
-        if {[dict get $options -errorcode] ne {LP INPUT}} {
-            return "not an input error: $message"
-        }
-        return $message
-    }
-    return none
-}
-
 # INPUT CHECKS
 test ring-type {a ring type that does not exist} {
     refusal lp::ring lp_test_ring -type pwell

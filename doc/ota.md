@@ -176,7 +176,7 @@ fb102ab took 0.35 to 0.75 us (`signoff sim CONFIG step --schematic
 | supply | idd_ua, pass, vcm_v, vsd5_v, vsd1_v | follower operating point; pass when idd is at most 40 uA |
 | offset | vos_mv | follower, out less inp |
 | startup | start_us | supply ramp from 0 in 10 us; 1000 unless the operating-point current exceeds 10 uA, else the last entry into a 10 % band around it that holds to 60 us |
-| step | overshoot_pct, settle_us | follower, 10 mV step at 1 us; overshoot over the level at 6 us, and the last time outside 1 % of the step; no row, run by `signoff sim` |
+| step | overshoot_pct, settle_us | follower, 10 mV step at 1 us; overshoot over the level at 6 us, and the last time outside 1 % of the step; 1000 for both when the output never moves; no row, run by `signoff sim` |
 
 A loop that never crosses 0 dB prints a UGF of 0 and still prints a margin.
 `tests/ota.test` runs the loop bench on a single-pole loop whose figures are
@@ -184,7 +184,10 @@ worked by hand (60 dB, 1 MHz, 89.7 degrees), and on one that never reaches
 0 dB. It also runs the benches on ideal OTAs just either side of each limit
 they judge: 65.9 and 66.1 dB, 1.98 and 2.02 MHz, 54.7 and 55.3 degrees,
 39.9 and 40.1 uA, a running current of 9.9 and 10.1 uA, a surge before the
-real start, and a current that leaves the band before the run ends.
+real start, and a current that leaves the band before the run ends. The
+step bench reads 13.00 % and 0.420 us off a two-pole follower whose step
+response is worked out in closed form in the test (12.99 % and 0.421 us),
+and 1000 for both off an output that never moves.
 
 ## Results
 
