@@ -186,10 +186,10 @@ Magic names drain and source by position. Parallel resistors, fingers with
 neither net on their bulk, and capacitors that disagree on their bottom plate
 have no common net, and their dummies must sit on a supply. The other
 devices join into groups through any other shared net, which makes a
-resistor's series strips one group. MOS devices weigh by W, capacitors and resistors by W times L. A
-row is the set of devices whose boxes span the same y. A record that is missing, empty or
-has a line the checker can't parse fails with its own message, which holds
-none of the three failure texts.
+resistor's series strips one group. MOS devices weigh by W, capacitors and
+resistors by W times L. A row is the set of devices whose boxes span the same
+y. A record that is missing, empty or has a line the checker can't parse
+fails with its own message, which holds none of the three failure texts.
 
 ## Input checks
 
@@ -270,6 +270,12 @@ each ring as its one port net with no device.
   lp_mim_1to3 covers 4430.9 um2 for 2400 um2 of units. A unit pitch with
   buses over the units would be denser, at the cost of more coupling into the
   top plates.
+- The checker finds one common net and one set of groups for a whole
+  record. A block of rows on different sources, such as MN2 of the OTA's
+  reference on ns beside M6 on vss, then reads the dummies on ns as missing,
+  and unrelated devices in one block read as a centroid mismatch. The case
+  rows-own-source in `tests/placement.test` is a listed miss until the rules
+  work row by row and on matched groups only.
 - The checker joins devices into groups through shared nets. Two resistors
   of one array that share a node, such as the middle of a divider, become one
   group, and their matching is not checked.
