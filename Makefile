@@ -13,16 +13,24 @@ build/cells.done: cells/samples.tcl $(PRIMS)
 	$(MAGIC) cells/samples.tcl < /dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
 	touch $@
 
+# The OTA's block cells, drawn after the samples because make cells clears build/
+
+blocks: build/blocks.done
+
+build/blocks.done: build/cells.done design/ota/blocks.tcl $(PRIMS)
+	$(MAGIC) design/ota/blocks.tcl < /dev/null > build/blocks.log 2>&1 || { cat build/blocks.log; exit 1; }
+	touch $@
+
 # HAND ANALYSIS
 hand:
 	tclsh design/ota/hand.tcl -out doc/ota_hand.md
 
 # PLACEMENT CHECK
-check: cells
+check: cells blocks
 	tclsh check/placement.tcl build/records/*.rec
 
 # SIGN-OFF
-signoff: cells
+signoff: cells blocks
 	signoff run signoff/ota.toml
 
 # Copies the emitted subcircuits over the committed ones, for a change made on purpose
@@ -31,10 +39,10 @@ views: cells
 
 # TESTS
 # The value tests simulate the samples as signoff extracts them
-test: cells
+test: cells blocks
 	$(MAGIC) tests/all.tcl < /dev/null
 
 clean:
 	rm -rf build
 
-.PHONY: all cells check hand signoff views test clean
+.PHONY: all cells blocks check hand signoff views test clean

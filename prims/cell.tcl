@@ -1,6 +1,7 @@
 # A generator draws inside lp::cell, which removes the cell and any file it
 # wrote when drawing fails. lp::finish adds the guard ring, the well and the
-# port bus to a drawn row cell; lp::views writes every view of a cell.
+# port bus to a drawn row cell, taking subcircuit lines as instance lists or,
+# with form raw, as finished text; lp::views writes every view of a cell.
 
 namespace eval lp {
     variable build build
@@ -41,7 +42,7 @@ proc lp::instance {device source bulk countvar} {
     return [list $instance $left $gate $right $bulk]
 }
 
-proc lp::finish {who name devname W L boxes tracks bulk ports lines} {
+proc lp::finish {who name devname W L boxes tracks bulk ports lines {form lists}} {
     variable device
     variable buspitch
     variable ringgap
@@ -82,14 +83,17 @@ proc lp::finish {who name devname W L boxes tracks bulk ports lines} {
     set model sky130_fd_pr__$devname
     set w [format %g [expr {$W / 1000.0}]]
     set l [format %g [expr {$L / 1000.0}]]
-    set text {}
-    foreach line $lines {
-        lappend text "[join $line] $model w=$w l=$l"
+    set text $lines
+    if {$form eq "lists"} {
+        set text {}
+        foreach line $lines {
+            lappend text "[join $line] $model w=$w l=$l"
+        }
     }
     views $who $name $ports $text
 }
 
-proc lp::views {who name ports lines} {
+proc lp::views {who name ports lines {arrays {}}} {
     variable build
     file mkdir $build/mag $build/gds $build/spice $build/ext $build/records
 
@@ -103,5 +107,5 @@ proc lp::views {who name ports lines} {
     }
     gds write $build/gds/$name.gds
     subckt $who $name $ports $lines
-    record $name
+    record $name $arrays
 }

@@ -69,34 +69,33 @@ proc lp::mirror {name args} {
     set drains [list in {*}$outputs]
     set ports [list in {*}$outputs $source]
 
-    variable trackspace
     cell $name {
-        set tracks {}
-        set boxes {}
-        set lines {}
-        set count {}
-        set y 0
-        foreach order $grid {
-            set fingers [list [list dummy $source]]
-            set sd [list $source $source]
-            foreach group $order {
-                set label [expr {$group ? [lindex $drains $group] : "ref"}]
-                lappend fingers [list $label in] [list $label in]
-                lappend sd [lindex $drains $group] $source
-            }
-            lappend fingers [list dummy $source]
-            lappend sd $source
-            set row [row -device ${-device} -w $W -l $L -fingers $fingers -sd $sd \
-                -topgate in -bottomgate {} -top [list in $source] -bottom $outputs -origin [list 0 $y]]
-            lappend tracks {*}[dict get $row tracks]
-            lappend boxes [dict get $row box] [dict get $row diff]
-            foreach d [dict get $row devices] {
-                lappend lines [instance $d $source $source count]
-            }
-            lassign [dict get $row box] x0 y0 x1 y1
-            set y [expr {$y + $y1 - $y0 + $trackspace}]
-        }
-        finish $who $name ${-device} $W $L $boxes $tracks $source $ports $lines
+        set part [mirrorrows ${-device} $W $L $grid $drains $source]
+        set drawn [stack $part 0 [expr {-[rowdepth [lindex [dict get $part rows] 0]]}]]
+        finish $who $name ${-device} $W $L [dict get $drawn boxes] [dict get $drawn tracks] \
+            $source $ports [dict get $drawn lines] raw
     }
     return $name
+}
+
+# The rows of a mirror as a part: each row of the grid between its end
+# dummies, all gates on the top strap, outputs on rails below
+proc lp::mirrorrows {devname W L grid drains source} {
+    set outputs [lrange $drains 1 end]
+    set rows {}
+    foreach order $grid {
+        set fingers [list [list dummy $source]]
+        set sd [list $source $source]
+        foreach group $order {
+            set label [expr {$group ? [lindex $drains $group] : "ref"}]
+            lappend fingers [list $label [lindex $drains 0]] [list $label [lindex $drains 0]]
+            lappend sd [lindex $drains $group] $source
+        }
+        lappend fingers [list dummy $source]
+        lappend sd $source
+        lappend rows [dict create device $devname w $W l $L fingers $fingers sd $sd \
+            topgate [lindex $drains 0] bottomgate {} top [list [lindex $drains 0] $source] \
+            bottom $outputs inner {} source $source bulk $source]
+    }
+    return [dict create rows $rows]
 }

@@ -15,9 +15,10 @@ proc lp::subckt {who name ports lines} {
 }
 
 # The placement record of a saved cell: each device as Magic extracts it,
-# with its gate or body box from the saved layout, and the tap rectangles of
-# each ring. Coordinates are in um.
-proc lp::record {name} {
+# with its gate or body box from the saved layout, the box of each matched
+# array that a block names (given in nm), and the tap rectangles of each
+# ring. Coordinates are in um.
+proc lp::record {name {arrays {}}} {
     variable build
     variable device
 
@@ -128,6 +129,9 @@ proc lp::record {name} {
         lassign $d - prefix fields
         dict incr count $prefix
         puts $out [list device $prefix[dict get $count $prefix] {*}$fields]
+    }
+    foreach box $arrays {
+        puts $out [list array [lmap v $box {format %.3f [expr {$v / 1000.0}]}]]
     }
     foreach {type layers} {ptap {psubdiff psubdiffcont} nwell {nsubdiff nsubdiffcont}} {
         set taps {}

@@ -4,13 +4,14 @@
 # the strip, the others one below; each source or drain column runs in local
 # interconnect to a metal1 rail on the side that lists its net. An end dummy
 # ties its gate to the outer column: the left one above, the right one below,
-# where no gate strap passes.
+# where no gate strap passes. An inner net joins two fingers in series through
+# the diffusion alone and has no column.
 
 proc lp::row {args} {
     set who lp::row
     set o [options $who {
         -device {} -w {} -l {} -fingers {} -sd {} -topgate {} -bottomgate {}
-        -top {} -bottom {} -origin {0 0}
+        -top {} -bottom {} -inner {} -origin {0 0}
     } $args]
     dict with o {}
     variable device
@@ -29,8 +30,12 @@ proc lp::row {args} {
     if {[llength $sd] != $nf + 1} {
         fail $who "[llength $sd] source and drain nets for $nf fingers"
     }
-    foreach net $sd {
-        if {$net ni ${-top} && $net ni ${-bottom}} {
+    foreach net $sd k [range [llength $sd]] {
+        if {$net in ${-inner}} {
+            if {$k == 0 || $k == $nf} {
+                fail $who "inner net $net is on an outer column"
+            }
+        } elseif {$net ni ${-top} && $net ni ${-bottom}} {
             fail $who "net $net has no rail"
         }
     }
@@ -147,6 +152,9 @@ proc lp::row {args} {
     set left {}
     for {set j 0} {$j <= $nf} {incr j} {
         set net [lindex $sd $j]
+        if {$net in ${-inner}} {
+            continue
+        }
         set x0 [apply $cx $j]
         set x1 [expr {$x0 + $contact}]
         P [dict get $layers contact] $x0 $edge $x1 [expr {$W - $edge}]

@@ -43,7 +43,28 @@ set sizes {
     lp_drc_res_wide      {lp::resarray lp_drc_res_wide -width 5.73 -length 1 -units {1 2}}
     lp_drc_res_long      {lp::resarray lp_drc_res_long -width 0.69 -length 100 -units {2 2 2}}
     lp_drc_res_odd       {lp::resarray lp_drc_res_odd -width 1.41 -length 3.335 -units {3 2}}
+    lp_drc_block_tall    {lp::block lp_drc_block_tall -ring nwell -net vdd -ports {a b vdd} -columns [list [list [tallmirror 2]]]}
+    lp_drc_block_series  {lp::block lp_drc_block_series -ring ptap -net vss -ports {g s h k vss} -columns [list [list [seriesrow]] [list [lp::unitpart -device nfet_01v8_lvt -w 0.42 -l 0.15 -name m2 -gate h -drain k -source vss -bulk vss]]]}
 }
+# A PMOS mirror of six rows, 50 um tall and 37 um wide, whose inner rows
+# are out of reach of the ring's n-tap without strips between them
+proc tallmirror {taps} {
+    lp::mirrorpart -device pfet_01v8_lvt -w 5 -l 2 -units 12 -ratio 2 -rows 6 -drains {a b} -source vdd -taps $taps
+}
+
+# Fingers in series at the least sizes, with a bottom gate
+proc seriesrow {} {
+    lp::rowpart -device nfet_01v8_lvt -w 0.42 -l 0.15 -fingers {{dummy vss} {m1 g} {m1 g} {m1 s} {dummy vss}} \
+        -sd {vss vss a b vss vss} -topgate g -bottomgate s -top {vss} -bottom {} -inner {a b} -source vss -bulk vss
+}
+
 foreach {name command} $sizes {
     test drc-$name "full rules on $command" -setup $command -body [list drcerrors $name] -result 0
 }
+
+test drc-block-unstrapped {the tall mirror without tap strips breaks the latch-up rule LU.3} -setup {
+    lp::block lp_drc_block_bare -ring nwell -net vdd -ports {a b vdd} -columns [list [list [tallmirror 0]]]
+} -body {
+    lassign [drcerrors lp_drc_block_bare] count texts
+    list [expr {$count > 0}] [lsort -unique $texts]
+} -result {1 {{P-diff distance to N-tap must be < 15.0um (LU.3)}}}

@@ -316,3 +316,64 @@ test step-bench-dead {an output that never moves prints 1000 for both figures} -
     set output [idealrun dead_step 0 530.5n 4469.7 0 step]
     list [hand::figure $output overshoot_pct] [hand::figure $output settle_us]
 } -result {1.000000e+03 1.000000e+03}
+
+# BLOCK SCHEMATICS
+# The schematics of the block cells hold the device lines of the OTA's
+# netlist between them, each once, so that the placed blocks can meet it in
+# LVS. A net that leaves a block, to another block or to an OTA port, must be
+# a port of that block.
+set blocks {ota_pair ota_pmos ota_nmos ota_replica ota_res ota_cc}
+
+# {ports devices} of a subcircuit file, devices as their lines
+proc schematic {path} {
+    set in [open $path]
+    set ports {}
+    set devices {}
+    foreach line [split [read $in] \n] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+        } elseif {[string match x* $line]} {
+            lappend devices [string trim $line]
+        }
+    }
+    close $in
+    return [list $ports $devices]
+}
+
+# The nets of a device line, without model or parameters
+proc nets {line} {
+    set words [lrange $line 1 end]
+    set model [lsearch -glob $words sky130_fd_pr__*]
+    return [lrange $words 0 [expr {$model - 1}]]
+}
+
+test blocks-partition {the blocks' schematics hold every line of ota.spice once} -body {
+    set lines {}
+    foreach block $blocks {
+        lappend lines {*}[lindex [schematic design/ota/$block.spice] 1]
+    }
+    set whole [lindex [schematic design/ota/ota.spice] 1]
+    list [llength $lines] [llength $whole] [expr {[lsort $lines] eq [lsort $whole]}]
+} -result {238 238 1}
+
+test blocks-ports {every net that leaves a block is one of its ports} -body {
+    set owners {}
+    foreach block $blocks {
+        foreach line [lindex [schematic design/ota/$block.spice] 1] {
+            foreach net [nets $line] {
+                dict set owners $net $block 1
+            }
+        }
+    }
+    set missing {}
+    foreach block $blocks {
+        set ports [lindex [schematic design/ota/$block.spice] 0]
+        dict for {net holders} $owners {
+            if {![dict exists $holders $block]} continue
+            set leaves [expr {[dict size $holders] > 1 || $net in {inp inn out vcm vdd vss}}]
+            if {$leaves && $net ni $ports} {
+                lappend missing $block:$net
+            }
+        }
+    }
+    set missing
+} -result {}

@@ -239,18 +239,20 @@ xdres_2 vss vss vss sky130_fd_pr__res_high_po_0p35 l=7.9
 * START-UP
 * A weak PMOS holds su high while the reference is dead, so msu2 pulls vbp
 * down into vbn; once vbn rises, msu3 pulls su low and msu2 turns off. The
-* weak PMOS is two series pairs of 0.42 by 20 um in parallel, as weak as one
-* such device, so that its row ends on vdd at both sides.
-xmsu1_1 sua vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xmsu1_2 su vss sua vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xmsu1_3 su vss sub vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xmsu1_4 sub vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xdsu1_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xdsu1_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-xmsu3_1 su vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-xmsu3_2 su vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-xdsu3_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-xdsu3_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+* weak PMOS is two series pairs of 0.42 by 10 um in parallel, so that its row
+* ends on vdd at both sides and stays within the PMOS mirror's width. It is
+* twice as strong as one 0.42 by 20 um device, and msu3 is twice as wide to
+* match.
+xmsu1_1 sua vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
+xmsu1_2 su vss sua vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
+xmsu1_3 su vss sub vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
+xmsu1_4 sub vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
+xdsu1_1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
+xdsu1_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
+xmsu3_1 su vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xmsu3_2 su vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xdsu3_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+xdsu3_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 xmsu2_1 vbp su vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 xmsu2_2 vbp su vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 xdsu2_1 vbn vbn vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1

@@ -15,7 +15,9 @@ strap above the strip or one below, according to its gate net. Each column
 runs up or down in local interconnect to a metal1 rail on the side that lists
 its net. The two end fingers are dummies. The left one ties its gate to the
 outer column above the strip and the right one below it, where no gate strap
-passes.
+passes. A net listed with `-inner` joins two fingers in series through the
+diffusion alone. It has no column and no rail, and may not sit on an outer
+column.
 
 `lp::finish` then adds one metal2 column per port at the right of the rows,
 each with the port's label, and a guard ring 0.3 um outside rows and columns.
@@ -144,6 +146,29 @@ stubs run into its strap.
 |---|---|
 | r1a, r1b, r2a, r2b ... | the two ends of each resistor |
 | vss | the ring, the substrate and the dummies |
+
+## Block
+
+    lp::block NAME -ring ptap|nwell -net vss -ports {...} -columns {{PART ...} ...}
+
+A block puts unrelated devices in one guard ring, as the OTA's block cells
+need. Each column is a list of parts stacked upward, and each part is one
+matched array of rows:
+
+| part | draws |
+|---|---|
+| `lp::mirrorpart -device -w -l -units -ratio -rows -drains {ref out...} -source -taps` | the rows of `lp::mirror`, with the reference drain and each output named |
+| `lp::unitpart -device -w -l -units -name -gate -drain -source -bulk` | one device as units of two fingers around the drain, with a dummy on the source at each end |
+| `lp::rowpart` with the options of `lp::row`, `-source` and `-bulk` | one row of any fingers, such as devices in series |
+
+A tap strip of the ring's type runs across the column between two parts and,
+inside a part, after every `-taps` rows, so that every diffusion stays within
+the 15 um latch-up reach of a tap (rules LU.2 and LU.3). Each column has its
+own metal2 bus on its right, so a net other than the ring's may sit in one
+column only. The ring's net reaches each column's bus through the ring's top
+and bottom sides. `-ports` names every net that has a track, in the
+subcircuit's port order. The record gets one array line for each part (see
+below).
 
 ## Placement record
 
