@@ -13,7 +13,8 @@ proc placement::decimal {value} {
 }
 
 # READING
-# A record as a dict: cell, devices (each a dict), rings ({type boxes} each)
+# A record as a dict: cell, devices (each a dict), rings ({type boxes} each),
+# arrays ({box devices} each)
 proc placement::read {path} {
     if {![file exists $path]} {
         error "record $path is missing"
@@ -24,6 +25,7 @@ proc placement::read {path} {
     set cell {}
     set devices {}
     set rings {}
+    set outlines {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -56,6 +58,18 @@ proc placement::read {path} {
                 }
                 lappend rings [list [lindex $line 1] $boxes]
             }
+            array {
+                if {[llength $line] != 2} {
+                    error "$path line $number not understood: $line"
+                }
+                set box [lindex $line 1]
+                numbers $path $number $box 4
+                lassign $box x0 y0 x1 y1
+                if {$x1 < $x0 || $y1 < $y0} {
+                    error "$path line $number has an inverted array box: $line"
+                }
+                lappend outlines $number $box
+            }
             default {
                 error "$path line $number not understood: $line"
             }
@@ -67,7 +81,45 @@ proc placement::read {path} {
     if {![llength $devices] && ![llength $rings]} {
         error "record $path holds neither a device nor a ring"
     }
-    return [dict create cell $cell devices $devices rings $rings]
+    set arrays [arrays $path $outlines $devices]
+    return [dict create cell $cell devices $devices rings $rings arrays $arrays]
+}
+
+# Each device in the array whose box holds its centre. Without array lines
+# the record is one array of every device.
+proc placement::arrays {path outlines devices} {
+    if {![llength $outlines]} {
+        return [list [dict create box {} devices $devices]]
+    }
+    set members {}
+    foreach device $devices {
+        lassign [dict get $device box] x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2.0}]
+        set y [expr {($y0 + $y1) / 2.0}]
+        set holders {}
+        foreach {number box} $outlines {
+            lassign $box ax0 ay0 ax1 ay1
+            if {$x >= $ax0 && $x <= $ax1 && $y >= $ay0 && $y <= $ay1} {
+                lappend holders $number
+            }
+        }
+        set name [dict get $device name]
+        if {![llength $holders]} {
+            error "$path: device $name lies in no array"
+        }
+        if {[llength $holders] > 1} {
+            error "$path: device $name lies in the arrays of lines [join [lrange $holders 0 end-1] {, }] and [lindex $holders end]"
+        }
+        dict lappend members [lindex $holders 0] $device
+    }
+    set arrays {}
+    foreach {number box} $outlines {
+        if {![dict exists $members $number]} {
+            error "$path line $number has an array that holds no device: array {$box}"
+        }
+        lappend arrays [dict create box $box devices [dict get $members $number]]
+    }
+    return $arrays
 }
 
 # Each kind of device: its record keys, the key of its box, and its two main
@@ -235,17 +287,11 @@ proc placement::groups {devices} {
     return $centres
 }
 
-# {ok text}: every pair of groups within the tolerance in x and in y
-proc placement::centroid {record} {
-    variable tolerance
-    set cell [dict get $record cell]
-    set centres [groups [dict get $record devices]]
+# The worst pair of groups as {offset a b dx dy}, or nothing with fewer than
+# two groups
+proc placement::worst {centres} {
     set keys [lsort [dict keys $centres]]
-    if {[llength $keys] < 2} {
-        return [list 1 "PASS $cell matching: [llength $keys] group, nothing to compare"]
-    }
-    set worst -1
-    set pair {}
+    set worst {}
     foreach a $keys {
         foreach b $keys {
             if {[string compare $a $b] >= 0} {
@@ -254,66 +300,139 @@ proc placement::centroid {record} {
             lassign [dict get $centres $a] ax ay
             lassign [dict get $centres $b] bx by
             set offset [expr {max(abs($ax - $bx), abs($ay - $by))}]
-            if {$offset > $worst} {
-                set worst $offset
-                set pair [list $a $b [expr {$ax - $bx}] [expr {$ay - $by}]]
+            if {![llength $worst] || $offset > [lindex $worst 0]} {
+                set worst [list $offset $a $b [expr {$ax - $bx}] [expr {$ay - $by}]]
             }
         }
     }
-    lassign $pair a b dx dy
+    return $worst
+}
+
+# {ok text}: in every array, every pair of groups within the tolerance in x
+# and in y
+proc placement::centroid {record} {
+    variable tolerance
+    set cell [dict get $record cell]
+    set arrays [dict get $record arrays]
+    set several [expr {[llength $arrays] > 1}]
+    set compared 0
+    set worst {}
+    set box {}
+    foreach array $arrays {
+        set centres [groups [dict get $array devices]]
+        set pair [worst $centres]
+        if {![llength $pair]} {
+            continue
+        }
+        incr compared
+        if {![llength $worst] || [lindex $pair 0] > [lindex $worst 0]} {
+            set worst $pair
+            set box [dict get $array box]
+        }
+    }
+    if {!$compared} {
+        if {$several} {
+            return [list 1 "PASS $cell matching: [llength $arrays] arrays, none with two groups to compare"]
+        }
+        return [list 1 "PASS $cell matching: [dict size $centres] group, nothing to compare"]
+    }
+    lassign $worst offset a b dx dy
     set figures [format "%s and %s apart by %.4f um in x and %.4f um in y" $a $b [expr {abs($dx)}] [expr {abs($dy)}]]
-    if {$worst > $tolerance + 1e-9} {
-        return [list 0 "FAIL $cell: centroid mismatch, groups $figures, over $tolerance um"]
+    if {$offset > $tolerance + 1e-9} {
+        set where [expr {$several ? " in array {$box}" : ""}]
+        return [list 0 "FAIL $cell: centroid mismatch$where, groups $figures, over $tolerance um"]
+    }
+    if {$several} {
+        set arrays [expr {$compared == 1 ? "1 array" : "$compared arrays"}]
+        return [list 1 "PASS $cell matching: $arrays with groups to compare, worst groups $figures"]
     }
     return [list 1 "PASS $cell matching: worst groups $figures"]
 }
 
 # DUMMIES
-# A row is the devices whose boxes span the same y; each row must end in a
-# dummy whose main terminals sit on a supply or on the common net, and a MOS
-# dummy must be off.
+# The nets a dummy may sit on besides a supply: the common net, or else both
+# nets of MOS fingers all in parallel whose bulk is on neither. Without bias
+# the source of such fingers can't be told from the drain, so either passes.
+proc placement::dummynets {devices} {
+    set common [common $devices]
+    if {$common ne ""} {
+        return [list $common]
+    }
+    set shared {}
+    set bulks {}
+    foreach device $devices {
+        if {[shorted $device]} {
+            continue
+        }
+        set nets [lsort [dict get $device ends]]
+        if {[dict get $device kind] ne "mos" || ([llength $shared] && $nets ne $shared)} {
+            return {}
+        }
+        set shared $nets
+        lappend bulks [dict get $device b]
+    }
+    set bulks [lsort -unique $bulks]
+    if {[llength $bulks] == 1 && [lindex $bulks 0] ni $shared} {
+        return $shared
+    }
+    return {}
+}
+
+# A row is the devices of one array whose boxes span the same y; each row
+# must end in a dummy whose main terminals sit on a supply or on a net the
+# array allows, and a MOS dummy must be off.
 proc placement::dummies {record} {
     variable supplies
     set cell [dict get $record cell]
-    set devices [dict get $record devices]
-    set common [common $devices]
-    set rows {}
-    foreach device $devices {
-        lassign [dict get $device box] x0 y0 x1 y1
-        dict lappend rows [format "%.3f %.3f" $y0 $y1] $device
-    }
+    set arrays [dict get $record arrays]
+    set several [expr {[llength $arrays] > 1}]
     set problems {}
-    foreach key [lsort -real -index 0 [dict keys $rows]] {
-        set row [lsort -real -command {apply {{a b} {
-            expr {[lindex [dict get $a box] 0] < [lindex [dict get $b box] 0] ? -1 : 1}
-        }}} [dict get $rows $key]]
-        foreach end {left right} device [list [lindex $row 0] [lindex $row end]] {
-            set why [dummy $device $common $supplies]
-            if {$why ne ""} {
-                lappend problems "row at y [lindex $key 0] [dict get $device name] on the $end: $why"
+    set count 0
+    foreach array $arrays {
+        set devices [dict get $array devices]
+        set nets [dummynets $devices]
+        set rows {}
+        foreach device $devices {
+            lassign [dict get $device box] x0 y0 x1 y1
+            dict lappend rows [format "%.3f %.3f" $y0 $y1] $device
+        }
+        set where [expr {$several ? "array {[dict get $array box]} row" : "row"}]
+        foreach key [lsort -real -index 0 [dict keys $rows]] {
+            set row [lsort -real -command {apply {{a b} {
+                expr {[lindex [dict get $a box] 0] < [lindex [dict get $b box] 0] ? -1 : 1}
+            }}} [dict get $rows $key]]
+            foreach end {left right} device [list [lindex $row 0] [lindex $row end]] {
+                set why [dummy $device $nets $supplies]
+                if {$why ne ""} {
+                    lappend problems "$where at y [lindex $key 0] [dict get $device name] on the $end: $why"
+                }
             }
         }
+        incr count [dict size $rows]
     }
     if {[llength $problems]} {
         return [list 0 "FAIL $cell: dummy missing, [join $problems {; }]"]
     }
-    set count [dict size $rows]
-    return [list 1 "PASS $cell dummies: [expr {$count == 1 ? "the row ends" : "all $count rows end"}] in dummies on [expr {$common eq "" ? "a supply" : "$common or a supply"}]"]
+    if {$several} {
+        return [list 1 "PASS $cell dummies: all $count rows of [llength $arrays] arrays end in dummies on their array's nets or a supply"]
+    }
+    set on [expr {[llength $nets] ? "[join $nets {, }] or a supply" : "a supply"}]
+    return [list 1 "PASS $cell dummies: [expr {$count == 1 ? "the row ends" : "all $count rows end"}] in dummies on $on"]
 }
 
 # Empty when the device is a dummy as the rule asks, else the reason
-proc placement::dummy {device common supplies} {
+proc placement::dummy {device nets supplies} {
     variable kinds
     lassign [dict get $device ends] net other
     lassign [dict get $kinds [dict get $device kind] words] first second
     if {$net ne $other} {
         return "$first $net and $second $other differ"
     }
-    if {$net ne $common && $net ni $supplies} {
-        if {$common eq ""} {
+    if {$net ni $nets && $net ni $supplies} {
+        if {![llength $nets]} {
             return "$first and $second on $net, not a supply, and the devices share no common net"
         }
-        return "$first and $second on $net, neither a supply nor $common"
+        return "$first and $second on $net, neither a supply nor [join $nets { nor }]"
     }
     if {[dict get $device kind] ne "mos"} {
         return ""

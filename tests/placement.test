@@ -2,8 +2,9 @@ namespace import -force tcltest::*
 source check/placement.tcl
 
 # HELPERS
-# A record from device lines {name type gate w d g s ?b?} and ring lines
-proc record {devices {rings {}}} {
+# A record from device lines {name type gate w d g s ?b?}, ring lines and
+# array boxes
+proc record {devices {rings {}} {arrays {}}} {
     set lines [list "cell lp_case"]
     foreach d $devices {
         lassign $d name type gate w d g s b
@@ -14,6 +15,9 @@ proc record {devices {rings {}}} {
     }
     foreach r $rings {
         lappend lines [list ring {*}$r]
+    }
+    foreach a $arrays {
+        lappend lines [list array $a]
     }
     set path [file join $lp::build cases lp_case.rec]
     file mkdir [file dirname $path]
@@ -140,10 +144,25 @@ test parallel-dummy-drain {a dummy on the drain net fails, the drain named first
 test parallel-dummy-drain-last {a dummy on the drain net fails, the drain named last} {
     placement::dummies [placement::read [record [fingers zd tail tail {} [list m6 $P {5 0 6 2} 2 zd zd zd tail]]]]
 } {0 {FAIL lp_case: dummy missing, row at y 0.000 m6 on the right: drain and source on zd, neither a supply nor tail}}
-test parallel-off-bulk {with the bulk on neither net there is no common net, and dummies on the source fail} {
+test parallel-off-bulk {with the bulk on neither net there is no common net, and dummies on the source pass} {
     set record [placement::read [record [fingers da tail vdd]]]
     list [placement::common [dict get $record devices]] [placement::dummies $record]
-} {{} {0 {FAIL lp_case: dummy missing, row at y 0.000 m1 on the left: drain and source on tail, not a supply, and the devices share no common net; row at y 0.000 m6 on the right: drain and source on tail, not a supply, and the devices share no common net}}}
+} {{} {1 {PASS lp_case dummies: the row ends in dummies on da, tail or a supply}}}
+test parallel-off-bulk-third {with the bulk on neither net, a dummy on a third net fails} {
+    placement::dummies [placement::read [record [fingers da tail vdd [list m1 $P {0 0 1 2} 2 zz zz zz vdd]]]]
+} {0 {FAIL lp_case: dummy missing, row at y 0.000 m1 on the left: drain and source on zz, neither a supply nor da nor tail}}
+test parallel-off-bulk-two-bulks {fingers on two bulks, neither on their nets, leave dummies on the source failing} {
+    set devices [fingers da tail vdd]
+    lset devices 2 7 nw
+    lindex [placement::dummies [placement::read [record $devices]]] 0
+} 0
+
+# The drain is the wrong net for a dummy, but without bias the checker can't
+# tell it from the source when the bulk is on neither net. This case fails
+# and is a listed miss.
+test off-bulk-drain-dummy {a dummy on the drain of a row whose bulk is on neither net fails} {
+    lindex [placement::dummies [placement::read [record [fingers da tail vdd [list m1 $P {0 0 1 2} 2 da da da vdd]]]]] 0
+} 0
 test parallel-off-bulk-supply {with the bulk on neither net, dummies on vdd pass} {
     set off [list $P {0 0 1 2} 2 vdd vdd vdd vdd]
     set devices [fingers da tail vdd [list m1 {*}$off] [list m6 $P {5 0 6 2} 2 vdd vdd vdd vdd]]
@@ -259,11 +278,10 @@ test single-no-dummies {an array drawn with -dummies 0 fails the dummy rule} -se
 # A BLOCK OF ROWS ON DIFFERENT SOURCES
 # The plan lets a dummy sit on its row's own common source. A block holds
 # rows on different sources, as ota_nmos will: M6 on vss, and MN2 of the
-# reference on ns, whose dummies must sit on ns. The checker finds one common
-# net for the whole record, so this case fails today; it is a listed miss
-# until the rule works row by row.
+# reference on ns, whose dummies must sit on ns. Each row is an array of its
+# own, so each finds its own common net.
 test rows-own-source {dummies on each row's own source pass in a block of two rows} -body {
-    set lines [list "cell lp_case"]
+    set lines [list "cell lp_case" {array {0 0 4 2}} {array {0 5 4 7}}]
     foreach {name y d g s} {
         dummy1 0 vss vss vss  m6a 0 out x2 vss  m6b 0 out x2 vss  dummy2 0 vss vss vss
         dummy3 5 ns ns ns  mn2a 5 vbp vbn ns  mn2b 5 vbp vbn ns  dummy4 5 ns ns ns
@@ -277,6 +295,75 @@ test rows-own-source {dummies on each row's own source pass in a block of two ro
     close $out
     lindex [placement::dummies [placement::read $path]] 0
 } -result 1
+
+# ARRAYS
+# A pair at x y, three devices as in sides, its nets named from prefix
+proc twin {prefix x y shift} {
+    global P
+    set boxes {}
+    foreach {x0 x1} [list 0 1 3 4 [expr {2.25 + $shift}] [expr {3.25 + $shift}]] {
+        lappend boxes [list [expr {$x + $x0}] $y [expr {$x + $x1}] [expr {$y + 2}]]
+    }
+    lassign $boxes a b c
+    return [list \
+        [list ${prefix}1 $P $a 1 ${prefix}a ${prefix}g ${prefix}t] \
+        [list ${prefix}2 $P $b 3 ${prefix}a ${prefix}g ${prefix}t] \
+        [list ${prefix}3 $P $c 4 ${prefix}b ${prefix}h ${prefix}t]]
+}
+set apart {{-1 -1 6 3} {9 4 16 8}}
+test arrays-unrelated {two arrays of unrelated pairs pass, and fail as one record} {
+    set devices [concat [twin p 0 0 0] [twin q 10 5 0]]
+    list [placement::centroid [placement::read [record $devices {} $apart]]] \
+        [lindex [placement::centroid [placement::read [record $devices]]] 0]
+} {{1 {PASS lp_case matching: 2 arrays with groups to compare, worst groups pa and pb apart by 0.0000 um in x and 0.0000 um in y}} 0}
+test arrays-at-tolerance {a pair off by exactly 0.005 um in one of two arrays passes} {
+    lindex [placement::centroid [placement::read [record [concat [twin p 0 0 0.005] [twin q 10 5 0]] {} $apart]]] 0
+} 1
+test arrays-off-centre {a pair off by 0.010 um in one of two arrays fails, naming it} {
+    placement::centroid [placement::read [record [concat [twin p 0 0 0] [twin q 10 5 0.010]] {} $apart]]
+} {0 {FAIL lp_case: centroid mismatch in array {9 4 16 8}, groups qa and qb apart by 0.0100 um in x and 0.0000 um in y, over 0.005 um}}
+test arrays-worst-last {the worse of two arrays listed last, then with devices and arrays reversed} {
+    set devices [concat [twin p 0 0 0.003] [twin q 10 5 0.008]]
+    lsort -unique [list \
+        [placement::centroid [placement::read [record $devices {} $apart]]] \
+        [placement::centroid [placement::read [record [lreverse $devices] {} [lreverse $apart]]]]]
+} {{0 {FAIL lp_case: centroid mismatch in array {9 4 16 8}, groups qa and qb apart by 0.0080 um in x and 0.0000 um in y, over 0.005 um}}}
+test arrays-worst-first {the worse of two arrays listed first, then with devices and arrays reversed} {
+    set devices [concat [twin p 0 0 0.008] [twin q 10 5 0.003]]
+    lsort -unique [list \
+        [placement::centroid [placement::read [record $devices {} $apart]]] \
+        [placement::centroid [placement::read [record [lreverse $devices] {} [lreverse $apart]]]]]
+} {{0 {FAIL lp_case: centroid mismatch in array {-1 -1 6 3}, groups pa and pb apart by 0.0080 um in x and 0.0000 um in y, over 0.005 um}}}
+test arrays-worst-passing {a passing line names the worse array's pair in either order} {
+    set devices [concat [twin p 0 0 0.002] [twin q 10 5 0.004]]
+    lsort -unique [list \
+        [placement::centroid [placement::read [record $devices {} $apart]]] \
+        [placement::centroid [placement::read [record [lreverse $devices] {} [lreverse $apart]]]]]
+} {{1 {PASS lp_case matching: 2 arrays with groups to compare, worst groups qa and qb apart by 0.0040 um in x and 0.0000 um in y}}}
+test arrays-one {a record of one array line keeps the texts of a record without} {
+    placement::centroid [placement::read [record [sides 0.010] {} {{0 0 4 2}}]]
+} {0 {FAIL lp_case: centroid mismatch, groups da and db apart by 0.0100 um in x and 0.0000 um in y, over 0.005 um}}
+test arrays-dummy {a row without its dummy fails in an array of its own, naming the array} -body {
+    set lower [row [list m1 {*}$dummy] [list m6 $P {5 0 6 2} 2 tail vdd tail]]
+    set upper [lmap d [fingers zd ns vss] {
+        lassign [lindex $d 2] x0 - x1
+        lreplace $d 0 2 n[lindex $d 0] $P [list $x0 5 $x1 7]
+    }]
+    lset upper end 4 zd
+    placement::dummies [placement::read [record [concat $lower $upper] {} {{0 0 6 2} {0 5 6 7}}]]
+} -result {0 {FAIL lp_case: dummy missing, array {0 5 6 7} row at y 5.000 nm6 on the right: drain zd and source ns differ}}
+
+# Broken arrays, each failing with its own message and none of the rule texts
+foreach {name arrays text} {
+    outside {{0 0 4 2}} {device q1 lies in no array}
+    overlap {{0 0 4 2} {-1 -1 16 8}} {device p1 lies in the arrays of lines}
+    empty {{0 0 4 2} {9 4 16 8} {20 0 30 2}} {array that holds no device: array {20 0 30 2}}
+} {
+    test arrays-$name "a record fails: $text" -body [list apply {{arrays} {
+        lassign [run [record [concat [twin p 0 0 0] [twin q 10 5 0]] {} $arrays]] status output
+        list $status [llength [split $output \n]] [regexp {centroid mismatch|dummy missing|ring open} $output] $output
+    }} $arrays] -match glob -result "1 1 0 {FAIL *$text*}"
+}
 
 # RINGS
 # A 10 by 5 um loop of 0.41 um tap, cut where asked
@@ -368,6 +455,10 @@ foreach {name line text} {
     ring-empty {ring ptap {}} {has a ring with no rectangle}
     ring-type {ring pwell {{0 0 1 1}}} {not understood}
     box-octal {device m1 pfet_01v8_lvt gate {0 0 010 2} w 2 l 1 d a g b s c b d} {010 is not a number}
+    array-short {array {0 0 4}} {{0 0 4} is not 4 numbers}
+    array-nan {array {0 0 nan 2}} {nan is not a number}
+    array-extra {array {0 0 4 2} 1} {not understood}
+    array-inverted {array {4 0 0 2}} {has an inverted array box}
 } {
     test record-$name "a record line that fails: $text" -body [list apply {{name line} {
         set path $lp::build/cases/$name.rec

@@ -163,6 +163,14 @@ MOS terminals, and a resistor line `body`, `plus`, `minus` and `b`. Magic
 finds no resistor in a cell still in memory as drawn, so the record reads the
 saved cell back before it extracts.
 
+The record of a block cell that holds several unrelated devices has one
+`array` line per matched array, written by the block's generator, with the
+array's box in um like the device boxes.
+
+    array {0.000 0.000 16.540 2.000}
+
+A device belongs to the array whose box holds the centre of its own box.
+
 ## Placement checker
 
 `check/placement.tcl` is a tclsh program that reads records and prints a
@@ -171,8 +179,8 @@ it on every record under `build/records/`.
 
 | rule | passes when | failure text |
 |---|---|---|
-| matching | the weighted centres of all groups agree within 0.005 um in x and in y | centroid mismatch |
-| dummies | both ends of every row hold a device whose two main terminals share a supply or the common net, and a MOS dummy's gate is on that net or on the supply that turns it off | dummy missing |
+| matching | in every array, the weighted centres of all groups agree within 0.005 um in x and in y | centroid mismatch |
+| dummies | both ends of every row of an array hold a device whose two main terminals share a supply or the array's common net, and a MOS dummy's gate is on that net or on the supply that turns it off | dummy missing |
 | guard | the union of a ring's tap rectangles encloses an inside that a flood from outside never reaches | ring open |
 
 A device whose two main terminals (drain and source, top and bottom, or the
@@ -182,14 +190,29 @@ mirror, the bottom plate of a capacitor array. When all those devices are in
 parallel, as in a one-capacitor array or the fingers of one transistor, both
 of their nets qualify. The common net is then the bottom plate of the
 capacitors, or the MOS terminal that sits on the bulk of every finger, since
-Magic names drain and source by position. Parallel resistors, fingers with
-neither net on their bulk, and capacitors that disagree on their bottom plate
-have no common net, and their dummies must sit on a supply. The other
-devices join into groups through any other shared net, which makes a
-resistor's series strips one group. MOS devices weigh by W, capacitors and
-resistors by W times L. A row is the set of devices whose boxes span the same
-y. A record that is missing, empty or has a line the checker can't parse
-fails with its own message, which holds none of the three failure texts.
+Magic names drain and source by position. Parallel resistors and capacitors
+that disagree on their bottom plate have no common net, and their dummies
+must sit on a supply. Fingers with neither net on their bulk have none
+either, and their dummies follow the relaxed rule below. The other devices
+join into groups through any other shared net, which makes a resistor's
+series strips one group. MOS devices weigh by W, capacitors and resistors by
+W times L. A row is the set of devices whose boxes span the same y.
+
+The rules run on each array of a record by itself, with the array's own
+common net and groups. A record without array lines is one array of every
+device. The matching verdict is one line for the record, with the worst pair
+of groups over all arrays, and an array of fewer than two groups has nothing
+to compare. A record with several arrays names the array of a failure.
+
+The relaxed rule covers an array whose active devices are MOS fingers all in
+parallel with their bulk on neither of their two nets, such as MN2 of the
+OTA's reference on vbp and ns with its bulk on vss. Without bias the source
+can't be told from the drain, so a dummy on either of the two nets passes.
+
+A record that is missing, empty or has a line the checker can't parse fails
+with its own message, which holds none of the three failure texts. So does a
+record with array lines in which a device lies in no array or in two, or an
+array box is inverted or holds no device.
 
 ## Input checks
 
@@ -270,12 +293,10 @@ each ring as its one port net with no device.
   lp_mim_1to3 covers 4430.9 um2 for 2400 um2 of units. A unit pitch with
   buses over the units would be denser, at the cost of more coupling into the
   top plates.
-- The checker finds one common net and one set of groups for a whole
-  record. A block of rows on different sources, such as MN2 of the OTA's
-  reference on ns beside M6 on vss, then reads the dummies on ns as missing,
-  and unrelated devices in one block read as a centroid mismatch. The case
-  rows-own-source in `tests/placement.test` is a listed miss until the rules
-  work row by row and on matched groups only.
+- In a row of MOS fingers whose bulk is on neither net, the checker takes a
+  dummy on the drain as readily as one on the source, since it can't tell
+  them apart without bias. The case off-bulk-drain-dummy in
+  `tests/placement.test` is a listed miss for this.
 - The checker joins devices into groups through shared nets. Two resistors
   of one array that share a node, such as the middle of a divider, become one
   group, and their matching is not checked.
