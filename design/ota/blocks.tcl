@@ -21,8 +21,9 @@ if {[catch {
         -ports {vbp tail out vbn rb su vss vdd}
 
     # NMOS DEVICES
-    # Two columns with no net in common but vss: the signal path and the
-    # replica on the left, the reference and start-up on the right.
+    # Two columns that share no net but vss: the signal path and the
+    # replica's diodes on the left, the reference, the start-up and the
+    # replica's current source on the right.
     set signal [list \
         [lp::mirrorpart -device nfet_01v8_lvt -w 2.35 -l 2.5 -units 2 -ratio 1 -drains {x1 x2} -source vss] \
         [lp::unitpart -device nfet_01v8_lvt -w 12 -l 2 -units 2 -name m6 -gate x2 -drain out -source vss -bulk vss] \
