@@ -16,7 +16,7 @@ namespace eval lp {
 
 proc lp::mimarray {name args} {
     set who lp::mimarray
-    set o [options $who {-nx 2 -ny 2 -size 10 -ratio 1 -dummies 1 -kit sky130} $args]
+    set o [options $who {-nx 2 -ny 2 -size 10 -ratio 1 -dummies 1 -nets {} -kit sky130} $args]
     dict with o {}
 
     # INPUT CHECKS
@@ -48,6 +48,8 @@ proc lp::mimarray {name args} {
     if {$odd > ($total % 2)} {
         fail $who "-ratio {${-ratio}} on $nx by $ny gives [join $counts :] units, which no common-centroid order places"
     }
+    set ports [expr {[llength $counts] == 1 ? {top bottom} : {top1 top2 bottom}}]
+    set ports [dict values [check_nets $who $ports ${-nets}]]
 
     # PLACEMENT
     set grid [centroidgrid $nx $ny $counts]
@@ -61,19 +63,18 @@ proc lp::mimarray {name args} {
         lappend framed $blank
         set grid $framed
     }
-    set ports [expr {[llength $counts] == 1 ? {top bottom} : {top1 top2 bottom}}]
     set tops [lrange $ports 0 end-1]
 
     variable mim
     cell $name {
-        set lines [mimdraw $grid $U $tops]
+        set lines [mimdraw $grid $U $tops [lindex $ports end]]
         views $who $name $ports $lines
     }
     return $name
 }
 
 # Paint the array; returns the subcircuit lines, one a unit
-proc lp::mimdraw {grid U tops} {
+proc lp::mimdraw {grid U tops bottom} {
     variable mim
     variable at {0 0}
     dict with mim {}
@@ -89,7 +90,7 @@ proc lp::mimdraw {grid U tops} {
     # BOTTOM PLATE
     P metal3 -$sheet 0 [expr {$xend + $sheet}] [expr {$yend + $sheet}]
     box values [u [expr {-$sheet}]] [u 0] [u 0] [u $yend]
-    label bottom c metal3
+    label $bottom c metal3
 
     # UNITS
     set lines {}
@@ -110,7 +111,7 @@ proc lp::mimdraw {grid U tops} {
             set s0 [expr {$xc - $stub / 2}]
             set s1 [expr {$xc + $stub / 2}]
             if {$entry eq "dummy"} {
-                set net bottom
+                set net $bottom
                 P metal4 $s0 [expr {$yl - $half}] $s1 [expr {$y0 + $plateinset}]
                 P metal4 [expr {$xc - $half}] [expr {$yl - $half}] [expr {$xc + $half}] [expr {$yl + $half}]
                 P via3 [expr {$xc - $inner}] [expr {$yl - $inner}] [expr {$xc + $inner}] [expr {$yl + $inner}]
@@ -128,7 +129,7 @@ proc lp::mimdraw {grid U tops} {
             set label [expr {$entry eq "dummy" ? "dummy" : "c[expr {$entry + 1}]"}]
             dict incr count $label
             set w [format %g [expr {$U / 1000.0}]]
-            lappend lines "x${label}_[dict get $count $label] $net bottom sky130_fd_pr__cap_mim_m3_1 w=$w l=$w"
+            lappend lines "x${label}_[dict get $count $label] $net $bottom sky130_fd_pr__cap_mim_m3_1 w=$w l=$w"
         }
     }
 
@@ -152,7 +153,7 @@ proc lp::mimdraw {grid U tops} {
         P $layer $x0 [tcl::mathfunc::min {*}$ys] $x1 [tcl::mathfunc::max {*}$ys]
         label [lindex $tops $k] c $layer
     }
-    foreach index [range [expr {[llength $tops] + 1}]] net [list {*}$tops bottom] {
+    foreach index [range [expr {[llength $tops] + 1}]] net [list {*}$tops $bottom] {
         findlabel $net
         port make [expr {$index + 1}]
     }

@@ -6,7 +6,7 @@
 proc lp::pair {name args} {
     set who lp::pair
     set o [options $who {
-        -style abba -device pfet_01v8_lvt -w 2 -l 1 -fingers 4 -kit sky130
+        -style abba -device pfet_01v8_lvt -w 2 -l 1 -fingers 4 -nets {} -kit sky130
     } $args]
     dict with o {}
 
@@ -25,6 +25,10 @@ proc lp::pair {name args} {
     if {$nf % 4} {
         fail $who "-fingers $nf: the ${-style} style places a multiple of 4 fingers a side"
     }
+    variable device
+    set n [expr {[dict get $device(${-device}) well] eq "nwell"}]
+    set ports [expr {$n ? {da db ga gb tail} : {da db ga gb tail vss}}]
+    set net [check_nets $who $ports ${-nets}]
 
     # UNIT ORDER
     if {${-style} eq "abba"} {
@@ -35,12 +39,11 @@ proc lp::pair {name args} {
     }
 
     # NETS
-    variable device
-    set n [expr {[dict get $device(${-device}) well] eq "nwell"}]
-    set bulk [expr {$n ? "tail" : "vss"}]
-    set ports [expr {$n ? {da db ga gb tail} : {da db ga gb tail vss}}]
-    set gate {A ga B gb}
-    set drain {A da B db}
+    set tail [dict get $net tail]
+    set bulk [dict get $net [expr {$n ? "tail" : "vss"}]]
+    set ports [dict values $net]
+    set gate [list A [dict get $net ga] B [dict get $net gb]]
+    set drain [list A [dict get $net da] B [dict get $net db]]
 
     variable trackspace
     cell $name {
@@ -50,20 +53,21 @@ proc lp::pair {name args} {
         set y 0
         set boxes {}
         foreach order $rows {
-            set fingers [list {dummy tail}]
-            set sd {tail tail}
+            set fingers [list [list dummy $tail]]
+            set sd [list $tail $tail]
             foreach unit [split $order ""] {
                 lappend fingers [list $unit [dict get $gate $unit]] [list $unit [dict get $gate $unit]]
-                lappend sd [dict get $drain $unit] tail
+                lappend sd [dict get $drain $unit] $tail
             }
-            lappend fingers {dummy tail}
-            lappend sd tail
+            lappend fingers [list dummy $tail]
+            lappend sd $tail
             set row [row -device ${-device} -w $W -l $L -fingers $fingers -sd $sd \
-                -topgate ga -bottomgate gb -top {da tail} -bottom {db} -origin [list 0 $y]]
+                -topgate [dict get $gate A] -bottomgate [dict get $gate B] \
+                -top [list [dict get $drain A] $tail] -bottom [list [dict get $drain B]] -origin [list 0 $y]]
             lappend tracks {*}[dict get $row tracks]
             lappend boxes [dict get $row box] [dict get $row diff]
             foreach d [dict get $row devices] {
-                lappend lines [instance $d tail $bulk count]
+                lappend lines [instance $d $tail $bulk count]
             }
             lassign [dict get $row box] x0 y0 x1 y1
             set y [expr {$y0 - $trackspace - ($y1 - $y)}]

@@ -15,7 +15,7 @@ namespace eval lp {
 
 proc lp::resarray {name args} {
     set who lp::resarray
-    set o [options $who {-width 0.35 -length 5 -units {2 4} -kit sky130} $args]
+    set o [options $who {-width 0.35 -length 5 -units {2 4} -nets {} -kit sky130} $args]
     dict with o {}
 
     # INPUT CHECKS
@@ -39,22 +39,31 @@ proc lp::resarray {name args} {
     if {$odd > 1} {
         fail $who "-units {${-units}}: $odd resistors have an odd strip count, and a common-centroid row takes at most one"
     }
+    set ports {}
+    set inner {}
+    foreach c $counts k [range [llength $counts]] {
+        set r r[expr {$k + 1}]
+        lappend ports ${r}a ${r}b
+        for {set i 1} {$i < $c} {incr i} {
+            lappend inner ${r}_$i
+        }
+    }
+    set net [check_nets $who [list {*}$ports vss] ${-nets} $inner vss $ports]
 
     # ORDER AND NETS
     # Strip ends: each resistor's strips in x order are joined top, bottom,
     # top and so on; its first strip's bottom is end a and the free end of
-    # its last strip is end b.
+    # its last strip is end b. An end on the ring's net is no port of its
+    # own.
     set order [list dummy {*}[centroid $counts] dummy]
-    set ports {}
-    foreach k [range [llength $counts]] {
-        lappend ports r[expr {$k + 1}]a r[expr {$k + 1}]b
-    }
-    lappend ports vss
+    set ringnet [dict get $net vss]
+    set ports [lsearch -all -inline -not -exact [dict values $net] $ringnet]
+    lappend ports $ringnet
     set ends {}
     set seen {}
     foreach group $order position [range [llength $order]] {
         if {$group eq "dummy"} {
-            lappend ends {vss vss}
+            lappend ends [list $ringnet $ringnet]
             continue
         }
         set r r[expr {$group + 1}]
@@ -70,18 +79,20 @@ proc lp::resarray {name args} {
                 set above ${r}b
             }
         }
+        set below [expr {[dict exists $net $below] ? [dict get $net $below] : $below}]
+        set above [expr {[dict exists $net $above] ? [dict get $net $above] : $above}]
         lappend ends [list $below $above]
     }
 
     cell $name {
-        set lines [resdraw $W $L $order $ends $ports]
+        set lines [resdraw $W $L $order $ends $ports $ringnet]
         views $who $name $ports $lines
     }
     return $name
 }
 
 # Paint the strips, stubs, tracks and ring; returns the subcircuit lines
-proc lp::resdraw {W L order ends ports} {
+proc lp::resdraw {W L order ends ports ringnet} {
     variable res
     variable at {0 0}
     dict with res {}
@@ -120,6 +131,7 @@ proc lp::resdraw {W L order ends ports} {
     set stubtop [expr {$body + $head}]
     set ytop $stubtop
     set ybottom -$head
+    set joins {}
     foreach side {top bottom} {
         set t 0
         dict for {net columns} [dict get $tracks $side] {
@@ -127,7 +139,8 @@ proc lp::resdraw {W L order ends ports} {
             set yc [expr {$side eq "top" ? $body + $offset : -$offset}]
             set xs [lmap k $columns {expr {$k * $pitch + $W / 2}}]
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - $half - [r via.5a]}]
-            set x1 [expr {$net in $ports ? $xport : [tcl::mathfunc::max {*}$xs] + $half + [r via.5a]}]
+            set port [expr {$net in $ports && $net ne $ringnet}]
+            set x1 [expr {$port ? $xport : [tcl::mathfunc::max {*}$xs] + $half + [r via.5a]}]
             P metal2 $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
             foreach k $columns xc $xs {
                 set s0 [expr {$k * $pitch}]
@@ -138,7 +151,10 @@ proc lp::resdraw {W L order ends ports} {
                 }
                 P via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
             }
-            if {$net in $ports} {
+            if {$net eq $ringnet} {
+                lappend joins [list $x0 $yc]
+            }
+            if {$port} {
                 box values [u [expr {$xport - $via}]] [u [expr {$yc - $half}]] [u $xport] [u [expr {$yc + $half}]]
                 label $net c metal2
             }
@@ -151,7 +167,7 @@ proc lp::resdraw {W L order ends ports} {
     # RING
     # The dummies' stubs run through both channels into the ring's strap.
     set inner [list -$margin [expr {$ybottom - $trackgap}] [expr {$xport + $margin}] [expr {$ytop + $trackgap}]]
-    set ring [loop ptap vss $inner]
+    set ring [loop ptap $ringnet $inner]
     lassign [lindex [dict get $ring tracks] 0] - - - strap0 strap1
     lassign [lindex [dict get $ring tracks] 1] - - - base0 base1
     foreach k [list 0 [expr {$n - 1}]] {
@@ -159,8 +175,18 @@ proc lp::resdraw {W L order ends ports} {
         P metal1 $s0 $stubtop [expr {$s0 + $W}] $strap1
         P metal1 $s0 $base0 [expr {$s0 + $W}] -$head
     }
+
+    # A track on the ring's net runs left to a via on the ring's left side,
+    # so the net has one label and one port
+    set xc [expr {([lindex [dict get $ring box] 0] + [lindex $inner 0]) / 2}]
+    foreach join $joins {
+        lassign $join x0 yc
+        P metal2 [expr {$xc - $half - [r via.5a]}] [expr {$yc - $half}] $x0 [expr {$yc + $half}]
+        P via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    }
+
     box values [u [lindex $inner 0]] [u $strap0] [u [expr {[lindex $inner 0] + 340}]] [u $strap1]
-    label vss c metal1
+    label $ringnet c metal1
     foreach net $ports index [range [llength $ports]] {
         findlabel $net
         port make [expr {$index + 1}]
@@ -174,7 +200,7 @@ proc lp::resdraw {W L order ends ports} {
     foreach group $order pair $ends {
         set label [expr {$group eq "dummy" ? "dummy" : "r[expr {$group + 1}]"}]
         dict incr count $label
-        lappend lines "x${label}_[dict get $count $label] [join $pair] vss $model l=$l"
+        lappend lines "x${label}_[dict get $count $label] [join $pair] $ringnet $model l=$l"
     }
     return $lines
 }

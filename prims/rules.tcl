@@ -100,6 +100,60 @@ proc lp::check_net {who option name} {
     }
 }
 
+# The net of each port after -nets {port net ...}, as a dict in port order.
+# Ports in joined may take the net of port ring, because the generator joins
+# them to it. No other two ports may share a net. Nets are compared without
+# case, as SPICE reads them, and none may take the name of an inner node.
+proc lp::check_nets {who ports value {inner {}} {ring {}} {joined {}}} {
+    check_list $who -nets $value
+    if {[llength $value] % 2} {
+        fail $who "-nets {$value} does not give each port a net"
+    }
+    set nets {}
+    foreach port $ports {
+        dict set nets $port $port
+    }
+    set renamed {}
+    foreach {port net} $value {
+        if {$port ni $ports} {
+            fail $who "-nets names $port, which is not a port ($ports)"
+        }
+        if {$port in $renamed} {
+            fail $who "-nets renames $port twice"
+        }
+        lappend renamed $port
+        check_net $who -nets $net
+        dict set nets $port $net
+    }
+
+    # SHARED NETS
+    set owners {}
+    dict for {port net} $nets {
+        dict lappend owners [string tolower $net] $port
+    }
+    set lower [lmap node $inner {string tolower $node}]
+    dict for {key group} $owners {
+        if {$key in $lower} {
+            fail $who "-nets puts [lindex $group 0] on [dict get $nets [lindex $group 0]], the name of an inner node"
+        }
+        if {[llength $group] < 2} {
+            continue
+        }
+        set others [lsearch -all -inline -not -exact $group $ring]
+        set ok [expr {$ring in $group}]
+        foreach port $others {
+            if {$port ni $joined || [dict get $nets $port] ne [dict get $nets $ring]} {
+                set ok 0
+            }
+        }
+        if {!$ok} {
+            lassign $group first second
+            fail $who "-nets puts $first and $second on one net [dict get $nets $first]"
+        }
+    }
+    return $nets
+}
+
 proc lp::check_device {who name} {
     variable device
     if {![info exists device($name)]} {

@@ -184,10 +184,45 @@ test kit-unknown-mirror {a made-up kit, mirror} {
 } {lp::mirror: -kit nokit is not a kit lieprim draws for (only sky130)}
 test option-unknown {an option that does not exist} {
     refusal lp::pair lp_test -width 2
-} {lp::pair: unknown option -width (known: -style -device -w -l -fingers -kit)}
+} {lp::pair: unknown option -width (known: -style -device -w -l -fingers -nets -kit)}
 test name-bad {a cell name Magic would not keep} {
     refusal lp::pair {lp test}
 } {lp::pair: cell name 'lp test' is not a letter followed by letters, digits and underscores}
+
+# NET NAMES
+test nets-odd {a port without its net} {
+    refusal lp::pair lp_test -nets {da x1 db}
+} {lp::pair: -nets {da x1 db} does not give each port a net}
+test nets-garbled {nets that Tcl can't read as a list} {
+    refusal lp::pair lp_test -nets "\{da x1"
+} "lp::pair: -nets {\{da x1} is not a list"
+test nets-port {a port the pair does not have} {
+    refusal lp::pair lp_test -nets {dc x1}
+} {lp::pair: -nets names dc, which is not a port (da db ga gb tail)}
+test nets-pmos-vss {a PMOS pair has no substrate port} {
+    refusal lp::pair lp_test -nets {vss gnd}
+} {lp::pair: -nets names vss, which is not a port (da db ga gb tail)}
+test nets-nmos-vss {an NMOS pair renames its substrate port} {
+    refusal lp::pair lp_test -device nfet_01v8_lvt -nets {vss gnd}
+} none
+test nets-name {a net name Magic would not keep} {
+    refusal lp::pair lp_test -nets {da x-1}
+} {lp::pair: -nets 'x-1' is not a net name, a letter followed by letters, digits and underscores}
+test nets-twice {one port renamed twice} {
+    refusal lp::pair lp_test -nets {da x1 da x2}
+} {lp::pair: -nets renames da twice}
+test nets-shared {two drains on one net} {
+    refusal lp::pair lp_test -nets {da x1 db x1}
+} {lp::pair: -nets puts da and db on one net x1}
+test nets-shared-default {a drain renamed to the other drain's own name} {
+    refusal lp::pair lp_test -nets {da db}
+} {lp::pair: -nets puts da and db on one net db}
+test nets-shared-case {two nets that differ in case only, one to SPICE} {
+    refusal lp::pair lp_test -nets {da X1 db x1}
+} {lp::pair: -nets puts da and db on one net X1}
+test nets-swapped {the drains swapped} {
+    refusal lp::pair lp_test -nets {da db db da}
+} none
 
 # NOTHING LEFT BEHIND
 test refused-leaves-nothing {a refused call leaves no cell and no file} -body {

@@ -40,6 +40,12 @@ test mim-dummies {a dummy ring of two} {
 test mim-kit {a made-up kit} {
     refusal lp::mimarray lp_test_mim -kit nokit
 } {lp::mimarray: -kit nokit is not a kit lieprim draws for (only sky130)}
+test mim-nets-shared {the top and bottom plates on one net} {
+    refusal lp::mimarray lp_test_mim -nets {top out bottom out}
+} {lp::mimarray: -nets puts top and bottom on one net out}
+test mim-nets-port {a second top plate on a one-capacitor array} {
+    refusal lp::mimarray lp_test_mim -nets {top1 nz}
+} {lp::mimarray: -nets names top1, which is not a port (top bottom)}
 test mim-order {1:3 on 4 by 2: capacitor 1 takes the centre pair} {
     lp::centroidgrid 4 2 {2 6}
 } {{1 1 0 1} {1 0 1 1}}
@@ -78,6 +84,24 @@ test res-zero {a resistor of no strip} {
 test res-kit {a made-up kit} {
     refusal lp::resarray lp_test_res -kit nokit
 } {lp::resarray: -kit nokit is not a kit lieprim draws for (only sky130)}
+test res-nets-ring {an end on the ring's net} {
+    refusal lp::resarray lp_test_res -nets {r1b vss}
+} none
+test res-nets-ring-renamed {an end on the ring's net under a new name} {
+    refusal lp::resarray lp_test_res -nets {r1b gnd vss gnd}
+} none
+test res-nets-ring-case {an end on the ring's net in other case} {
+    refusal lp::resarray lp_test_res -nets {r1b VSS}
+} {lp::resarray: -nets puts r1b and vss on one net VSS}
+test res-nets-shared {two ends on one net that is not the ring's} {
+    refusal lp::resarray lp_test_res -nets {r1b x r2a x}
+} {lp::resarray: -nets puts r1b and r2a on one net x}
+test res-nets-inner {an end on the name of a series node} {
+    refusal lp::resarray lp_test_res -nets {r2a r1_1}
+} {lp::resarray: -nets puts r2a on r1_1, the name of an inner node}
+test res-nets-inner-past {an end on the node name after the last of resistor 1} {
+    refusal lp::resarray lp_test_res -nets {r2a r1_2}
+} none
 
 # CHECKER ON PASSIVE RECORDS
 source check/placement.tcl
@@ -137,3 +161,63 @@ test passive-res-no-dummy {a resistor row without its end dummies fails} -body {
     }]
     placement::dummies [placement::read $path]
 } -match glob -result {0 {FAIL lp_case_res: dummy missing, *}}
+
+# NET NAMES
+# The .subckt ports, and each device's nets by instance
+proc subcircuit {name} {
+    set in [open $lp::build/spice/$name.spice]
+    set ports {}
+    set devices {}
+    foreach line [split [read $in] \n] {
+        if {[lindex $line 0] eq ".subckt"} {
+            set ports [lrange $line 2 end]
+        } elseif {[string match x* $line]} {
+            set model [lsearch -glob $line sky130_fd_pr__*]
+            dict set devices [lindex $line 0] [lrange $line 1 [expr {$model - 1}]]
+        }
+    }
+    close $in
+    return [list $ports $devices]
+}
+
+# The ports of an extracted cell in port order
+proc extports {name} {
+    set in [open $lp::build/ext/$name.ext]
+    set ports {}
+    foreach line [split [read $in] \n] {
+        if {[lindex $line 0] eq "port"} {
+            lappend ports [list [lindex $line 2] [lindex $line 1]]
+        }
+    }
+    close $in
+    return [lmap port [lsort -integer -index 0 $ports] {lindex $port 1}]
+}
+
+test mim-nets-ota {the OTA's Miller capacitor on nz and out} -setup {
+    lp::mimarray lp_nets_cc -nx 2 -ny 2 -size 17.5 -ratio 1 -dummies 1 -nets {top nz bottom out}
+} -body {
+    lassign [subcircuit lp_nets_cc] ports devices
+    list $ports [lsort -unique [dict values $devices]] [extports lp_nets_cc]
+} -result {{nz out} {{nz out} {out out}} {nz out}}
+test res-nets-ota {the OTA's resistors: the far end of Rref on vss is no port of its own} -setup {
+    lp::resarray lp_nets_res -width 0.35 -length 7.9 -units {8 2} \
+        -nets {r1a ns r1b vss r2a x2 r2b nz vss vss}
+} -body {
+    lassign [subcircuit lp_nets_res] ports devices
+    list $ports [dict get $devices xr1_1] [dict get $devices xr1_8] \
+        [dict get $devices xr2_1] [dict get $devices xr2_2]
+} -result {{ns x2 nz vss} {ns r1_1 vss} {vss r1_7 vss} {x2 r2_1 vss} {nz r2_1 vss}}
+test res-nets-extracted {Magic extracts the far end of Rref on the ring's net, and each port once} -body {
+    set in [open $lp::build/records/lp_nets_res.rec]
+    set ring 0
+    set end 0
+    foreach line [split [read $in] \n] {
+        if {[lindex $line 0] ne "device"} continue
+        set fields [lrange $line 3 end]
+        set onring [llength [lsearch -all [list [dict get $fields plus] [dict get $fields minus]] vss]]
+        incr ring [expr {$onring == 2}]
+        incr end [expr {$onring == 1}]
+    }
+    close $in
+    list [extports lp_nets_res] $ring $end
+} -result {{ns x2 nz vss} 2 1}

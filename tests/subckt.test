@@ -58,6 +58,25 @@ test pair-nmos-ports {NMOS pair adds the substrate port} -setup {
 } -body {
     list [lindex [subckt lp_check_npair] 0] [totals lp_check_npair]
 } -result {{da db ga gb tail vss} {a:fingers 8 a:w 8 b:fingers 8 b:w 8 dummy:fingers 2 dummy:w 2}}
+test pair-nets-ota {the OTA's input pair on the OTA's nets} -setup {
+    lp::pair lp_nets_pair -style centroid -device pfet_01v8_lvt -w 25 -l 2 -fingers 16 \
+        -nets {da x1 ga inn db x2 gb inp tail tail}
+} -body {
+    lassign [subckt lp_nets_pair] ports devices
+    list $ports [lrange [dict get $devices xa_1] 0 3] [lrange [dict get $devices xb_1] 0 3] \
+        [lrange [dict get $devices xdummy_1] 0 3]
+} -result {{x1 x2 inn inp tail} {x1 inn tail tail} {x2 inp tail tail} {tail tail tail tail}}
+test pair-nets-extracted {Magic extracts the OTA's input pair with its ports on the OTA's nets} -body {
+    set in [open $lp::build/ext/lp_nets_pair.ext]
+    set ports {}
+    foreach line [split [read $in] \n] {
+        if {[lindex $line 0] eq "port"} {
+            lappend ports [list [lindex $line 2] [lindex $line 1]]
+        }
+    }
+    close $in
+    lmap port [lsort -integer -index 0 $ports] {lindex $port 1}
+} -result {x1 x2 inn inp tail}
 
 # MIRROR
 test mirror-ports {1:4 mirror port order} -setup {

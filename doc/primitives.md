@@ -143,7 +143,7 @@ stubs run into its strap.
 | port | net |
 |---|---|
 | r1a, r1b, r2a, r2b ... | the two ends of each resistor |
-| vss | the ring, the substrate and the dummies |
+| vss | the ring, the substrate, the dummies and any end renamed to the ring's net |
 
 ## Placement record
 
@@ -204,6 +204,19 @@ W must lie within the kit's continuous model bins.
 |---|---|---|
 | pfet_01v8_lvt | 0.35 to 20.2 | 0.42 to 100 |
 | nfet_01v8_lvt | 0.15 to 20.2 | 0.42 to 100 |
+
+`lp::pair`, `lp::mimarray` and `lp::resarray` take `-nets {PORT NET ...}`,
+which renames ports so that a block's cell carries the block's net names.
+Labels, ports, the subcircuit and the record then use the new names, in the
+primitive's port order. We refuse a list of odd length, a port the primitive
+does not have, a port renamed twice, a net that is not a letter followed by
+letters, digits and underscores, and two ports on one net. Nets are compared
+without case, as SPICE reads them, and a resistor array also refuses the name
+of one of its series nodes (r1_1 and so on). The one shared net we allow is a
+resistor end on the ring's net, vss or its new name. The end's metal2 track
+then runs left to a via on the ring's metal1, and the net keeps the ring's
+one label and port. The OTA's `-nets {r1a ns r1b vss r2a x2 r2b nz vss vss}`
+gives the ports ns, x2, nz and vss.
 
 An error while drawing removes the cell and any file it wrote.
 
