@@ -14,7 +14,6 @@ build/cells.done: cells/samples.tcl $(PRIMS)
 	touch $@
 
 # The OTA's block cells, drawn after the samples because make cells clears build/
-
 blocks: build/blocks.done
 
 build/blocks.done: build/cells.done design/ota/blocks.tcl $(PRIMS)

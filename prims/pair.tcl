@@ -1,12 +1,13 @@
 # Differential pair on shared diffusion. A unit is two fingers of one side
 # around its drain, with the tail on both outer columns, so units abut on the
 # tail. -style abba puts the units ABBA repeated in one row; -style centroid
-# puts half of them in each of two rows, the lower row the upper one swapped.
+# spreads them over an even number of rows, two unless -rows says more, each
+# row the one above it swapped.
 
 proc lp::pair {name args} {
     set who lp::pair
     set o [options $who {
-        -style abba -device pfet_01v8_lvt -w 2 -l 1 -fingers 4 -nets {} -kit sky130
+        -style abba -device pfet_01v8_lvt -w 2 -l 1 -fingers 4 -rows {} -nets {} -kit sky130
     } $args]
     dict with o {}
 
@@ -25,6 +26,16 @@ proc lp::pair {name args} {
     if {$nf % 4} {
         fail $who "-fingers $nf: the ${-style} style places a multiple of 4 fingers a side"
     }
+    set nrows [expr {${-style} eq "abba" ? 1 : 2}]
+    if {${-rows} ne ""} {
+        set nrows [check_count $who -rows ${-rows}]
+        if {${-style} eq "abba" && $nrows != 1} {
+            fail $who "-rows $nrows: the abba style places one row"
+        }
+        if {${-style} eq "centroid" && ($nrows % 2 || $nf % $nrows || ($nf / $nrows) % 2)} {
+            fail $who "-rows $nrows: the centroid style takes an even number of rows, each with an even share of the $nf units"
+        }
+    }
     variable device
     set n [expr {[dict get $device(${-device}) well] eq "nwell"}]
     set ports [expr {$n ? {da db ga gb tail} : {da db ga gb tail vss}}]
@@ -34,8 +45,11 @@ proc lp::pair {name args} {
     if {${-style} eq "abba"} {
         set rows [list [abba $nf]]
     } else {
-        set upper [abba [expr {$nf / 2}]]
-        set rows [list $upper [string map {A B B A} $upper]]
+        set upper [abba [expr {$nf / $nrows}]]
+        set rows {}
+        for {set k 0} {$k < $nrows} {incr k} {
+            lappend rows [expr {$k % 2 ? [string map {A B B A} $upper] : $upper}]
+        }
     }
 
     # NETS

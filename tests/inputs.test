@@ -98,6 +98,21 @@ test pair-fingers-zero {no fingers} {
 test pair-fingers-eight {8 fingers a side in two rows} {
     refusal lp::pair lp_test -style centroid -fingers 8
 } none
+test pair-rows-abba {the abba style in two rows} {
+    refusal lp::pair lp_test -style abba -rows 2
+} {lp::pair: -rows 2: the abba style places one row}
+test pair-rows-odd {three rows of a centroid pair} {
+    refusal lp::pair lp_test -style centroid -fingers 12 -rows 3
+} {lp::pair: -rows 3: the centroid style takes an even number of rows, each with an even share of the 12 units}
+test pair-rows-share {four rows with one unit each} {
+    refusal lp::pair lp_test -style centroid -fingers 4 -rows 4
+} {lp::pair: -rows 4: the centroid style takes an even number of rows, each with an even share of the 4 units}
+test pair-rows-garbled {a row count in hex} {
+    refusal lp::pair lp_test -style centroid -rows 0x4
+} {lp::pair: -rows 0x4 is not a whole number of at least 1}
+test pair-rows-four {8 fingers a side in four rows} {
+    refusal lp::pair lp_test -style centroid -fingers 8 -rows 4
+} none
 test mirror-units-zero {no reference units} {
     refusal lp::mirror lp_test -units 0
 } {lp::mirror: -units 0 is not a whole number of at least 1}
@@ -184,7 +199,7 @@ test kit-unknown-mirror {a made-up kit, mirror} {
 } {lp::mirror: -kit nokit is not a kit lieprim draws for (only sky130)}
 test option-unknown {an option that does not exist} {
     refusal lp::pair lp_test -width 2
-} {lp::pair: unknown option -width (known: -style -device -w -l -fingers -nets -kit)}
+} {lp::pair: unknown option -width (known: -style -device -w -l -fingers -rows -nets -kit)}
 test name-bad {a cell name Magic would not keep} {
     refusal lp::pair {lp test}
 } {lp::pair: cell name 'lp test' is not a letter followed by letters, digits and underscores}

@@ -353,7 +353,7 @@ test blocks-partition {the blocks' schematics hold every line of ota.spice once}
     }
     set whole [lindex [schematic design/ota/ota.spice] 1]
     list [llength $lines] [llength $whole] [expr {[lsort $lines] eq [lsort $whole]}]
-} -result {238 238 1}
+} -result {242 242 1}
 
 test blocks-ports {every net that leaves a block is one of its ports} -body {
     set owners {}

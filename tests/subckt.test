@@ -53,13 +53,30 @@ test pair-centroid-devices {centroid pair: 4 fingers a side and a dummy at each 
 } -body {
     list [lindex [subckt lp_check_centroid] 0] [totals lp_check_centroid]
 } -result {{da db ga gb tail} {a:fingers 4 a:w 8 b:fingers 4 b:w 8 dummy:fingers 4 dummy:w 8}}
+test pair-rows-order {a centroid pair in four rows: each row swapped from the one above, a dummy at each end} -setup {
+    lp::pair lp_check_rows -style centroid -rows 4 -w 1 -l 0.5 -fingers 8
+} -body {
+    set in [open $lp::build/records/lp_check_rows.rec]
+    set rows {}
+    foreach line [split [string trim [read $in]] \n] {
+        if {[lindex $line 0] ne "device"} continue
+        set fields [lrange $line 3 end]
+        lassign [dict get $fields gate] x0 y0
+        set side [lsearch -inline -not [list [dict get $fields d] [dict get $fields s]] tail]
+        dict lappend rows $y0 [list $x0 [expr {$side eq "" ? "-" : [string index $side 1]}]]
+    }
+    close $in
+    lmap y [lsort -real -decreasing [dict keys $rows]] {
+        join [lmap finger [lsort -real -index 0 [dict get $rows $y]] {lindex $finger 1}] ""
+    }
+} -result {-aabb- -bbaa- -aabb- -bbaa-}
 test pair-nmos-ports {NMOS pair adds the substrate port} -setup {
     lp::pair lp_check_npair -device nfet_01v8_lvt -w 1 -l 0.5 -fingers 8
 } -body {
     list [lindex [subckt lp_check_npair] 0] [totals lp_check_npair]
 } -result {{da db ga gb tail vss} {a:fingers 8 a:w 8 b:fingers 8 b:w 8 dummy:fingers 2 dummy:w 2}}
 test pair-nets-ota {the OTA's input pair on the OTA's nets} -setup {
-    lp::pair lp_nets_pair -style centroid -device pfet_01v8_lvt -w 25 -l 2 -fingers 16 \
+    lp::pair lp_nets_pair -style centroid -rows 4 -device pfet_01v8_lvt -w 25 -l 2 -fingers 16 \
         -nets {da x1 ga inn db x2 gb inp tail tail}
 } -body {
     lassign [subckt lp_nets_pair] ports devices

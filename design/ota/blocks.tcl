@@ -5,7 +5,9 @@ if {[catch {
     source prims/load.tcl
 
     # INPUT PAIR
-    lp::pair ota_pair -style centroid -device pfet_01v8_lvt -w 25 -l 2 -fingers 16 \
+    # Four rows of ten fingers keep the middle of each row within the
+    # latch-up reach of the ring's n-tap, which two rows of 18 fingers break.
+    lp::pair ota_pair -style centroid -rows 4 -device pfet_01v8_lvt -w 25 -l 2 -fingers 16 \
         -nets {da x1 ga inn db x2 gb inp tail tail}
 
     # PMOS MIRROR AND START-UP PMOS

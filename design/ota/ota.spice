@@ -2,9 +2,11 @@
 .subckt ota inp inn out vcm vdd vss
 
 * INPUT PAIR
-* PMOS in its own well on the tail, 2-D common centroid in two rows of 8 units
-* of two fingers, each row with a dummy at both ends. M1 on the mirror's diode
-* side takes inn; M2 on the output side takes inp.
+* PMOS in its own well on the tail, 2-D common centroid in four rows of 4 units
+* of two fingers, each row with a dummy at both ends. Four rows rather than two
+* keep every finger within the latch-up reach of the ring's n-tap. M1 on the
+* mirror's diode side takes inn; M2 on the output side takes inp. The dummies
+* of the third and fourth rows are the last lines of the netlist.
 xm1_1 x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
 xm1_2 x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
 xm1_3 x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
@@ -280,5 +282,13 @@ xmrs_1 vcm vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 xmrs_2 vcm vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 xdrs_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 xdrs_2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
+
+* LATER DEVICES
+* Added after the last device, so that every mismatch sample draws the same
+* values for the devices above as before
+xdpair_5 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+xdpair_6 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+xdpair_7 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+xdpair_8 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
 
 .ends ota

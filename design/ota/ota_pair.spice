@@ -36,4 +36,8 @@ xdpair_1 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
 xdpair_2 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
 xdpair_3 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
 xdpair_4 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+xdpair_5 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+xdpair_6 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+xdpair_7 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+xdpair_8 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
 .ends ota_pair

@@ -12,7 +12,8 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 
 | command | does |
 |---|---|
-| `make` | builds every sample cell from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml` |
+| `make` | builds every sample cell and the OTA's block cells from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml` |
+| `make blocks` | draws the OTA's block cells from `design/ota/blocks.tcl` |
 | `make check` | the placement checker on the record of every built cell |
 | `make hand` | the OTA hand analysis from ngspice sweeps, written to `doc/ota_hand.md` |
 | `make test` | builds the sample cells, then runs the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
@@ -34,7 +35,7 @@ is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `prims/` | the primitives, in namespace `lp::` (`load.tcl` sources them all) |
 | `check/` | `placement.tcl`, the placement checker |
-| `design/ota/` | `ota.spice`, the OTA's hand-written netlist, and `hand.tcl`, its hand analysis |
+| `design/ota/` | `ota.spice`, the OTA's hand-written netlist, `hand.tcl`, its hand analysis, `blocks.tcl`, which draws the block cells, and each block's schematic, the lines of `ota.spice` that it draws |
 | `benches/` | the OTA's ngspice benches, run by signoff |
 | `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
 | `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |

@@ -6,8 +6,9 @@ MEMS sensor front end at 1.2 V. It follows the procedure of Design of an
 Analog CMOS Interface for Resonant Microsensors (Chapter 4, sections 4.2.2 to
 4.2.5). `make hand` sizes it from ngspice sweeps into `doc/ota_hand.md`, and
 `design/ota/ota.spice` is the hand-written netlist, with every departure from
-the hand sizes listed in that note. The layout is not drawn yet, so every row
-below is measured on the schematic.
+the hand sizes listed in that note. The block cells of the layout are drawn
+and signed off each on its own (below), but the ota cell is not placed yet,
+so every row is measured on the schematic.
 
 ## Ports
 
@@ -36,7 +37,7 @@ netlist, and the end dummies that the primitives draw are in it too.
 | MN1, MN2 | reference NMOS, 1 to 8 | 2 fingers of 5 um, 8 fingers of 10 um |
 | MP2 | reference's second PMOS branch, in the PMOS mirror | 2 units |
 | Rref | reference resistor, res_high_po_0p35 | 8 units of l = 7.9 um, 70.6 kohm |
-| msu1, msu2, msu3 | start-up branch | 4 of 0.42 by 20 um, 2 of 2 by 1 um, 2 of 2 by 1 um |
+| msu1, msu2, msu3 | start-up branch | 4 of 0.42 by 10 um, 2 of 2 by 1 um, 2 of 4 by 1 um |
 | mr3, mro, mr1, mra, mrs | vcm replica | see the netlist |
 
 The reference sets 1.08 uA in M8 at tt, so I5 is 5.4 uA and I6 17.5 uA
@@ -58,22 +59,78 @@ group with an odd unit count.
 |---|---|
 | PMOS mirror from 24 fingers of 21 um (M8 1, M5 4, M7 17, MP2 1, mra 1) to 48 units of two fingers of 5.25 um (M8 2, M5 10, M7 32, MP2 2, mra 2) | four groups of one finger each had an odd count; in units of half width every group is even, and `lp::mirror -units 2 -ratio {5 16 1 1} -rows 8` folds the 96 fingers into eight rows of six units, 66 um wide, where one row would be 426 um; its inner rows still need n-tap strips for the latch-up rule LU.3 (doc/primitives.md) |
 | 16 PMOS mirror dummies, from 2 | two per row of the eight rows |
-| pair dummies from 2 to 4 | the pair is drawn by `lp::pair -style centroid`, two rows of 8 units, each row with its own dummies |
+| pair dummies from 2 to 8 | the pair is drawn by `lp::pair -style centroid -rows 4`, four rows of 4 units, each row with its own dummies; in two rows of 8 units the middle of each row lay beyond the 15 um latch-up reach of the ring's n-tap (rule LU.3); the dummies of the third and fourth rows are the netlist's last lines, so that every mismatch sample keeps its draws |
 | M3, M4 from 2 fingers of 8 um to 4 of 2.35 by 2.5 um a side | `lp::mirror -units 2 -ratio 1` places a 1:1 mirror in ABBA only with two units a side; the size follows M6 (below) |
 | MN1 from 1 finger of 10 um to 2 of 5 um, with 2 dummies | a one-finger row ends on its drain, vbn |
 | MN2 on a row of its own, dummies on ns | its source is ns, which no other NMOS shares; the old reference dummies on vss are gone |
 | mr3, mr1, mrs, msu2, msu3 from one finger to two of half width, each row with 2 dummies | as MN1 |
-| msu1 from one 0.42 by 20 um device to two series pairs of them in parallel, with 2 dummies | a single finger ends on su; the width is at the model's minimum, so two fingers in parallel would double the always-on current, and the start-up node then stayed at 0.78 V at ff_hot_1v32 with msu2 half on (a probe outside CI, ngspice operating point); the series pairs keep the original strength |
+| msu1 from one 0.42 by 20 um device to two series pairs of 0.42 by 10 um in parallel, with 2 dummies, and msu3 from 2 to 4 um fingers | a single finger ends on su, where its dummy would sit on neither a supply nor the source, and series pairs end on vdd at both sides; at 20 um a finger their row of six would be 122 um long, at 10 um it is 62 um, within the PMOS mirror's width; the pull-up is then twice as strong as one 0.42 by 20 um device, so msu3 is twice as wide |
 | mro keeps 4 fingers of 10 um | its row ends on its source ra at both sides, and its dummies sit on ra |
 | Rref from 5 units of 13.4 kohm to 8 units of 8.8 kohm, with Rz in the same array | Rz of two units needs an even count beside it or one odd group only; 8 and 2 are both even, and 70.6 kohm keeps the supply current of the earlier netlist (26.4 against 26.35 uA at tt) once the narrower PMOS fingers are counted |
 | Cc from 6 units of 16.5 um to 4 of 17.5 um, 12 dummy units in the ring | the compensation below |
 | M6 from 8 fingers of 17.25 um to 4 of 12 um | the compensation below |
 
-The ota_nmos block therefore holds these rows, each with its two end
-dummies: M3 and M4, M6, MN2, MN1, mr3, mro, mrs, msu3 and msu2. ota_pmos
-holds the eight mirror rows and the msu1 row, and mr1 sits in its own well
-on rb. Rows that share W, L and source net could later be merged to save
-area, which drops their inner dummies from the netlist.
+With the stronger pull-up and the wider msu3, su sits at 48 and 51 mV at
+ff_hot_1v32 and fs_hot_1v32, against 58 and 73 mV before, and the weak PMOS
+draws 0.54 uA, against 0.27 uA (ngspice operating points of the supply
+bench's circuit, outside CI). Two plain fingers of 0.42 by 20 um in parallel,
+with msu3 as it was, had held su at 0.78 V at ff_hot_1v32 with msu2 half on.
+
+## Block cells
+
+The layout is built in two steps. First each block below is a cell of its
+own, drawn by `design/ota/blocks.tcl` (`make blocks`) from the primitives
+and signed off on its own: DRC, LVS against its schematic under
+`design/ota/`, and extraction. Each schematic holds the lines of
+`design/ota/ota.spice` that its block draws. `tests/ota.test` checks that the
+six schematics hold every line of the netlist once, and that every net that
+leaves a block is one of its ports. The next step places and routes the
+blocks into the ota cell.
+
+| cell | holds | ring | parasitics |
+|---|---|---|---|
+| ota_pmos | M8, M5, M7, MP2 and mra as one mirror in 8 rows of 6 units, with a tap strip after every second row; msu1 in a row below | n-well ring on vdd | rc |
+| ota_pair | M1 and M2 in four rows, each row the one above it swapped | n-tap ring on tail, in the pair's own well | rc |
+| ota_nmos | two columns: the M3 and M4 mirror, M6, mr3 and mro; MN1, MN2, msu3, msu2 and mrs; each device a row of its own with its end dummies, and a tap strip between rows | p-tap ring on vss | rc |
+| ota_replica | mr1 | n-well ring on rb | rc |
+| ota_res | the 8 strips of Rref and the 2 of Rz interleaved, a dummy strip at each end | p-tap ring on vss | c |
+| ota_cc | the 4 units of Cc in the middle of a 4 by 4 array whose outer units are dummies | none, as the primitive draws it | c |
+
+ota_replica is a sixth cell. mr1 is a PMOS in a well of its own on rb, which
+none of the five planned blocks can hold, and the floor plan puts that well
+beside the pair. The two columns of ota_nmos share no net but vss, so each
+has its own port bus.
+
+The sizes, in the `signoff run signoff/ota.toml` of the commit that drew the
+blocks. The area is signoff's figure; width and height are the bounding box
+of each GDS, read with KLayout's Python module.
+
+| cell | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| ota_pmos | 68.83 | 86.92 | 5982.7 |
+| ota_pair | 28.45 | 114.09 | 3245.9 |
+| ota_nmos | 61.87 | 40.47 | 2503.9 |
+| ota_replica | 13.27 | 10.22 | 135.6 |
+| ota_res | 13.47 | 20.51 | 276.3 |
+| ota_cc | 79.10 | 89.00 | 7039.9 |
+| sum | | | 19184.3 |
+
+ota_pmos is narrower than ota_cc, as planned. The blocks alone cover
+19,184 um2 against the 20,000 um2 area row, so the row is out of reach with
+the blocks side by side. In the planned floor plan, ota_pmos on top, the
+pair beside ota_nmos in the middle, and ota_res beside ota_cc at the bottom,
+the box is about 97 um wide and 300 um tall with two 5 um routing channels,
+near 29,000 um2. The lever that would close the row is to put ota_cc over
+ota_pmos: the capacitor uses metal3 to metal5 and the mirror metal1 and
+metal2 only. The box is then about 94 um by 208 um, near 19,600 um2, set by
+the middle band where the 114 um tall pair stands beside ota_nmos. The
+coupling of the bottom plate on out into the mirror's rails is the price.
+
+`make check` passes on every block record. The pair and the M3 and M4
+mirror meet the centroid rule with their groups 0.0000 um apart, every row
+ends in dummies, and every ring is closed. The fault load_aabb draws the
+load mirror AABB in a copy, and `make check` fails it with "centroid
+mismatch" in `signoff run`.
 
 ## Operating point
 
@@ -99,19 +156,19 @@ startup benches tie inp to vcm directly, so the input follows vcm as the
 supply ramps.
 
 The drops across M5 and M1 at vcm, printed by the supply bench in the
-`signoff run signoff/ota.toml` of the commit that added this note:
+`signoff run signoff/ota.toml` of the commit that drew the blocks:
 
 | corner | vcm (V) | VSD of M5 (V) | VSD of M1 (V) | supply current (uA) |
 |---|---|---|---|---|
-| tt | 0.435 | 0.393 | 0.305 | 26.4 |
-| ss_cold | 0.365 | 0.157 | 0.368 | 27.8 |
-| ss_hot | 0.411 | 0.330 | 0.260 | 25.5 |
-| ff_hot | 0.476 | 0.435 | 0.201 | 24.6 |
-| ff_hot_1v32 | 0.489 | 0.644 | 0.211 | 34.6 |
-| sf_cold | 0.223 | 0.253 | 0.333 | 22.7 |
-| fs_hot | 0.647 | 0.316 | 0.258 | 29.4 |
-| sf_cold_slow | 0.220 | 0.262 | 0.330 | 19.8 |
-| fs_hot_1v32 | 0.660 | 0.531 | 0.270 | 36.2 |
+| tt | 0.435 | 0.393 | 0.305 | 26.8 |
+| ss_cold | 0.365 | 0.157 | 0.368 | 27.9 |
+| ss_hot | 0.411 | 0.330 | 0.260 | 25.7 |
+| ff_hot | 0.476 | 0.435 | 0.201 | 24.9 |
+| ff_hot_1v32 | 0.489 | 0.644 | 0.211 | 35.1 |
+| sf_cold | 0.223 | 0.253 | 0.333 | 22.8 |
+| fs_hot | 0.647 | 0.316 | 0.258 | 29.7 |
+| sf_cold_slow | 0.220 | 0.262 | 0.330 | 20.0 |
+| fs_hot_1v32 | 0.660 | 0.531 | 0.270 | 36.7 |
 
 ## Compensation
 
@@ -191,20 +248,20 @@ and 1000 for both off an output that never moves.
 
 ## Results
 
-`signoff run signoff/ota.toml` on the commit that added this note, on the
+`signoff run signoff/ota.toml` on the commit that drew the blocks, on the
 schematic at the nine locked corners with 10 pF load:
 
 | corner | gain (dB) | UGF (MHz) | margin (deg) | idd (uA) | start-up (us) | 1 % settling (us) |
 |---|---|---|---|---|---|---|
-| tt | 72.55 | 3.25 | 74.2 | 26.4 | 11.3 | 0.19 |
-| ss_cold | 72.04 | 3.74 | 69.3 | 27.8 | 15.2 | 0.17 |
-| ss_hot | 71.93 | 2.72 | 77.9 | 25.5 | 12.4 | 0.28 |
-| ff_hot | 69.72 | 2.63 | 78.9 | 24.6 | 10.9 | 0.31 |
-| ff_hot_1v32 | 70.78 | 4.04 | 66.2 | 34.6 | 9.4 | 0.15 |
-| sf_cold | 69.65 | 2.94 | 75.6 | 22.7 | 15.8 | 0.20 |
-| fs_hot | 71.91 | 3.28 | 72.4 | 29.4 | 11.1 | 0.18 |
-| sf_cold_slow | 69.44 | 2.42 | 81.1 | 19.8 | 16.3 | 0.32 |
-| fs_hot_1v32 | 73.44 | 4.22 | 65.6 | 36.2 | 9.7 | 0.15 |
+| tt | 72.55 | 3.25 | 74.2 | 26.8 | 11.4 | 0.19 |
+| ss_cold | 72.04 | 3.74 | 69.3 | 27.9 | 15.3 | 0.17 |
+| ss_hot | 71.93 | 2.72 | 77.9 | 25.7 | 12.4 | 0.28 |
+| ff_hot | 69.72 | 2.63 | 78.9 | 24.9 | 10.8 | 0.31 |
+| ff_hot_1v32 | 70.78 | 4.04 | 66.2 | 35.1 | 9.3 | 0.15 |
+| sf_cold | 69.65 | 2.94 | 75.6 | 22.8 | 15.8 | 0.20 |
+| fs_hot | 71.91 | 3.28 | 72.4 | 29.7 | 10.9 | 0.18 |
+| sf_cold_slow | 69.44 | 2.42 | 81.1 | 20.0 | 16.3 | 0.32 |
+| fs_hot_1v32 | 73.44 | 4.22 | 65.6 | 36.7 | 9.6 | 0.15 |
 
 The settling column is from the step bench in `signoff sim signoff/ota.toml
 step --schematic --samples 0` on the same netlist.
@@ -214,7 +271,7 @@ step --schematic --samples 0` on the same netlist.
 | gain | at least 66 dB | 69.44 dB | sf_cold_slow |
 | ugf | at least 2 MHz | 2.42 MHz | sf_cold_slow |
 | pm | at least 55 deg | 65.6 deg | fs_hot_1v32 |
-| idd | at most 40 uA | 36.2 uA | fs_hot_1v32 |
+| idd | at most 40 uA | 36.7 uA | fs_hot_1v32 |
 | offset_sigma | at most 2.5 mV | 1.64 mV | tt, 40 samples |
 | yield_1v08 | at least 0.95 | 1 | every corner, 40 samples at 1.08 V |
 | startup | at most 20 us | 16.3 us | sf_cold_slow |
@@ -224,13 +281,13 @@ step --schematic --samples 0` on the same netlist.
 
 Over mismatch at 1.08 V the least figures are 68.73 dB at ff_hot,
 2.20 MHz at sf_cold_slow and 64.9 degrees at fs_hot_1v32. Supply current over
-40 samples runs from 33.25 to 35.86 uA at ff_hot_1v32 and from 34.83 to
-37.47 uA at fs_hot_1v32. The phase margin over 40 samples at 1.32 V and
+40 samples runs from 33.80 to 36.41 uA at ff_hot_1v32 and from 35.37 to
+38.02 uA at fs_hot_1v32. The phase margin over 40 samples at 1.32 V and
 85 C runs from 65.6 to 66.9 degrees at ff_hot_1v32 and from 65.0 to 66.2 at
 fs_hot_1v32.
 
-The other stretch rows (slew, cmrr, psrr, noise, area) have no bench or
-layout yet.
+The other stretch rows (slew, cmrr, psrr, noise) have no bench yet, and the
+area row waits for the ota cell.
 
 ## Cross-checks
 
