@@ -115,16 +115,25 @@ of each GDS, read with KLayout's Python module.
 | ota_cc | 79.10 | 89.00 | 7039.9 |
 | sum | | | 19184.3 |
 
+The well of each PMOS block reaches the edge of its bounding box, so blocks
+whose wells sit at different potentials (vdd, tail, rb) must stand at least
+1.27 um apart when they are placed (rule nwell.2a).
+
 ota_pmos is narrower than ota_cc, as planned. The blocks alone cover
-19,184 um2 against the 20,000 um2 area row, so the row is out of reach with
-the blocks side by side. In the planned floor plan, ota_pmos on top, the
-pair beside ota_nmos in the middle, and ota_res beside ota_cc at the bottom,
-the box is about 97 um wide and 300 um tall with two 5 um routing channels,
-near 29,000 um2. The lever that would close the row is to put ota_cc over
-ota_pmos: the capacitor uses metal3 to metal5 and the mirror metal1 and
-metal2 only. The box is then about 94 um by 208 um, near 19,600 um2, set by
-the middle band where the 114 um tall pair stands beside ota_nmos. The
-coupling of the bottom plate on out into the mirror's rails is the price.
+19,184 um2 against the 20,000 um2 area row, so the row is out of reach while
+they stand side by side. Two estimates of the ota cell's box, with 5 um
+channels between blocks:
+
+| floor plan | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| as planned, top to bottom: ota_pmos; the pair beside ota_nmos; ota_res beside ota_cc | 97.6 | 300 | 29,300 |
+| ota_cc over ota_pmos on the right with ota_nmos below; the pair on the left with ota_replica and ota_res below it | 112.6 | 134.5 | 15,100 |
+
+Placing ota_cc over ota_pmos is the lever that closes the row. The capacitor
+uses metal3 to metal5 and the mirror metal1 and metal2 only, so they can
+share the area, at the price of the bottom plate on out coupling into the
+mirror's gate strap and rails. The 114 um tall pair then sets the height of
+the left column.
 
 `make check` passes on every block record. The pair and the M3 and M4
 mirror meet the centroid rule with their groups 0.0000 um apart, every row
@@ -291,14 +300,14 @@ area row waits for the ota cell.
 
 ## Cross-checks
 
-`tests/ota.test`, in `make test` on the commit that added this note:
+`tests/ota.test`, in `make test` on the commit that drew the blocks:
 
 | figure | bench | second simulation or hand figure |
 |---|---|---|
 | gain, tt | 72.55 dB, loop probe | 72.55 dB, open loop with a DC servo |
 | UGF, tt | 3.245 MHz, loop probe | 3.363 MHz, open loop |
 | phase margin, fs_hot_1v32 | 65.6 deg, loop probe | 68.3 deg from the step bench's 2.39 % overshoot, second order |
-| supply current, tt | 26.45 uA | 25.70 uA, hand analysis |
+| supply current, tt | 26.75 uA | 25.70 uA, hand analysis |
 | offset sigma, tt | 1.64 mV | 1.35 mV, Pelgrom with the hand analysis's A_VT |
 | supply ripple at out, tt | -35.0 dB | -35.0 dB on the vcm pin |
 

@@ -42,7 +42,7 @@ the metal1 strap.
 
 ## Differential pair
 
-    lp::pair NAME -style abba|centroid -device pfet_01v8_lvt -w 2 -l 1 -fingers 4
+    lp::pair NAME -style abba|centroid -device pfet_01v8_lvt -w 2 -l 1 -fingers 4 -rows 2
 
 A unit is two fingers of one side around their drain, with the tail on both
 outer columns. `-fingers` is the count a side and must be a multiple of 4.
@@ -50,7 +50,13 @@ outer columns. `-fingers` is the count a side and must be a multiple of 4.
 | style | rows | order for 4 fingers a side |
 |---|---|---|
 | abba | one | dummy, A B B A (units), dummy |
-| centroid | two | A B over B A, each row with its dummies |
+| centroid | two, or `-rows` | A B over B A, each row with its dummies |
+
+A centroid pair takes an even number of rows, each with an even share of the
+units, and every row is the one above it swapped. More rows make a shorter
+row, which a wide pair needs: the OTA's pair of 16 fingers of 25 um a side
+breaks the latch-up rule LU.3 in two rows of 18 fingers, where the middle of
+each row lies more than 15 um from the ring's n-tap, and passes in four.
 
 | port | net |
 |---|---|
