@@ -11,11 +11,12 @@ cell.
 This note is our table of the findings in the plan's reviews and how the
 project covers each one. The transistor primitives with the multi-row mirror,
 the guard rings, the MiM and resistor arrays, the placement records, the
-placement checker, the hand analysis, and the OTA's netlist with its four
-binding benches and the step bench exist, with the pair_aabb, ring_gap and
-startup_cut faults. Every binding row is judged on the schematic at the nine
-locked corners by ``signoff run signoff/ota.toml``. The OTA layout, the
-stretch benches, the mux and the Miller and mux faults are not built yet. For
+placement checker, the hand analysis, the OTA's netlist with its four
+binding benches and the step bench, and the OTA's six block cells exist, with
+the pair_aabb, ring_gap, load_aabb and startup_cut faults. Every binding row
+is judged on the schematic at the nine locked corners by ``signoff run
+signoff/ota.toml``. The ota cell placed from its blocks, the stretch benches,
+the mux and the Miller and mux faults are not built yet. For
 those, the coverage entry names the test or run that will cover the finding
 once its part lands.
 
@@ -194,7 +195,7 @@ into the benches and the netlist as those were written.
        of at least 0.95.
      - the supply bench prints pass, and the locked binding row idd_yield
        takes 40 samples at ff_hot_1v32 and fs_hot_1v32: mean 1 at both on
-       the schematic, with 33.25 to 35.86 uA and 34.83 to 37.47 uA
+       the schematic, with 33.80 to 36.41 uA and 35.37 to 38.02 uA
    * - S4
      - A vcm taken as VDD - VSD5 - \|VGS1\| less 130 mV tracks VDD one for one.
        Supply ripple then reaches the sensor and the follower output, and psrr
@@ -242,11 +243,14 @@ estimate of the layout's parasitics.
        centroid. The netlist's PMOS mirror is 48 units of two fingers for
        eight rows of six, 66 um wide in a trial build, no wider than the
        Miller capacitor's block.
-     - the sample lp_mirror_rows3 in ``signoff run signoff/ota.toml`` (drc,
-       lvs and pex with "rc") and ``make check``; ``tests/mirror.test``
-       (rows-clean, rows-swapped, rows-dummy-removed and the input cases).
-       The trial's inner rows fail Magic's latch-up rule LU.3 without n-tap
-       strips between rows. Not built yet: ota_pmos and the area row
+     - the sample lp_mirror_rows3 and the block ota_pmos in ``signoff run
+       signoff/ota.toml`` (drc, lvs and pex with "rc") and ``make check``;
+       ``tests/mirror.test`` (rows-clean, rows-swapped, rows-dummy-removed
+       and the input cases). ota_pmos is 68.83 um wide against 79.10 um for
+       ota_cc, with an n-tap strip after every second mirror row for the
+       latch-up rule LU.3 (``tests/drc.test``, drc-block-unstrapped shows
+       the rule broken without them). Not built yet: the area row, which
+       waits for the ota cell
    * - L2
      - Phase margin after layout is thin: the review's estimate of the
        parasitics takes 61.1 degrees on the schematic to 57.5 to 58.4 at
@@ -266,8 +270,9 @@ estimate of the layout's parasitics.
        signoff builds nothing.
      - medium
      - Every fault that patches Tcl has a ``build`` line.
-     - pair_aabb and ring_gap carry ``build = "make cells"`` in
-       ``signoff/ota.toml``. Not built yet: the Miller and mux faults
+     - pair_aabb and ring_gap carry ``build = "make cells"`` and load_aabb
+       ``build = "make blocks"`` in ``signoff/ota.toml``. Not built yet: the
+       Miller and mux faults
    * - L4
      - A single-capacitor MiM array joins its top plates in metal4 with no
        via, so removing the capacitor's vias removes nothing.
@@ -284,5 +289,5 @@ estimate of the layout's parasitics.
        parallel, and the terminal on the bulk for MOS devices in parallel.
      - ``tests/cases/lp_mim_single.rec`` and ``tests/placement.test``
        (single-passes, single-dummy-on-top, single-end-dropped,
-       parallel-source and the other parallel cases). Not built yet:
-       ``make check`` on the OTA's capacitor block
+       parallel-source and the other parallel cases), and ``make check`` on
+       the OTA's capacitor block ota_cc
