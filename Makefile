@@ -20,6 +20,10 @@ build/blocks.done: build/cells.done design/ota/blocks.tcl $(PRIMS)
 	$(MAGIC) design/ota/blocks.tcl < /dev/null > build/blocks.log 2>&1 || { cat build/blocks.log; exit 1; }
 	touch $@
 
+# The block cells side by side, for the datasheet
+pictures: blocks
+	$(PYTHON_EXE) doc/blocks.py build doc/blocks.png
+
 # HAND ANALYSIS
 hand:
 	tclsh design/ota/hand.tcl -out doc/ota_hand.md
@@ -44,4 +48,4 @@ test: cells blocks
 clean:
 	rm -rf build
 
-.PHONY: all cells blocks check hand signoff views test clean
+.PHONY: all cells blocks pictures check hand signoff views test clean

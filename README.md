@@ -14,6 +14,7 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 |---|---|
 | `make` | builds every sample cell and the OTA's block cells from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml` |
 | `make blocks` | draws the OTA's block cells from `design/ota/blocks.tcl` |
+| `make pictures` | draws `doc/blocks.png`, the block cells side by side, with KLayout's Python module |
 | `make check` | the placement checker on the record of every built cell |
 | `make hand` | the OTA hand analysis from ngspice sweeps, written to `doc/ota_hand.md` |
 | `make test` | builds the sample cells, then runs the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
@@ -40,7 +41,7 @@ is listed in `signoff/pending`, which CI prints.
 | `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
 | `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |
 | `tests/` | tcltest files, their driver `all.tcl`, and the planted faults under `faults/` |
-| `doc/` | the OTA's datasheet, its hand analysis, notes on the primitives and the design review table |
+| `doc/` | the OTA's datasheet, its hand analysis, the picture of its block cells with `blocks.py`, which draws it, notes on the primitives and the design review table |
 
 The limits files under `signoff/` are copies of the locked specification and
 are never edited here.

@@ -101,9 +101,14 @@ none of the five planned blocks can hold, and the floor plan puts that well
 beside the pair. The two columns of ota_nmos share no net but vss, so each
 has its own port bus.
 
-The sizes, in the `signoff run signoff/ota.toml` of the commit that drew the
-blocks. The area is signoff's figure; width and height are the bounding box
-of each GDS, read with KLayout's Python module.
+![The six block cells side by side, left to right ota_pmos, ota_pair, ota_replica, ota_nmos, ota_res and ota_cc](blocks.png)
+
+The picture is drawn from the GDS of each block by `doc/blocks.py` with
+KLayout's Python module (`make pictures`). The sizes below come from the
+`signoff run signoff/ota.toml` of the commit that drew the blocks. The area
+is signoff's figure. Width and height are the bounding box of each GDS, read
+with KLayout's Python module, and their product gives signoff's area for
+every block.
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
@@ -127,7 +132,7 @@ channels between blocks:
 | floor plan | width (um) | height (um) | area (um2) |
 |---|---|---|---|
 | as planned, top to bottom: ota_pmos; the pair beside ota_nmos; ota_res beside ota_cc | 97.6 | 300 | 29,300 |
-| ota_cc over ota_pmos on the right with ota_nmos below; the pair on the left with ota_replica and ota_res below it | 112.6 | 134.5 | 15,100 |
+| ota_cc over ota_pmos on the right with ota_nmos below; the pair on the left with ota_replica and ota_res side by side below it | 115.8 | 139.6 | 16,200 |
 
 Placing ota_cc over ota_pmos is the lever that closes the row. The capacitor
 uses metal3 to metal5 and the mirror metal1 and metal2 only, so they can
