@@ -15,14 +15,10 @@ namespace eval lp {
 proc lp::unitpart {args} {
     set who lp::unitpart
     set o [options $who {
-        -device {} -w {} -l {} -units 1 -name {} -gate {} -drain {} -source {} -bulk {} -taps 0
+        -device {} -w {} -l {} -units 1 -name {} -gate {} -drain {} -source {} -bulk {}
     } $args]
     dict with o {}
-    check_device $who ${-device}
-    set W [check_size $who -w ${-w}]
-    set L [check_size $who -l ${-l}]
-    check_range $who -w ${-device} w $W
-    check_range $who -l ${-device} l $L
+    lassign [check_devsize $who ${-device} ${-w} ${-l}] W L
     set units [check_count $who -units ${-units}]
     check_net $who -name ${-name}
     foreach option {-gate -drain -source -bulk} {
@@ -54,11 +50,7 @@ proc lp::rowpart {args} {
         -top {} -bottom {} -inner {} -source {} -bulk {}
     } $args]
     dict with o {}
-    check_device $who ${-device}
-    set W [check_size $who -w ${-w}]
-    set L [check_size $who -l ${-l}]
-    check_range $who -w ${-device} w $W
-    check_range $who -l ${-device} l $L
+    lassign [check_devsize $who ${-device} ${-w} ${-l}] W L
     foreach option {-source -bulk} {
         check_net $who $option [set $option]
     }
@@ -79,53 +71,26 @@ proc lp::mirrorpart {args} {
         -device {} -w {} -l {} -units 1 -ratio 1 -rows 1 -drains {} -source {} -taps 0
     } $args]
     dict with o {}
-    check_device $who ${-device}
-    set W [check_size $who -w ${-w}]
-    set L [check_size $who -l ${-l}]
-    check_range $who -w ${-device} w $W
-    check_range $who -l ${-device} l $L
-    set units [check_count $who -units ${-units}]
-    check_list $who -ratio ${-ratio}
+    lassign [check_devsize $who ${-device} ${-w} ${-l}] W L
+    set grid [mirrorgrid $who ${-units} ${-ratio} ${-rows}]
     check_list $who -drains ${-drains}
-    if {![llength ${-ratio}]} {
-        fail $who "-ratio is empty"
-    }
-    set counts [list $units]
-    foreach n ${-ratio} {
-        lappend counts [expr {$units * [check_count $who -ratio $n]}]
-    }
-    if {[llength ${-drains}] != [llength $counts]} {
-        fail $who "-drains {${-drains}} names [llength ${-drains}] nets for [llength $counts] groups"
+    set groups [expr {[llength ${-ratio}] + 1}]
+    if {[llength ${-drains}] != $groups} {
+        fail $who "-drains {${-drains}} names [llength ${-drains}] nets for $groups groups"
     }
     foreach net ${-drains} {
         check_net $who -drains $net
     }
     check_net $who -source ${-source}
-    if {[llength [lsort -unique [list {*}${-drains} ${-source}]]] != [llength $counts] + 1} {
+    if {[llength [lsort -unique [list {*}${-drains} ${-source}]]] != $groups + 1} {
         fail $who "-drains {${-drains}} and -source ${-source} repeat a net"
-    }
-    set rows [check_count $who -rows ${-rows}]
-    set total [tcl::mathop::+ {*}$counts]
-    if {$total % $rows} {
-        fail $who "-rows $rows does not divide the $total units of -units $units -ratio {${-ratio}}"
-    }
-    set odd 0
-    foreach c $counts {
-        incr odd [expr {$c % 2}]
-    }
-    if {($rows == 1 && $odd > 1) || ($rows > 1 && $odd > $total % 2)} {
-        fail $who "-units $units -ratio {${-ratio}} -rows $rows: $odd groups have an odd unit count, which no common-centroid order places"
-    }
-    if {$rows == 1} {
-        set grid [list [centroid $counts]]
-    } else {
-        set grid [centroidgrid [expr {$total / $rows}] $rows $counts]
     }
     set part [mirrorrows ${-device} $W $L $grid ${-drains} ${-source}]
     dict set part taps [check_taps $who ${-taps}]
     return $part
 }
 
+# A tap spacing: 0 for none, else a count of rows
 proc lp::check_taps {who value} {
     if {$value ne "0"} {
         check_count $who -taps $value
@@ -236,6 +201,9 @@ proc lp::block {name args} {
     if {[llength [lsort -unique ${-ports}]] != [llength ${-ports}]} {
         fail $who "-ports {${-ports}} names a net twice"
     }
+    if {${-net} ni ${-ports}} {
+        fail $who "-net ${-net} is not in -ports {${-ports}}"
+    }
 
     variable trackspace
     variable ringgap
@@ -257,25 +225,22 @@ proc lp::block {name args} {
             set level 0
             set tracks {}
             set strips {}
-            set xs {}
+            set drawn {}
             foreach part $column i [range [llength $column]] {
                 if {$i > 0} {
                     lappend strips [list [expr {$level + $trackspace}] [expr {$level + $trackspace + $strip}]]
                     set level [expr {$level + 2 * $trackspace + $strip}]
                 }
-                set drawn [stack $part $x $level count]
-                lappend tracks {*}[dict get $drawn tracks]
-                lappend boxes {*}[dict get $drawn boxes]
-                lappend strips {*}[dict get $drawn strips]
-                lappend lines {*}[dict get $drawn lines]
-                lappend arrays [outline [dict get $drawn diffs]]
-                foreach b [dict get $drawn boxes] {
-                    lappend xs [lindex $b 0] [lindex $b 2]
-                }
-                set level [dict get $drawn top]
+                set rows [stack $part $x $level count]
+                lappend tracks {*}[dict get $rows tracks]
+                lappend drawn {*}[dict get $rows boxes]
+                lappend strips {*}[dict get $rows strips]
+                lappend lines {*}[dict get $rows lines]
+                lappend arrays [outline [dict get $rows diffs]]
+                set level [dict get $rows top]
             }
-            set x0 [tcl::mathfunc::min {*}$xs]
-            set x1 [tcl::mathfunc::max {*}$xs]
+            lappend boxes {*}$drawn
+            lassign [outline $drawn] x0 - x1 -
 
             # TAP STRIPS
             foreach span $strips {
@@ -306,21 +271,10 @@ proc lp::block {name args} {
         }
 
         # RING AND WELL
-        set ys {}
-        set xs {}
-        foreach b $boxes {
-            lappend xs [lindex $b 0] [lindex $b 2]
-            lappend ys [lindex $b 1] [lindex $b 3]
-        }
-        set inner [list [expr {[tcl::mathfunc::min {*}$xs] - $ringgap}] [expr {[tcl::mathfunc::min {*}$ys] - $ringgap}] \
-            [expr {$busend + $ringgap}] [expr {[tcl::mathfunc::max {*}$ys] + $ringgap}]]
-        set ring [loop ${-ring} $bulk $inner]
-        set well [dict get $ringtype ${-ring} well]
-        if {$well ne ""} {
-            set grow [expr {max([r diff/tap.10], ([r nwell.1] - [r licon.1] - 2 * [r licon.7] + 1) / 2)}]
-            lassign [dict get $ring box] x0 y0 x1 y1
-            P $well [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]
-        }
+        lassign [outline $boxes] x0 y0 - y1
+        set inner [list [expr {$x0 - $ringgap}] [expr {$y0 - $ringgap}] \
+            [expr {$busend + $ringgap}] [expr {$y1 + $ringgap}]]
+        set ring [guard ${-ring} $bulk $inner]
 
         # PORTS
         set placed {}
@@ -331,39 +285,22 @@ proc lp::block {name args} {
             }
             dict for {net bus} [busdraw $tracks $nets $busx] {
                 if {![dict exists $placed $net]} {
-                    dict set placed $net [list metal2 [lindex $bus 0] [lindex $bus 1] [expr {[lindex $bus 0] + [r via.1a]}] [lindex $bus 2]]
+                    dict set placed $net $bus
                 }
             }
-        }
-        if {![dict exists $placed $bulk]} {
-            lassign [lindex [dict get $ring tracks] 0] - x0 x1 y0 y1
-            dict set placed $bulk [list metal1 $x0 $y0 [expr {$x0 + [r via.1a]}] $y1]
         }
         foreach net ${-ports} index [range [llength ${-ports}]] {
             if {![dict exists $placed $net]} {
                 fail $who "port $net has no track in any column"
             }
-            lassign [dict get $placed $net] layer x0 y0 x1 y1
-            box values [u $x0] [u $y0] [u $x1] [u $y1]
-            label $net c $layer
+            lassign [dict get $placed $net] xb y0 y1
+            box values [u $xb] [u $y0] [u [expr {$xb + [r via.1a]}]] [u $y1]
+            label $net c metal2
             port make [expr {$index + 1}]
         }
         views $who $name ${-ports} $lines $arrays
     }
     return $name
-}
-
-# Bounding box of boxes {x0 y0 x1 y1}
-proc lp::outline {boxes} {
-    set xs {}
-    set ys {}
-    foreach b $boxes {
-        lassign $b x0 y0 x1 y1
-        lappend xs $x0 $x1
-        lappend ys $y0 $y1
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
 # A contacted tap strip from x0 to x1 between y0 and y1 with its metal1

@@ -49,17 +49,7 @@ proc lp::finish {who name devname W L boxes tracks bulk ports lines {form lists}
     set layers $device($devname)
 
     # EXTENT
-    set xs {}
-    set ys {}
-    foreach b $boxes {
-        lassign $b x0 y0 x1 y1
-        lappend xs $x0 $x1
-        lappend ys $y0 $y1
-    }
-    set xmin [tcl::mathfunc::min {*}$xs]
-    set xmax [tcl::mathfunc::max {*}$xs]
-    set ymin [tcl::mathfunc::min {*}$ys]
-    set ymax [tcl::mathfunc::max {*}$ys]
+    lassign [outline $boxes] xmin ymin xmax ymax
     set busx [expr {$xmax + 2 * [r met1.2]}]
     set busend [expr {$busx + ([llength $ports] - 1) * $buspitch + [r via.1a]}]
 
@@ -68,14 +58,8 @@ proc lp::finish {who name devname W L boxes tracks bulk ports lines {form lists}
     # the bulk net's tracks.
     set inner [list [expr {$xmin - $ringgap}] [expr {$ymin - $ringgap}] \
         [expr {$busend + $ringgap}] [expr {$ymax + $ringgap}]]
-    set well [dict get $layers well]
-    set ring [loop [expr {$well eq "" ? "ptap" : "nwell"}] $bulk $inner]
+    set ring [guard [expr {[dict get $layers well] eq "" ? "ptap" : "nwell"}] $bulk $inner]
     lappend tracks {*}[dict get $ring tracks]
-    if {$well ne ""} {
-        set grow [expr {max([r diff/tap.10], ([r nwell.1] - [r licon.1] - 2 * [r licon.7] + 1) / 2)}]
-        lassign [dict get $ring box] x0 y0 x1 y1
-        P $well [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]
-    }
 
     # PORTS
     bus $tracks $ports $busx
@@ -108,4 +92,31 @@ proc lp::views {who name ports lines {arrays {}}} {
     gds write $build/gds/$name.gds
     subckt $who $name $ports $lines
     record $name $arrays
+}
+
+# Bounding box of boxes {x0 y0 x1 y1}
+proc lp::outline {boxes} {
+    set xs {}
+    set ys {}
+    foreach b $boxes {
+        lassign $b x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# A guard ring of the given type around the box inner, with a well under the
+# whole ring for an n-well ring; returns what lp::loop returns
+proc lp::guard {type net inner} {
+    variable ringtype
+    set ring [loop $type $net $inner]
+    set well [dict get $ringtype $type well]
+    if {$well ne ""} {
+        set grow [expr {max([r diff/tap.10], ([r nwell.1] - [r licon.1] - 2 * [r licon.7] + 1) / 2)}]
+        lassign [dict get $ring box] x0 y0 x1 y1
+        P $well [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]
+    }
+    return $ring
 }

@@ -17,42 +17,10 @@ proc lp::mirror {name args} {
     # INPUT CHECKS
     check_kit $who ${-kit}
     check_name $who $name
-    check_device $who ${-device}
-    set W [check_size $who -w ${-w}]
-    set L [check_size $who -l ${-l}]
-    check_range $who -w ${-device} w $W
-    check_range $who -l ${-device} l $L
-    set units [check_count $who -units ${-units}]
-    check_list $who -ratio ${-ratio}
-    if {![llength ${-ratio}]} {
-        fail $who "-ratio is empty"
-    }
-    set counts [list $units]
-    foreach n ${-ratio} {
-        lappend counts [expr {$units * [check_count $who -ratio $n]}]
-    }
-    set rows [check_count $who -rows ${-rows}]
-    set total [tcl::mathop::+ {*}$counts]
-    if {$total % $rows} {
-        fail $who "-rows $rows does not divide the $total units of -units $units -ratio {${-ratio}}"
-    }
-    set odd 0
-    foreach c $counts {
-        incr odd [expr {$c % 2}]
-    }
-    if {$rows == 1 && $odd > 1} {
-        fail $who "-units $units -ratio {${-ratio}}: $odd groups have an odd unit count, and a one-row common centroid takes at most one"
-    }
-    if {$rows > 1 && $odd > $total % 2} {
-        fail $who "-units $units -ratio {${-ratio}} -rows $rows: $odd groups have an odd unit count, and a common centroid over rows takes one only in the centre unit of an odd total"
-    }
+    lassign [check_devsize $who ${-device} ${-w} ${-l}] W L
 
     # UNIT ORDER
-    if {$rows == 1} {
-        set grid [list [centroid $counts]]
-    } else {
-        set grid [centroidgrid [expr {$total / $rows}] $rows $counts]
-    }
+    set grid [mirrorgrid $who ${-units} ${-ratio} ${-rows}]
 
     # NETS
     variable device
@@ -98,4 +66,37 @@ proc lp::mirrorrows {devname W L grid drains source} {
             bottom $outputs inner {} source $source bulk $source]
     }
     return [dict create rows $rows]
+}
+
+# The unit order of a mirror as rows of group indices, from its -units,
+# -ratio and -rows, refused where no common-centroid order places them
+proc lp::mirrorgrid {who units ratio rows} {
+    set units [check_count $who -units $units]
+    check_list $who -ratio $ratio
+    if {![llength $ratio]} {
+        fail $who "-ratio is empty"
+    }
+    set counts [list $units]
+    foreach n $ratio {
+        lappend counts [expr {$units * [check_count $who -ratio $n]}]
+    }
+    set rows [check_count $who -rows $rows]
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total % $rows} {
+        fail $who "-rows $rows does not divide the $total units of -units $units -ratio {$ratio}"
+    }
+    set odd 0
+    foreach c $counts {
+        incr odd [expr {$c % 2}]
+    }
+    if {$rows == 1 && $odd > 1} {
+        fail $who "-units $units -ratio {$ratio}: $odd groups have an odd unit count, and a one-row common centroid takes at most one"
+    }
+    if {$rows > 1 && $odd > $total % 2} {
+        fail $who "-units $units -ratio {$ratio} -rows $rows: $odd groups have an odd unit count, and a common centroid over rows takes one only in the centre unit of an odd total"
+    }
+    if {$rows == 1} {
+        return [list [centroid $counts]]
+    }
+    return [centroidgrid [expr {$total / $rows}] $rows $counts]
 }

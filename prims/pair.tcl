@@ -17,11 +17,7 @@ proc lp::pair {name args} {
     if {${-style} ni {abba centroid}} {
         fail $who "-style ${-style} is not abba or centroid"
     }
-    check_device $who ${-device}
-    set W [check_size $who -w ${-w}]
-    set L [check_size $who -l ${-l}]
-    check_range $who -w ${-device} w $W
-    check_range $who -l ${-device} l $L
+    lassign [check_devsize $who ${-device} ${-w} ${-l}] W L
     set nf [check_count $who -fingers ${-fingers}]
     if {$nf % 4} {
         fail $who "-fingers $nf: the ${-style} style places a multiple of 4 fingers a side"

@@ -200,6 +200,16 @@ proc lp::check_range {who option devname kind nm} {
     }
 }
 
+# The device, W and L of a transistor generator; returns {W L} in nm
+proc lp::check_devsize {who devname w l} {
+    check_device $who $devname
+    set W [check_size $who -w $w]
+    set L [check_size $who -l $l]
+    check_range $who -w $devname w $W
+    check_range $who -l $devname l $L
+    return [list $W $L]
+}
+
 # A count in plain decimal digits. Tcl's own integer test takes hex, 0o and
 # 0b forms, signs and spaces, and reads 010 as octal 8.
 proc lp::check_count {who option value} {

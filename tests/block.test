@@ -83,6 +83,12 @@ test block-port-unused {a port with no track is refused} {
 test block-port-repeated {a port named twice is refused} {
     refusal lp::block lp_test -net vss -ports {a a vss} -columns [list [list [nunit m1 a a vss]]]
 } {lp::block: -ports {a a vss} names a net twice}
+test block-ring-net-port {a ring net that -ports leaves out is refused} {
+    refusal lp::block lp_test -net vss -ports {a} -columns [list [list [nunit m1 a a vss]]]
+} {lp::block: -net vss is not in -ports {a}}
+test block-ring-net-unused {a ring net that no column reaches is refused} {
+    refusal lp::block lp_test -net w -ports {a vss w} -columns [list [list [nunit m1 a a vss]]]
+} {lp::block: port w has no track in any column}
 test block-leaves-nothing {a refused block leaves no cell and no file} -body {
     refusal lp::block lp_gone -net vss -ports {a z vss} -columns [list [list [nunit m1 a a vss]]]
     list [cellname list exists lp_gone] [llength [glob -nocomplain $lp::build/*/lp_gone.*]]
@@ -97,7 +103,7 @@ test mirrorpart-drains-count {a drain list that does not match the groups is ref
     refusal lp::mirrorpart -device nfet_01v8_lvt -w 1 -l 0.5 -ratio {2 6} -drains {a b} -source vss
 } {lp::mirrorpart: -drains {a b} names 2 nets for 3 groups}
 test mirrorpart-drains-repeat {a drain on the source net is refused} {
-    refusal lp::mirrorpart -device nfet_01v8_lvt -w 1 -l 0.5 -ratio 1 -drains {a vss} -source vss
+    refusal lp::mirrorpart -device nfet_01v8_lvt -w 1 -l 0.5 -units 2 -ratio 1 -drains {a vss} -source vss
 } {lp::mirrorpart: -drains {a vss} and -source vss repeat a net}
 test mirrorpart-taps {a tap spacing that is no count is refused} {
     refusal lp::mirrorpart -device nfet_01v8_lvt -w 1 -l 0.5 -units 2 -ratio 1 -drains {a b} -source vss -taps 0x2

@@ -172,9 +172,9 @@ inside a part, after every `-taps` rows, so that every diffusion stays within
 the 15 um latch-up reach of a tap (rules LU.2 and LU.3). Each column has its
 own metal2 bus on its right, so a net other than the ring's may sit in one
 column only. The ring's net reaches each column's bus through the ring's top
-and bottom sides. `-ports` names every net that has a track, in the
-subcircuit's port order. The record gets one array line for each part (see
-below).
+and bottom sides. `-ports` names every net that has a track, the ring's net
+among them, in the subcircuit's port order. The record gets one array line
+for each part (see below).
 
 ## Placement record
 
