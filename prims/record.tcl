@@ -195,15 +195,7 @@ proc lp::gatebox {boxes x y} {
             }
         }
     }
-    set xs {}
-    set ys {}
-    foreach g $group {
-        lassign $g x0 y0 x1 y1
-        lappend xs $x0 $x1
-        lappend ys $y0 $y1
-    }
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    return [outline $group]
 }
 
 proc lp::bottomleft {a b} {
