@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PRIMS = $(wildcard prims/*.tcl)
 SAMPLES = lp_pair_abba lp_pair_centroid lp_mirror_1to4 lp_mirror_rows3 lp_ring_ptap lp_ring_nwell lp_mim_1to3 lp_res_2and4
 
-all: check hand signoff
+all: check hand signoff rows
 
 # LAYOUTS AND SUBCIRCUITS
 cells: build/cells.done
@@ -20,21 +20,40 @@ build/blocks.done: build/cells.done design/ota/blocks.tcl $(PRIMS)
 	$(MAGIC) design/ota/blocks.tcl < /dev/null > build/blocks.log 2>&1 || { cat build/blocks.log; exit 1; }
 	touch $@
 
-# The block cells side by side, for the datasheet
-pictures: blocks
+# The ota cell placed and routed from the block cells
+ota: build/ota.done
+
+build/ota.done: build/blocks.done design/ota/ota.tcl
+	$(MAGIC) design/ota/ota.tcl < /dev/null > build/ota.log 2>&1 || { cat build/ota.log; exit 1; }
+	touch $@
+
+# The block cells side by side and the ota cell, for the datasheet
+pictures: blocks ota
 	$(PYTHON_EXE) doc/blocks.py build doc/blocks.png
+	$(PYTHON_EXE) doc/ota.py build/gds/ota.gds doc/ota.png
 
 # HAND ANALYSIS
 hand:
 	tclsh design/ota/hand.tcl -out doc/ota_hand.md
 
 # PLACEMENT CHECK
-check: cells blocks
+check: cells blocks ota
 	tclsh check/placement.tcl build/records/*.rec
 
 # SIGN-OFF
-signoff: cells blocks
+signoff: cells blocks ota
 	signoff run signoff/ota.toml
+
+# The rows on the schematic, for the table in doc/ota.md that sets them
+# beside the extracted figures of make signoff
+SCHEMATIC = build/signoff/ota.sim.loop+supply+offset+startup/spec/table.md
+
+schematic:
+	signoff sim signoff/ota.toml loop supply offset startup --schematic > build/schematic.log 2>&1 || { cat build/schematic.log; exit 1; }
+	test -f $(SCHEMATIC) || { echo "make schematic: signoff sim wrote no $(SCHEMATIC)"; exit 1; }
+
+rows: signoff schematic
+	python3 doc/rows.py $(SCHEMATIC) build/signoff/ota/spec/table.md doc/ota.md
 
 # Copies the emitted subcircuits over the committed ones, for a change made on purpose
 views: cells
@@ -42,10 +61,10 @@ views: cells
 
 # TESTS
 # The value tests simulate the samples as signoff extracts them
-test: cells blocks
+test: cells blocks ota
 	$(MAGIC) tests/all.tcl < /dev/null
 
 clean:
 	rm -rf build
 
-.PHONY: all cells blocks pictures check hand signoff views test clean
+.PHONY: all cells blocks ota pictures check hand signoff schematic rows views test clean

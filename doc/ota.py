@@ -1,0 +1,20 @@
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+
+def main(gds, out):
+    if not os.path.exists(gds):
+        sys.exit("doc/ota.py: %s is missing; run make ota" % gds)
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(out, 1400, 1000)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds", sys.argv[2] if len(sys.argv) > 2 else "doc/ota.png")

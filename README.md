@@ -12,15 +12,18 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 
 | command | does |
 |---|---|
-| `make` | builds every sample cell and the OTA's block cells from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml` |
+| `make` | builds every sample cell, the OTA's block cells and the ota cell from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml`, and writes the table of rows in `doc/ota.md` |
 | `make blocks` | draws the OTA's block cells from `design/ota/blocks.tcl` |
-| `make pictures` | draws `doc/blocks.png`, the block cells side by side, with KLayout's Python module |
+| `make ota` | places and routes the ota cell from its blocks with `design/ota/ota.tcl` |
+| `make schematic` | runs the OTA's benches on the schematic with `signoff sim`, for the table of rows |
+| `make rows` | writes the table of every row on the schematic and after extraction into `doc/ota.md` (`doc/rows.py`) |
+| `make pictures` | draws `doc/blocks.png`, the block cells side by side, and `doc/ota.png`, the ota cell, with KLayout's Python module |
 | `make check` | the placement checker on the record of every built cell |
 | `make hand` | the OTA hand analysis from ngspice sweeps, written to `doc/ota_hand.md` |
 | `make test` | builds the sample cells, then runs the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
 | `make views` | copies the emitted subcircuits over the committed ones in `cells/`, after a change made on purpose |
 | `make clean` | removes `build/` |
-| `.ci/run` | checks the tools, runs `make test` and `make`, and prints `signoff/pending` |
+| `.ci/run` | installs make, Tcl and Python where they are missing, checks the other tools, runs `make test` and `make`, and prints `signoff/pending` |
 
 ## Tools
 
@@ -36,12 +39,12 @@ is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `prims/` | the primitives, in namespace `lp::` (`load.tcl` sources them all) |
 | `check/` | `placement.tcl`, the placement checker |
-| `design/ota/` | `ota.spice`, the OTA's hand-written netlist, `hand.tcl`, its hand analysis, `blocks.tcl`, which draws the block cells, and each block's schematic, the lines of `ota.spice` that it draws |
+| `design/ota/` | `ota.spice`, the OTA's hand-written netlist, `hand.tcl`, its hand analysis, `blocks.tcl`, which draws the block cells, `ota.tcl`, which places and routes them, and each block's schematic, the lines of `ota.spice` that it draws |
 | `benches/` | the OTA's ngspice benches, run by signoff |
 | `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
 | `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |
 | `tests/` | tcltest files, their driver `all.tcl`, and the planted faults under `faults/` |
-| `doc/` | the OTA's datasheet, its hand analysis, the picture of its block cells with `blocks.py`, which draws it, notes on the primitives and the design review table |
+| `doc/` | the OTA's datasheet, its hand analysis, the pictures of its block cells and of the ota cell with `blocks.py` and `ota.py`, which draw them, `rows.py`, which writes the datasheet's table of rows, notes on the primitives and the design review table |
 
 The limits files under `signoff/` are copies of the locked specification and
 are never edited here.

@@ -7,8 +7,8 @@ Analog CMOS Interface for Resonant Microsensors (Chapter 4, sections 4.2.2 to
 4.2.5). `make hand` sizes it from ngspice sweeps into `doc/ota_hand.md`, and
 `design/ota/ota.spice` is the hand-written netlist, with every departure from
 the hand sizes listed in that note. The block cells of the layout are drawn
-and signed off each on its own (below), but the ota cell is not placed yet,
-so every row is measured on the schematic.
+and signed off each on its own, and `design/ota/ota.tcl` places and routes
+them into the ota cell, whose R-C extracted netlist every row is judged on.
 
 ## Ports
 
@@ -84,8 +84,8 @@ and signed off on its own: DRC, LVS against its schematic under
 `design/ota/`, and extraction. Each schematic holds the lines of
 `design/ota/ota.spice` that its block draws. `tests/ota.test` checks that the
 six schematics hold every line of the netlist once, and that every net that
-leaves a block is one of its ports. The next step places and routes the
-blocks into the ota cell.
+leaves a block is one of its ports. The second step places and routes the
+blocks into the ota cell (Layout, below).
 
 | cell | holds | ring | parasitics |
 |---|---|---|---|
@@ -126,25 +126,85 @@ whose wells sit at different potentials (vdd, tail, rb) must stand at least
 
 ota_pmos is narrower than ota_cc, as planned. The blocks alone cover
 19,184 um2 against the 20,000 um2 area row, so the row is out of reach while
-they stand side by side. Two estimates of the ota cell's box, with 5 um
-channels between blocks:
-
-| floor plan | width (um) | height (um) | area (um2) |
-|---|---|---|---|
-| as planned, top to bottom: ota_pmos; the pair beside ota_nmos; ota_res beside ota_cc | 97.6 | 300 | 29,300 |
-| ota_cc over ota_pmos on the right with ota_nmos below; the pair on the left with ota_replica and ota_res side by side below it | 115.8 | 139.6 | 16,200 |
-
-Placing ota_cc over ota_pmos is the lever that closes the row. The capacitor
-uses metal3 to metal5 and the mirror metal1 and metal2 only, so they can
-share the area, at the price of the bottom plate on out coupling into the
-mirror's gate strap and rails. The 114 um tall pair then sets the height of
-the left column.
+they stand side by side. An earlier estimate of 16,200 um2 put ota_cc over
+ota_pmos. We dropped it, because the MiM units would then straddle the
+mirror's wells, diffusions, poly, local interconnect and metal1, which rule
+capm.10 of the SKY130 design rules forbids. The kit's older KLayout deck,
+sky130A.lydrc, checks capm.10, but neither Magic's rules nor the deck that
+signoff runs, sky130A_mr.drc, do, so no run of ours would have caught it.
 
 `make check` passes on every block record. The pair and the M3 and M4
 mirror meet the centroid rule with their groups 0.0000 um apart, every row
 ends in dummies, and every ring is closed. The fault load_aabb draws the
 load mirror AABB in a copy, and `make check` fails it with "centroid
 mismatch" in `signoff run`.
+
+## Layout
+
+`design/ota/ota.tcl` (`make ota`) places the six block cells as subcells of
+the ota cell and routes between their port buses. Every route between
+blocks is metal2 running vertically or metal3 running horizontally, with a
+via2 at each corner and at each bus it lands on, except one metal1 strap
+that joins two guard rings. The blocks keep their own metal1 and metal2, and
+nothing but the capacitor's own plates and buses lies on metal3 or above
+over ota_cc.
+
+![The ota cell, drawn from its GDS by doc/ota.py](ota.png)
+
+| place | blocks |
+|---|---|
+| left | ota_pair, with ota_replica above it |
+| middle | ota_nmos, with ota_pmos above it across a 6 um routing channel |
+| right | ota_res beside ota_nmos, and ota_cc at the right edge, mirrored so that its nz spine faces ota_res |
+
+The wells at vdd, tail and rb stand 2 to 3 um apart, more than the 1.27 um
+of rule nwell.2a.
+
+Routes:
+
+- **Bias and supply.** su, vbn, vbp, tail, vss, rb, vcm and out each take
+  one metal3 track of the channel. The port buses of ota_nmos and ota_pmos
+  run on in metal2 to their track, so su and vss, whose buses sit at the top
+  of ota_pmos, cross the whole block in metal2. tail runs on to the pair's
+  bus, and rb and vcm climb the 3 um gap between the pair and ota_pmos to
+  the replica.
+- **First stage.** x1 and x2 run from the pair's buses to the load mirror's
+  as two L-shaped paths, one beside the other, each of 36.2 um of metal3
+  and 23.5 um of metal2 with four vias, 59.7 um in all. No route crosses
+  x1. x2's lower leg goes on 44.9 um to Rz.
+- **Output.** out leaves ota_pmos on a 1 um metal3 strap straight into the
+  capacitor's bottom plate, 15.9 um long, and joins M6 through the channel.
+  No route of out or nz crosses inp, inn or x1.
+- **Miller junction.** nz runs 3.5 um in metal3 and 21.3 um in metal2 from
+  Rz to the foot of the capacitor's metal4 spine. There a stack of 3 by 3
+  via2 and 3 by 3 via3 on a 1.6 um square joins it to the spine, the one
+  path to the four top plates.
+- **Substrate.** The p-tap rings of ota_nmos and ota_res are joined by a
+  metal1 strap.
+
+The ports are labelled on metal of the ota cell, in the netlist's order: inp
+and inn at the ends of the pair's buses, out on the strap, vcm beside the
+replica, vdd at the top of ota_pmos's vdd bus and vss on its channel track.
+
+The ota cell passes signoff's DRC (Magic's full rules and the KLayout deck),
+LVS against `design/ota/ota.spice` with pins and sizes, and R-C extraction.
+Its extracted netlist (`signoff extract signoff/ota.toml ota`) holds 242
+devices, 11,562 wire resistors and 457 capacitors. The vdd and vss nets hold
+10,105 of the resistors, from their rings and tap strips. One loop run on
+it takes about 9 s on an idle core with ngspice's KLU solver, which the
+`[spice]` options set. In a trial of the same run back to back, the default
+solver took 2.4 times as long.
+
+### Area
+
+The ota cell's box is 188.39 by 133.27 um, 25,106 um2, and misses the
+20,000 um2 stretch row. The Miller capacitor's block is the lever. Its ring
+of 12 dummy units makes it 79.1 by 89 um. Without the ring it would be 41.1
+by 45 um, and with ota_res beside it the right column would shrink to the
+capacitor's width, for a box near 143 by 133 um, 19,100 um2. The dummies keep
+the etch around the four units even, which a lone capacitor, whose value
+sets the phase margin and the UGF, needs less than a ratio does. This is a
+design choice for a later change, and the row stays on our list.
 
 ## Operating point
 
@@ -262,46 +322,14 @@ and 1000 for both off an output that never moves.
 
 ## Results
 
-`signoff run signoff/ota.toml` on the commit that drew the blocks, on the
-schematic at the nine locked corners with 10 pF load:
+Every row after extraction at its worst corner, beside the same row on the
+schematic. `make rows` writes this table from signoff's spec/table.md of
+`make signoff`, which judges the extracted ota cell, and of `make
+schematic`, which runs the same benches on `design/ota/ota.spice` with
+`signoff sim --schematic`. Both run in `.ci/run`.
 
-| corner | gain (dB) | UGF (MHz) | margin (deg) | idd (uA) | start-up (us) | 1 % settling (us) |
-|---|---|---|---|---|---|---|
-| tt | 72.55 | 3.25 | 74.2 | 26.8 | 11.4 | 0.19 |
-| ss_cold | 72.04 | 3.74 | 69.3 | 27.9 | 15.3 | 0.17 |
-| ss_hot | 71.93 | 2.72 | 77.9 | 25.7 | 12.4 | 0.28 |
-| ff_hot | 69.72 | 2.63 | 78.9 | 24.9 | 10.8 | 0.31 |
-| ff_hot_1v32 | 70.78 | 4.04 | 66.2 | 35.1 | 9.3 | 0.15 |
-| sf_cold | 69.65 | 2.94 | 75.6 | 22.8 | 15.8 | 0.20 |
-| fs_hot | 71.91 | 3.28 | 72.4 | 29.7 | 10.9 | 0.18 |
-| sf_cold_slow | 69.44 | 2.42 | 81.1 | 20.0 | 16.3 | 0.32 |
-| fs_hot_1v32 | 73.44 | 4.22 | 65.6 | 36.7 | 9.6 | 0.15 |
-
-The settling column is from the step bench in `signoff sim signoff/ota.toml
-step --schematic --samples 0` on the same netlist.
-
-| row | limit | worst | where |
-|---|---|---|---|
-| gain | at least 66 dB | 69.44 dB | sf_cold_slow |
-| ugf | at least 2 MHz | 2.42 MHz | sf_cold_slow |
-| pm | at least 55 deg | 65.6 deg | fs_hot_1v32 |
-| idd | at most 40 uA | 36.7 uA | fs_hot_1v32 |
-| offset_sigma | at most 2.5 mV | 1.64 mV | tt, 40 samples |
-| yield_1v08 | at least 0.95 | 1 | every corner, 40 samples at 1.08 V |
-| startup | at most 20 us | 16.3 us | sf_cold_slow |
-| idd_yield | at least 0.95 | 1 | ff_hot_1v32 and fs_hot_1v32, 40 samples |
-| pm_mismatch | at least 55 deg, every sample | 65.0 deg | fs_hot_1v32, 40 samples |
-| gain_74 (stretch) | at least 74 dB | 69.44 dB, missed | sf_cold_slow |
-
-Over mismatch at 1.08 V the least figures are 68.73 dB at ff_hot,
-2.20 MHz at sf_cold_slow and 64.9 degrees at fs_hot_1v32. Supply current over
-40 samples runs from 33.80 to 36.41 uA at ff_hot_1v32 and from 35.37 to
-38.02 uA at fs_hot_1v32. The phase margin over 40 samples at 1.32 V and
-85 C runs from 65.6 to 66.9 degrees at ff_hot_1v32 and from 65.0 to 66.2 at
-fs_hot_1v32.
-
-The other stretch rows (slew, cmrr, psrr, noise) have no bench yet, and the
-area row waits for the ota cell.
+<!-- rows: written by doc/rows.py from signoff's spec/table.md of both runs; do not edit -->
+<!-- end of rows -->
 
 ## Cross-checks
 
