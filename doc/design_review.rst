@@ -13,12 +13,13 @@ project covers each one. The transistor primitives with the multi-row mirror,
 the guard rings, the MiM and resistor arrays, the placement records, the
 placement checker, the hand analysis, the OTA's netlist with its four
 binding benches and the step bench, and the OTA's six block cells exist, with
-the pair_aabb, ring_gap, load_aabb and startup_cut faults. Every binding row
-is judged on the schematic at the nine locked corners by ``signoff run
-signoff/ota.toml``. The ota cell placed from its blocks, the stretch benches,
-the mux and the Miller and mux faults are not built yet. For
-those, the coverage entry names the test or run that will cover the finding
-once its part lands.
+the pair_aabb, ring_gap, load_aabb and startup_cut faults. The ota cell is
+placed and routed from its blocks, and every binding row is judged on its
+R-C extracted netlist at the nine locked corners by ``signoff run
+signoff/ota.toml``, with the miller_quarter, miller_via_lvs and
+miller_via_pm faults. The stretch benches, the mux and its fault are not
+built yet. For those, the coverage entry names the test or run that will
+cover the finding once its part lands.
 
 Findings of the plan's review
 -----------------------------
@@ -44,8 +45,8 @@ Findings of the plan's review
      - ``make hand`` (``doc/ota_hand.md``) checks the window and the M6
        headroom at sf_cold before it sizes anything, and prints both edges
        and vcm at the locked corners. The gain and yield_1v08 rows run at
-       sf_cold and fs_hot (and at sf_cold_slow and fs_hot_1v32) on the
-       schematic in ``signoff run signoff/ota.toml``, and the supply bench
+       sf_cold and fs_hot (and at sf_cold_slow and fs_hot_1v32) on the R-C
+       extracted ota cell in ``signoff run signoff/ota.toml``, and the supply bench
        prints vcm and the drops across M5 and M1 at every corner. Not built
        yet: the crossing study
    * - 2
@@ -57,7 +58,7 @@ Findings of the plan's review
        holds tt near 27 uA. Corner ff_hot_1v32 is locked.
      - ``make hand`` predicts idd at ff_hot_1v32 with currents scaled as T/R.
        The idd row runs at every corner and idd_yield over 40 samples at
-       ff_hot_1v32 and fs_hot_1v32, on the schematic. ``tests/ota.test``
+       ff_hot_1v32 and fs_hot_1v32, on the extracted ota cell. ``tests/ota.test``
        (idd-against-hand) compares the prediction with the simulated figure
        at tt only; the comparison at every corner is
        lieprim:study:hand_vs_sim
@@ -70,7 +71,7 @@ Findings of the plan's review
        150 um2 and loads of at least 60 um2 each.
      - ``tests/hand.test`` (i6-mirror, i6-gm6): the hand analysis prints I6
        both ways and keeps the greater. The idd and offset_sigma rows run on
-       the schematic, and ``tests/ota.test`` (idd-against-hand,
+       the extracted ota cell, and ``tests/ota.test`` (idd-against-hand,
        offset-against-pelgrom) compares both with the hand figures at tt
    * - 4
      - In a shared-diffusion ABBA row the end dummy shares the tail or a drain,
@@ -113,9 +114,11 @@ Findings of the plan's review
      - start_us is measured against the same corner's operating-point current
        and is 1000 when that level is never reached. Removing the start-up
        branch must fail the row.
-     - startup row at every corner on the schematic, and the startup_cut
-       fault in ``signoff run signoff/ota.toml`` (1000 us with the branch
-       cut); ``tests/ota.test`` (startup-cut) at ss_cold
+     - startup row at every corner on the extracted ota cell, and the
+       startup_cut fault in ``signoff run signoff/ota.toml``, which leaves
+       out the route of su in the layout and the netlist (1000 us with the
+       branch cut); ``tests/ota.test`` (startup-cut) at ss_cold on the
+       schematic
    * - 8
      - R and C extraction was asked for on the passive sample cells and the
        mux, where Magic's resistance extraction can fail, and one failed
@@ -126,7 +129,7 @@ Findings of the plan's review
      - signoff pex items: the transistor sample cells take "rc", and the ring
        samples and the passive arrays lp_mim_1to3 and lp_res_2and4 take "c"
        and pass, as does the multi-row mirror sample lp_mirror_rows3 with
-       "rc". The mux is not built yet
+       "rc", and the ota cell with "rc". The mux is not built yet
    * - 9
      - Gain had no budget and closed with less than 2 dB to spare at 85 C,
        where gm/ID drops by about 15 %.
@@ -134,7 +137,7 @@ Findings of the plan's review
      - A per-stage gain budget with 3 dB margin at the hot 1.08 V corners,
        with L = 2 um for M5, M7 and M8 and 2 to 4 um for M3, M4 and M6.
      - ``make hand`` predicts the gain at every locked corner, and the gain
-       row runs at ss_hot, ff_hot and fs_hot on the schematic
+       row runs at ss_hot, ff_hot and fs_hot on the extracted ota cell
    * - 10
      - A plain transmission gate misses both mux stretch rows at 1.08 V.
        VTN + \|VTP\| exceeds the mid-rail drive at ss and -20 C, and an off
@@ -195,7 +198,8 @@ into the benches and the netlist as those were written.
        of at least 0.95.
      - the supply bench prints pass, and the locked binding row idd_yield
        takes 40 samples at ff_hot_1v32 and fs_hot_1v32: mean 1 at both on
-       the schematic, with 33.80 to 36.41 uA and 35.37 to 38.02 uA
+       the extracted ota cell, with 33.53 to 36.67 uA and 35.11 to 38.27 uA
+       in the ``.ci/run`` of commit c3d3cb8
    * - S4
      - A vcm taken as VDD - VSD5 - \|VGS1\| less 130 mV tracks VDD one for one.
        Supply ripple then reaches the sensor and the follower output, and psrr
@@ -249,8 +253,9 @@ estimate of the layout's parasitics.
        and the input cases). ota_pmos is 68.83 um wide against 79.10 um for
        ota_cc, with an n-tap strip after every second mirror row for the
        latch-up rule LU.3 (``tests/drc.test``, drc-block-unstrapped shows
-       the rule broken without them). Not built yet: the area row, which
-       waits for the ota cell
+       the rule broken without them). The area row is measured on the ota
+       cell, 25,106 um2, missed, and stays listed as lieprim:stretch:area
+       with the lever that would close it (``doc/ota.md``, Area)
    * - L2
      - Phase margin after layout is thin: the review's estimate of the
        parasitics takes 61.1 degrees on the schematic to 57.5 to 58.4 at
@@ -258,28 +263,38 @@ estimate of the layout's parasitics.
      - medium
      - Size for at least 60 degrees after extraction. The compensation is
        redesigned by the procedure (zero on the second pole, a smaller M6,
-       I5 raised against I7), and the schematic now holds 65.6 degrees
-       nominal and 65.0 over 40 samples at fs_hot_1v32.
-     - the pm and pm_mismatch rows on the schematic (ROW/schematic items of
-       ``signoff run signoff/ota.toml``) and the step bench's overshoot
-       against the loop probe (``tests/ota.test``, pm-against-step). Not
-       built yet: the layout, the rows after extraction and the crossing
-       study on the extracted netlist
+       I5 raised against I7), and the schematic holds 65.6 degrees nominal
+       and 65.0 over 40 samples at fs_hot_1v32. The layout keeps x2 and nz
+       short (nz 25 um from Rz to the capacitor, x2 60 um to the load mirror
+       and 45 um on to Rz) and routes x1 and x2 as a matched pair.
+     - the pm and pm_mismatch rows on the R-C extracted ota cell in
+       ``signoff run signoff/ota.toml`` (``.ci/run``): 60.9 degrees nominal
+       and 60.3 for the worst of 40 samples, both at fs_hot_1v32, beside the
+       schematic's figures in the table of ``doc/ota.md``. Not built yet:
+       the crossing study on the extracted netlist (issue 14)
    * - L3
      - A fault that patches a generator never reaches the GDS, because
        signoff builds nothing.
      - medium
      - Every fault that patches Tcl has a ``build`` line.
-     - pair_aabb and ring_gap carry ``build = "make cells"`` and load_aabb
-       ``build = "make blocks"`` in ``signoff/ota.toml``. Not built yet: the
-       Miller and mux faults
+     - pair_aabb and ring_gap carry ``build = "make cells"``, load_aabb
+       ``build = "make blocks"``, and miller_quarter, miller_via_lvs,
+       miller_via_pm and startup_cut ``build = "make ota"``, which redraws
+       the blocks and the ota cell, in ``signoff/ota.toml``; the faults
+       check of ``signoff run signoff/ota.toml`` in ``.ci/run`` catches
+       each. Not built yet: mux_gate_short, with the mux layout
    * - L4
      - A single-capacitor MiM array joins its top plates in metal4 with no
        via, so removing the capacitor's vias removes nothing.
      - medium
      - The via fault removes the via stack where the capacitor's metal4 bus
-       meets nz's route.
-     - not built yet; miller_via_lvs and miller_via_pm with the OTA layout
+       meets nz's route. ``design/ota/ota.tcl`` draws that junction as 3 by
+       3 via2 and 3 by 3 via3 at the foot of the capacitor's nz spine, the
+       one path to the top plates, and ``tests/faults/miller_via.patch``
+       removes all 18.
+     - miller_via_lvs (the lvs check fails on the ota cell) and
+       miller_via_pm (the pm row fails on the extracted ota cell), in the
+       faults check of ``signoff run signoff/ota.toml`` in ``.ci/run``
    * - L5
      - The placement checker fails a clean single-capacitor MiM array with
        dummies, with a blank net name, because the common net of a one-group

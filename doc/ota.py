@@ -13,7 +13,7 @@ def main(gds, out):
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 1400, 1000)
+    view.save_image(out, 1200, 850)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,5 @@
-# The OTA placed from its block cells and routed, built by make in Magic
-# after design/ota/blocks.tcl. Coordinates are integer nm.
-
+# Sizes and coordinates in nm
 namespace eval ota {
-    variable scale 5
     variable blocks {}
     variable metal3 400
     variable metal2 300
@@ -12,8 +9,8 @@ namespace eval ota {
 
 # The bounding box and the port buses of a saved block, in its own nm
 proc ota::read {cell} {
-    variable scale
     variable blocks
+    set scale [expr {round([cif scale out] * 1000)}]
     load [file normalize build/mag/$cell] -silent
     select top cell
     set box [lmap v [box values] {expr {$v * $scale}}]
@@ -82,7 +79,9 @@ proc ota::top {cell} {
 
 # ROUTING
 # Metal3 runs horizontally and metal2 vertically. Every wire reaches past
-# the via at its end, so each via keeps its enclosure in both metals.
+# the via at its end, so each via keeps its enclosure in both metals. A via
+# also gets a metal2 pad 100 nm longer than itself at both ends, because the
+# blocks' 0.26 um buses are narrower than Magic's 0.28 um via2.
 proc ota::via {x y} {
     variable contact
     set half [expr {$contact / 2}]
@@ -124,7 +123,7 @@ proc ota::extend {cell net y} {
 # points {x y} alternate metal3 and metal2 segments, starting with metal3
 proc ota::path {points} {
     set layer 3
-    foreach {x y} [lrange $points 0 1] {}
+    lassign $points x y
     via $x $y
     foreach {nx ny} [lrange $points 2 end] {
         if {$layer == 3} {
@@ -242,6 +241,9 @@ if {[catch {
     lassign [ota::bus ota_pair x1] px1 p0
     lassign [ota::bus ota_pair x2] px2
     lassign [ota::rect ota_res x2] rx0 ry0 rx1 ry1
+    if {$nx2 - $nx1 != $px2 - $px1} {
+        error "x1 and x2 lie [expr {$px2 - $px1}] nm apart on the pair and [expr {$nx2 - $nx1}] nm on the mirror, so their paths differ in length"
+    }
     set lower1 [expr {($n0 + $n1) / 2}]
     set upper1 [expr {$p0 + 500}]
     set lower2 [expr {($ry0 + $ry1) / 2}]

@@ -149,7 +149,7 @@ that joins two guard rings. The blocks keep their own metal1 and metal2, and
 nothing but the capacitor's own plates and buses lies on metal3 or above
 over ota_cc.
 
-![The ota cell, drawn from its GDS by doc/ota.py](ota.png)
+![The ota cell, drawn by doc/ota.py (make pictures) from the GDS that make ota builds, the layout of commit c3d3cb8](ota.png)
 
 | place | blocks |
 |---|---|
@@ -188,12 +188,13 @@ replica, vdd at the top of ota_pmos's vdd bus and vss on its channel track.
 
 The ota cell passes signoff's DRC (Magic's full rules and the KLayout deck),
 LVS against `design/ota/ota.spice` with pins and sizes, and R-C extraction.
-Its extracted netlist (`signoff extract signoff/ota.toml ota`) holds 242
-devices, 11,562 wire resistors and 457 capacitors. The vdd and vss nets hold
-10,105 of the resistors, from their rings and tap strips. One loop run on
-it takes about 9 s on an idle core with ngspice's KLU solver, which the
-`[spice]` options set. In a trial of the same run back to back, the default
-solver took 2.4 times as long.
+Its extracted netlist in the `.ci/run` of commit c3d3cb8 holds 242
+devices, 14,543 wire resistors and 457 capacitors. The vdd and vss nets hold
+13,067 of the resistors, from their rings and tap strips. One loop run on
+such a netlist took about 9 s on an idle core with ngspice's KLU solver,
+which the `[spice]` options set, and in a trial of the same run back to back
+the default solver took 2.4 times as long. The spec check of that `.ci/run`
+took 869 s on 8 cores, for 587 runs.
 
 ### Area
 
@@ -326,14 +327,72 @@ Every row after extraction at its worst corner, beside the same row on the
 schematic. `make rows` writes this table from signoff's spec/table.md of
 `make signoff`, which judges the extracted ota cell, and of `make
 schematic`, which runs the same benches on `design/ota/ota.spice` with
-`signoff sim --schematic`. Both run in `.ci/run`.
+`signoff sim --schematic`. Both run in `.ci/run`, and the figures below
+are those of the `.ci/run` on a clean clone of commit c3d3cb8.
 
 <!-- rows: written by doc/rows.py from signoff's spec/table.md of both runs; do not edit -->
+| row | limit | schematic | where | extracted | where | status |
+|---|---|---|---|---|---|---|
+| open-loop gain | at least 66 dB | 69.44 dB | sf_cold_slow cload=10p | 69.228 dB | sf_cold_slow cload=10p | met |
+| unity-gain frequency into 10 pF | at least 2 MHz | 2.4191 MHz | sf_cold_slow cload=10p | 2.2691 MHz | sf_cold_slow cload=10p | met |
+| phase margin, loop-gain probe | at least 55 deg | 65.597 deg | fs_hot_1v32 cload=10p | 60.894 deg | fs_hot_1v32 cload=10p | met |
+| supply current, bias included | at most 40 uA | 36.733 uA | fs_hot_1v32 cload=10p | 36.458 uA | fs_hot_1v32 cload=10p | met |
+| input offset sigma over Monte Carlo | at most 2.5 mV | 1.6387 mV | tt cload=10p, sigma of 40 samples | 1.7377 mV | tt cload=10p, sigma of 40 samples | met |
+| share of 40 mismatch samples meeting gain, UGF and phase margin at 1.08 V | at least 0.95 | 1 | tt cload=10p vdd=1.08, mean of 40 samples | 1 | tt cload=10p vdd=1.08, mean of 40 samples | met |
+| bias start-up after a 10 us supply ramp | at most 20 us | 16.27 us | sf_cold_slow cload=10p | 16.67 us | sf_cold_slow cload=10p | met |
+| share of 40 mismatch samples with supply current at most 40 uA | at least 0.95 | 1 | ff_hot_1v32 cload=10p, mean of 40 samples | 1 | ff_hot_1v32 cload=10p, mean of 40 samples | met |
+| phase margin of every one of 40 mismatch samples at 1.32 V and 85 C | at least 55 deg | 65.002 deg | fs_hot_1v32 cload=10p sample 2 | 60.3 deg | fs_hot_1v32 cload=10p sample 29 | met |
+| open-loop gain, stretch | at least 74 dB | 69.44 dB | sf_cold_slow cload=10p | 69.228 dB | sf_cold_slow cload=10p | missed (stretch) |
+| slew rate, slower edge | at least 5 V/us | not measured |  | not measured |  | not measured (stretch) |
+| common-mode rejection | at least 70 dB | not measured |  | not measured |  | not measured (stretch) |
+| supply rejection at 1 kHz | at least 60 dB | not measured |  | not measured |  | not measured (stretch) |
+| input noise density at 50 kHz | at most 40 nV/rtHz | not measured |  | not measured |  | not measured (stretch) |
+| OTA area (0.02 mm2) | at most 20000 um2 |  |  | 25106 um2 | the bounding box of ota | missed (stretch) |
 <!-- end of rows -->
+
+Every binding row is met after extraction. The extracted figures at each
+corner, from signoff's spec/values.csv of the same run, with 10 pF load:
+
+| corner | gain (dB) | UGF (MHz) | margin (deg) | idd (uA) | start-up (us) |
+|---|---|---|---|---|---|
+| tt | 72.32 | 3.02 | 70.0 | 26.6 | 11.4 |
+| ss_cold | 71.93 | 3.45 | 65.1 | 27.7 | 15.6 |
+| ss_hot | 71.71 | 2.55 | 73.7 | 25.6 | 12.6 |
+| ff_hot | 69.47 | 2.47 | 74.9 | 24.8 | 10.9 |
+| ff_hot_1v32 | 70.46 | 3.73 | 61.7 | 34.9 | 9.4 |
+| sf_cold | 69.41 | 2.73 | 71.6 | 22.7 | 16.2 |
+| fs_hot | 71.62 | 3.05 | 68.1 | 29.5 | 11.1 |
+| sf_cold_slow | 69.23 | 2.27 | 77.4 | 19.8 | 16.7 |
+| fs_hot_1v32 | 73.13 | 3.90 | 60.9 | 36.5 | 9.6 |
+
+Over 40 mismatch samples at 1.08 V, the least figures are 68.33 dB at
+ff_hot, 2.04 MHz at sf_cold_slow and 60.4 degrees at fs_hot_1v32, and every
+sample at every corner passes. Supply current over 40 samples runs from
+33.53 to 36.67 uA at ff_hot_1v32 and from 35.11 to 38.27 uA at fs_hot_1v32.
+The phase margin over 40 samples at 1.32 V and 85 C runs from 61.0 to 62.6
+degrees at ff_hot_1v32 and from 60.3 to 61.9 at fs_hot_1v32. These ranges
+are read from the run folders of the same run.
+
+Extraction takes 3.7 to 4.7 degrees of margin at every corner, the most at
+fs_hot_1v32, where the review's estimate of the layout's parasitics had
+taken about 3. The margin stays 5.3 degrees over the row for the worst
+sample, so the circuit is unchanged. The UGF falls by 6 to 8 %. Summed net
+to net, signoff's extracted netlist in the same run holds 145 fF between nz
+and out, from the capacitor's metal4 buses, which run over its own bottom
+plate. That adds 5.8 % to the 2.49 pF of Cc and accounts for most of the
+fall. The netlist also holds
+379 fF from tail to vss, where the review had assumed 0.4 pF of well, and
+14 to 26 fF from each of x1 and x2 to vss, tail and the inputs. The
+schematic figures behind these differences are those of `make schematic`
+in the same run.
+
+The stretch rows slew, cmrr, psrr and noise have no bench yet. The gain_74
+and area rows are missed, and both stay on our list with their figures.
 
 ## Cross-checks
 
-`tests/ota.test`, in `make test` on the commit that drew the blocks:
+`tests/ota.test` runs these on the schematic, and the figures are those of
+`make test` in the `.ci/run` of commit c3d3cb8:
 
 | figure | bench | second simulation or hand figure |
 |---|---|---|
@@ -348,6 +407,33 @@ The step comparison runs at fs_hot_1v32, the corner with the least margin,
 where the step overshoots enough to read; at tt the overshoot is 0.004 %.
 
 Without its start-up branch the reference stays dead at ss_cold and the
-startup bench prints 1000 (`tests/ota.test`, and the startup_cut fault in
-`signoff run`). Note that the supply bench's operating point finds the
-running state even then, which is why start-up is judged from the transient.
+startup bench prints 1000 (`tests/ota.test`, on the schematic). Note that the
+supply bench's operating point finds the running state even then, which is
+why start-up is judged from the transient.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of
+the project, rebuilds with its `build` line, and judges with the check it
+must fail. The faults below patch the ota cell or what it is drawn from.
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| miller_quarter | the Miller capacitor's units from 17.5 to 8.75 um, a quarter of the area, in `blocks.tcl`, `ota.spice` and `ota_cc.spice` | `make ota` | the pm row |
+| miller_via_lvs | the 9 via2 and 9 via3 where nz's route meets the capacitor's metal4 spine left out of `ota.tcl` | `make ota` | lvs of the ota cell |
+| miller_via_pm | the same patch | `make ota` | the pm row |
+| startup_cut | the route of su left out of `ota.tcl`, and the weak PMOS's drain renamed in `ota.spice` to match | `make ota` | the startup row |
+
+Each is caught in the faults check of the `.ci/run` of commit c3d3cb8. The
+quarter capacitor takes the margin to 8.7 to 23.7 degrees over the nine
+corners, against the review's estimate of 16.5 to 26.7. With the via stack
+gone, lvs finds the top plates and Rz's end on two nets where the schematic
+has nz, and the margin falls to -23.6 to -15.4 degrees. Without the route
+of su the bias stays dead at tt and at the cold and ss corners (1000 us),
+starts late at ff_hot (21.6 us), and still starts within 13.0 to 18.6 us
+at fs_hot, fs_hot_1v32 and ff_hot_1v32.
+
+The capacitor is drawn with the vias it needs in every build, and the via
+fault removes all of them at the one junction, so the four top plates
+float, tied to out only through the capacitor itself.
+
