@@ -37,7 +37,7 @@ hand:
 	tclsh design/ota/hand.tcl -out doc/ota_hand.md
 
 # PLACEMENT CHECK
-check: cells blocks ota
+check: cells blocks
 	tclsh check/placement.tcl build/records/*.rec
 
 # SIGN-OFF
@@ -61,7 +61,7 @@ views: cells
 
 # TESTS
 # The value tests simulate the samples as signoff extracts them
-test: cells blocks ota
+test: cells blocks
 	$(MAGIC) tests/all.tcl < /dev/null
 
 clean:

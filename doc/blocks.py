@@ -31,10 +31,15 @@ def main(build, out):
     # DRAW
     view = lay.LayoutView()
     view.show_layout(layout, True)
+    save(view, out, 1600, 560)
+
+
+# Every level of the hierarchy in the kit's layer colours, fitted to the image
+def save(view, out, width, height):
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 1600, 560)
+    view.save_image(out, width, height)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+from blocks import save
 
 
 def main(gds, out):
@@ -10,10 +11,7 @@ def main(gds, out):
         sys.exit("doc/ota.py: %s is missing; run make ota" % gds)
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(out, 1200, 850)
+    save(view, out, 1200, 850)
 
 
 if __name__ == "__main__":
