@@ -129,7 +129,7 @@ ota_pmos is narrower than ota_cc, as planned. The blocks alone cover
 they stand side by side. An earlier estimate of 16,200 um2 put ota_cc over
 ota_pmos. We dropped it, because the MiM units would then straddle the
 mirror's wells, diffusions, poly, local interconnect and metal1, which rule
-capm.10 of the SKY130 design rules forbids. The kit's older KLayout deck,
+capm.10 of the SKY130 design rules forbids. The kit's other KLayout deck,
 sky130A.lydrc, checks capm.10, but neither Magic's rules nor the deck that
 signoff runs, sky130A_mr.drc, do, so no run of ours would have caught it.
 
@@ -157,8 +157,13 @@ over ota_cc.
 | middle | ota_nmos, with ota_pmos above it across a 6 um routing channel |
 | right | ota_res beside ota_nmos, and ota_cc at the right edge, mirrored so that its nz spine faces ota_res |
 
-The wells at vdd, tail and rb stand 2 to 3 um apart, more than the 1.27 um
-of rule nwell.2a.
+The plan stacked ota_pmos, the pair, ota_nmos and the passives top to
+bottom, which the estimate of the previous landing put at 300 um tall and
+about 29,300 um2. The three columns keep the plan's neighbours: the PMOS
+and NMOS blocks face each other across one channel, the pair stands beside
+its load mirror, and ota_cc sits at the right beside ota_res, so that out
+and nz run short. The wells at vdd, tail and rb stand 2 to 3 um apart,
+more than the 1.27 um of rule nwell.2a.
 
 Routes:
 
