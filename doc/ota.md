@@ -388,8 +388,11 @@ plate. That adds 5.8 % to the 2.49 pF of Cc and accounts for most of the
 fall. The netlist also holds
 379 fF from tail to vss, where the review had assumed 0.4 pF of well, and
 14 to 26 fF from each of x1 and x2 to vss, tail and the inputs. The
-schematic figures behind these differences are those of `make schematic`
-in the same run.
+coupling from the inputs is not balanced: 25.7 fF from inp to x2 against
+20.1 fF from inn to x1, and 5.7 fF from inn to x2 against 1.2 fF from inp
+to x1. out reaches x2 through 3.5 fF and x1 through 0.1 fF. The schematic
+figures behind these differences are those of `make schematic` in the same
+run.
 
 The stretch rows slew, cmrr, psrr and noise have no bench yet. The gain_74
 and area rows are missed, and both stay on our list with their figures.
