@@ -175,10 +175,7 @@ proc lp::block {name args} {
     # INPUT CHECKS
     check_kit $who ${-kit}
     check_name $who $name
-    variable ringtype
-    if {![dict exists $ringtype ${-ring}]} {
-        fail $who "-ring ${-ring} is not one of [dict keys $ringtype]"
-    }
+    check_ringtype $who -ring ${-ring}
     check_net $who -net ${-net}
     check_list $who -columns ${-columns}
     check_list $who -ports ${-ports}

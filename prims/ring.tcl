@@ -9,6 +9,13 @@ namespace eval lp {
     }
 }
 
+proc lp::check_ringtype {who option value} {
+    variable ringtype
+    if {![dict exists $ringtype $value]} {
+        fail $who "$option $value is not one of [dict keys $ringtype]"
+    }
+}
+
 proc lp::ring {name args} {
     set who lp::ring
     set o [options $who {-type ptap -box {0 0 10 5} -net {} -kit sky130} $args]
@@ -17,10 +24,7 @@ proc lp::ring {name args} {
     # INPUT CHECKS
     check_kit $who ${-kit}
     check_name $who $name
-    variable ringtype
-    if {![dict exists $ringtype ${-type}]} {
-        fail $who "-type ${-type} is not one of [dict keys $ringtype]"
-    }
+    check_ringtype $who -type ${-type}
     if {[catch {llength ${-box}} count] || $count != 4} {
         fail $who "-box {${-box}} is not four numbers x0 y0 x1 y1"
     }
