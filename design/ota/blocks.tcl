@@ -43,7 +43,7 @@ if {[catch {
     # REPLICA PMOS
     # mr1 sits in a well of its own on rb
     lp::block ota_replica -ring nwell -net rb -ports {vcm rb} -columns [list [list \
-        [lp::unitpart -device pfet_01v8_lvt -w 6 -l 2 -units 1 -name mr1 -gate vcm -drain vcm -source rb -bulk rb]]]
+        [lp::unitpart -device pfet_01v8_lvt -w 12 -l 2 -units 1 -name mr1 -gate vcm -drain vcm -source rb -bulk rb]]]
 
     # RESISTORS AND MILLER CAPACITOR
     lp::resarray ota_res -width 0.35 -length 7.9 -units {8 2} -nets {r1a ns r1b vss r2a x2 r2b nz}

@@ -262,8 +262,10 @@ xdsu2_2 vbn vbn vbn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 
 * VCM REPLICA
 * The window's bottom edge, VGS3 - |VGS1|, raised by an NMOS diode mro, all
-* referred to vss. mr1 runs at about 8 times the pair's density, which lowers
-* vcm to sit between the window's edges. mr1 has a well of its own on rb.
+* referred to vss. mr1 runs at about 3 times the pair's density, which lowers
+* vcm to sit between the window's edges. At 6 times, as first drawn, M1 and M6
+* had too little drain voltage hot at sf, and the gain fell under 66 dB there.
+* mr1 has a well of its own on rb.
 xmr3_1 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 xmr3_2 ra ra vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 xdr3_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
@@ -274,10 +276,10 @@ xmro_3 rb rb ra vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 xmro_4 rb rb ra vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 xdro_1 ra ra ra vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 xdro_2 ra ra ra vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
-xmr1_1 vcm vcm rb rb sky130_fd_pr__pfet_01v8_lvt w=6 l=2
-xmr1_2 vcm vcm rb rb sky130_fd_pr__pfet_01v8_lvt w=6 l=2
-xdr1_1 rb rb rb rb sky130_fd_pr__pfet_01v8_lvt w=6 l=2
-xdr1_2 rb rb rb rb sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+xmr1_1 vcm vcm rb rb sky130_fd_pr__pfet_01v8_lvt w=12 l=2
+xmr1_2 vcm vcm rb rb sky130_fd_pr__pfet_01v8_lvt w=12 l=2
+xdr1_1 rb rb rb rb sky130_fd_pr__pfet_01v8_lvt w=12 l=2
+xdr1_2 rb rb rb rb sky130_fd_pr__pfet_01v8_lvt w=12 l=2
 xmrs_1 vcm vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 xmrs_2 vcm vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2
 xdrs_1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2

@@ -33,6 +33,7 @@ VGS sweeps of a W = 10 um, L = 2 um device at |VDS| = 0.4 V and 0.6 V. K' and VT
 | fs_hot | 158.3 | 0.412 | 0.200 | 23.1 | 0.176 | 0.208 | 4.97, 5.09 |
 | sf_cold_slow | 285.6 | 0.442 | 0.272 | 64.0 | 0.698 | 0.296 | 5.21, 1.94 |
 | fs_hot_1v32 | 149.3 | 0.412 | 0.200 | 18.3 | 0.176 | 0.208 | 5.40, 5.54 |
+| sf_hot_slow | 159.5 | 0.356 | 0.200 | 37.1 | 0.477 | 0.217 | 5.20, 2.76 |
 
 gm/ID against ID/(W/L) at tt:
 
@@ -113,7 +114,7 @@ design/ota/ota.spice starts from these sizes and departs from them where the ben
 - M6 is 4 fingers of 12 by 2 um, W/L = 24, a third of the procedure's. Its gate is most of the capacitance at x2, and with Rz it sets the pole that limits the phase margin at the fast corners. Against the earlier 8 fingers of 17.25 um its gate capacitance at tt falls from 1.27 to 0.47 pF and gm6 from 408 to 325 uS, part of that from the lower I7 (operating points of both netlists).
 - M3 and M4 are 4 fingers of 2.35 by 2.5 um a side, at M6's current density, so that VGS4 = VGS6 and the mirror adds no systematic offset (I6/I4 = 6.4 = S6/S4). L = 2.5 um rather than 2 um gives each side 23.5 um2 and took the offset sigma at tt from 1.99 to 1.64 mV.
 - Cc is 2.5 pF, four units of 17.5 um, a little over the rule's 0.22 CL for margin at the fast corners after layout. Rz is two units of the reference's resistor, 17.6 kohm; (CL + Cc)/(gm6 Cc) with the netlist's gm6 of 325 uS at tt gives 15.3 kohm, and the two units put the zero at 4.4 MHz, just above the second pole at 4.2 MHz (with the gate of M6 alone at x2), where it cancels it. The reference's resistor is 8 units of 8.8 kohm (l = 7.9 um), which keeps the supply current of the earlier 5 units of 13.4 kohm.
-- The vcm replica adds an NMOS diode (mro, 4 fingers of 10 um) to VGS3 and runs its pair copy mr1 (2 fingers of 6 by 2 um) at about 8 times the pair's density. vcm had sat near the pair's bottom edge at the hot corners, where M2 with 0.12 V over its saturation voltage held the gain at ff_hot to 66.5 dB. Now vcm stays at least 0.2 V above VSS for M6 at every locked corner, and the drops across M5 and M1 at vcm are at least 0.15 V and 0.2 V (the supply bench's vsd5_v and vsd1_v).
+- The vcm replica adds an NMOS diode (mro, 4 fingers of 10 um) to VGS3 and runs its pair copy mr1 (2 fingers of 12 by 2 um) at about 3 times the pair's density. vcm had sat near the pair's bottom edge at the hot corners, where M2 with 0.12 V over its saturation voltage held the gain at ff_hot to 66.5 dB. With mr1 at 6 um fingers, about 6 times the pair's density, M1 kept 0.20 V and M6 0.25 V at sf_hot_slow, and the worst of 40 samples there fell to 65.2 dB after extraction. Now vcm stays at least 0.24 V above VSS at every locked corner, and the drops across M5 and M1 at vcm are at least 0.13 V and 0.23 V (the supply bench's vsd5_v and vsd1_v on the extracted ota cell).
 
 ## Predictions
 
@@ -130,6 +131,7 @@ Branch currents scale from tt as T/R, as a constant-gm reference's do in weak in
 | fs_hot | 1.193 | 69.6 | 3.22 | 62.2 | 30.7 | 0.405 to 0.832 | 0.655 | 0.177 | 0.455 |
 | sf_cold_slow | 0.741 | 66.1 | 2.19 | 66.6 | 19.1 | -0.078 to 0.358 | 0.172 | 0.187 | -0.028 |
 | fs_hot_1v32 | 1.400 | 69.9 | 4.18 | 56.7 | 36.0 | 0.404 to 1.063 | 0.654 | 0.408 | 0.454 |
+| sf_hot_slow | 1.048 | 68.9 | 2.63 | 63.0 | 27.0 | 0.064 to 0.554 | 0.314 | 0.241 | 0.114 |
 
 vcm leaves the window or the headroom for M6 at sf_cold, sf_cold_slow.
 
