@@ -2,7 +2,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PRIMS = $(wildcard prims/*.tcl)
 SAMPLES = lp_pair_abba lp_pair_centroid lp_mirror_1to4 lp_mirror_rows3 lp_ring_ptap lp_ring_nwell lp_mim_1to3 lp_res_2and4
 
-all: check hand signoff rows
+# make datasheet, which gates nothing, stays out of the build that CI runs
+all: check hand signoff
 
 # LAYOUTS AND SUBCIRCUITS
 cells: build/cells.done
@@ -55,16 +56,20 @@ schematic:
 rows: signoff schematic
 	python3 doc/rows.py $(SCHEMATIC) build/signoff/ota/spec/table.md doc/ota.md
 
+# DATASHEET
+# The table of rows and the pictures, outside CI
+datasheet: rows pictures
+
 # Copies the emitted subcircuits over the committed ones, for a change made on purpose
 views: cells
 	cp $(SAMPLES:%=build/spice/%.spice) cells/
 
 # TESTS
 # The value tests simulate the samples as signoff extracts them
-test: cells blocks
+test: cells blocks ota
 	$(MAGIC) tests/all.tcl < /dev/null
 
 clean:
 	rm -rf build
 
-.PHONY: all cells blocks ota pictures check hand signoff schematic rows views test clean
+.PHONY: all cells blocks ota pictures check hand signoff schematic rows datasheet views test clean

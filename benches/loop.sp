@@ -17,10 +17,14 @@ iprobe 0 inn dc 0 ac 0
 set num_threads=1
 
 * VOLTAGE THEN CURRENT INJECTION
-ac dec 40 0.1 1g
+* 20 points a decade up to 100 MHz, as the crossover lies under 10 MHz. The
+* start stays at 0.1 Hz so that the gain reads as before: on the extracted
+* netlist vcm follows the output at about -105 dB, and through the input's
+* bias filter that reads 0.13 dB under the flat band from 1 Hz at tt.
+ac dec 20 0.1 100meg
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 40 0.1 1g
+ac dec 20 0.1 100meg
 
 * LOOP GAIN
 * T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = ix/iy, written without dividing by

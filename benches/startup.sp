@@ -11,7 +11,9 @@ set num_threads=1
 * reference can settle there too, so a current under 10 uA counts as dead.
 op
 let target = -i(vdd)
-tran 20n 60u
+* Steps of at most 100 ns read the start to 0.1 us, against the 20 us row,
+* in a fifth of the time that 20 ns steps take on the extracted netlist.
+tran 100n 60u
 let target = op1.target
 let isupply = -i(vdd)
 

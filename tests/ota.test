@@ -86,6 +86,50 @@ test loop-against-openloop {gain and UGF from the loop probe agree with the open
     list [expr {abs($dgain) <= 1.0}] [expr {abs($ratio - 1) <= 0.1}]
 } -result {1 1}
 
+# BENCHES AGAINST THEIR EARLIER FORM
+# The loop bench's sweep went from 40 to 20 points a decade and stops at
+# 100 MHz, and the start-up bench's steps from 20 to 100 ns. Both forms run on
+# the extracted ota cell at one corner; the figures must agree to well within
+# what a row could notice.
+proc casebody {name} {
+    set in [open tests/cases/$name.sp]
+    set text [read $in]
+    close $in
+    return [join [lrange [split $text \n] 1 end] \n]
+}
+
+proc extracted {} {
+    exec signoff extract signoff/ota.toml ota 2>@1
+    set path [file normalize build/extracted/ota.spice]
+    if {![file readable $path]} {
+        error "signoff extract wrote no $path"
+    }
+    return $path
+}
+
+test benches-before-after {loop figures at tt and the start at sf_cold agree before and after the cut} -body {
+    set netlist [extracted]
+    set outputs [hand::simulate $root [list \
+        [list loop_before [otadeck loop_before tt 27 1.2 [casebody loop_before] $netlist]] \
+        [list loop_after [otadeck loop_after tt 27 1.2 [bench loop] $netlist]] \
+        [list startup_before [otadeck startup_before sf -20 1.08 [casebody startup_before] $netlist]] \
+        [list startup_after [otadeck startup_after sf -20 1.08 [bench startup] $netlist]]]]
+    set figures {}
+    foreach name {gain_db ugf_mhz pm_deg} {
+        lappend figures $name [hand::figure [dict get $outputs loop_before] $name] [hand::figure [dict get $outputs loop_after] $name]
+    }
+    lappend figures start_us [hand::figure [dict get $outputs startup_before] start_us] [hand::figure [dict get $outputs startup_after] start_us]
+    foreach {name before after} $figures {
+        puts [format "ota extracted, %s: %.4f before, %.4f after" $name $before $after]
+    }
+    lassign [lrange $figures 1 2] gain0 gain1
+    lassign [lrange $figures 4 5] ugf0 ugf1
+    lassign [lrange $figures 7 8] pm0 pm1
+    lassign [lrange $figures 10 11] start0 start1
+    list [expr {abs($gain1 - $gain0) <= 0.01}] [expr {abs($ugf1 / $ugf0 - 1) <= 0.001}] \
+        [expr {abs($pm1 - $pm0) <= 0.1}] [expr {abs($start1 - $start0) <= 0.2 && $start0 < 20}]
+} -result {1 1 1 1}
+
 # Second order: overshoot OS gives zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2),
 # and a phase margin of atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
 proc marginfromovershoot {overshoot} {

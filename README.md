@@ -12,11 +12,12 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 
 | command | does |
 |---|---|
-| `make` | builds every sample cell, the OTA's block cells and the ota cell from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml`, and writes the table of rows in `doc/ota.md` |
+| `make` | builds every sample cell, the OTA's block cells and the ota cell from source in Magic, runs the placement check and the hand analysis, then `signoff run signoff/ota.toml` |
 | `make blocks` | draws the OTA's block cells from `design/ota/blocks.tcl` |
 | `make ota` | places and routes the ota cell from its blocks with `design/ota/ota.tcl` |
 | `make schematic` | runs the OTA's benches on the schematic with `signoff sim`, for the table of rows |
 | `make rows` | writes the table of every row on the schematic and after extraction into `doc/ota.md` (`doc/rows.py`) |
+| `make datasheet` | `make rows` and `make pictures`, outside CI, since they gate nothing |
 | `make pictures` | draws `doc/blocks.png`, the block cells side by side, and `doc/ota.png`, the ota cell, with KLayout's Python module |
 | `make check` | the placement checker on the record of every built cell |
 | `make hand` | the OTA hand analysis from ngspice sweeps, written to `doc/ota_hand.md` |
