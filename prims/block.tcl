@@ -20,6 +20,7 @@ proc lp::unitpart {args} {
     dict with o {}
     lassign [check_devsize $who ${-device} ${-w} ${-l}] W L
     set units [check_count $who -units ${-units}]
+    check_most $who -units $units [most unitpart.units] "the most units of a unit part"
     check_net $who -name ${-name}
     foreach option {-gate -drain -source -bulk} {
         check_net $who $option [set $option]
@@ -56,6 +57,10 @@ proc lp::rowpart {args} {
     }
     foreach option {-fingers -sd -top -bottom -inner} {
         check_list $who $option [set $option]
+    }
+    set count [llength ${-fingers}]
+    if {$count > [most rowpart.fingers]} {
+        fail $who "-fingers lists $count fingers, over [most rowpart.fingers], the most fingers of a row part"
     }
     set row [dict create device ${-device} w $W l $L fingers ${-fingers} sd ${-sd} \
         topgate ${-topgate} bottomgate ${-bottomgate} top ${-top} bottom ${-bottom} \
@@ -94,6 +99,7 @@ proc lp::mirrorpart {args} {
 proc lp::check_taps {who value} {
     if {$value ne "0"} {
         check_count $who -taps $value
+        check_most $who -taps $value [most mirror.rows] "the most rows of a mirror"
     }
     return $value
 }
@@ -182,6 +188,7 @@ proc lp::block {name args} {
     if {![llength ${-columns}]} {
         fail $who "-columns is empty"
     }
+    set fingers 0
     foreach column ${-columns} c [range [llength ${-columns}]] {
         if {[catch {llength $column} n] || $n == 0} {
             fail $who "column $c holds no part"
@@ -190,7 +197,16 @@ proc lp::block {name args} {
             if {[catch {dict get $part rows} rows] || ![llength $rows]} {
                 fail $who "column $c holds a part with no rows: $part"
             }
+            foreach row $rows {
+                if {[catch {llength [dict get $row fingers]} count]} {
+                    fail $who "column $c holds a row with no fingers: $row"
+                }
+                incr fingers $count
+            }
         }
+    }
+    if {$fingers > [most block.fingers]} {
+        fail $who "-columns hold $fingers fingers, over [most block.fingers], the most fingers of a block"
     }
     foreach net ${-ports} {
         check_net $who -ports $net

@@ -23,7 +23,9 @@ proc lp::mimarray {name args} {
     check_kit $who ${-kit}
     check_name $who $name
     set nx [check_count $who -nx ${-nx}]
+    check_most $who -nx $nx [most mimarray.nx] "the most units across an array"
     set ny [check_count $who -ny ${-ny}]
+    check_most $who -ny $ny [most mimarray.ny] "the most units up an array"
     set U [check_size $who -size ${-size}]
     if {$U < 2000 || $U > 30000} {
         fail $who "-size ${-size} is outside the unit range 2 to 30 um"
@@ -35,9 +37,12 @@ proc lp::mimarray {name args} {
     if {[llength ${-ratio}] < 1 || [llength ${-ratio}] > 2} {
         fail $who "-ratio {${-ratio}} names neither one nor two capacitors"
     }
+    # A term over the largest array's units can't divide any array
     set parts 0
     foreach n ${-ratio} {
-        incr parts [check_count $who -ratio $n]
+        check_count $who -ratio $n
+        check_most $who -ratio $n [expr {[most mimarray.nx] * [most mimarray.ny]}] "the most units of an array"
+        incr parts $n
     }
     set total [expr {$nx * $ny}]
     if {$total % $parts} {

@@ -72,16 +72,27 @@ proc lp::mirrorrows {devname W L grid drains source} {
 # -ratio and -rows, refused where no common-centroid order places them
 proc lp::mirrorgrid {who units ratio rows} {
     set units [check_count $who -units $units]
+    check_most $who -units $units [most mirror.units] "the most reference units of a mirror"
     check_list $who -ratio $ratio
     if {![llength $ratio]} {
         fail $who "-ratio is empty"
     }
+    set outputs [llength $ratio]
+    if {$outputs > [most mirror.outputs]} {
+        fail $who "-ratio {$ratio} names $outputs outputs, over [most mirror.outputs], the most outputs of a mirror"
+    }
     set counts [list $units]
     foreach n $ratio {
-        lappend counts [expr {$units * [check_count $who -ratio $n]}]
+        check_count $who -ratio $n
+        check_most $who -ratio $n [most mirror.ratio] "the largest ratio of an output"
+        lappend counts [expr {$units * $n}]
     }
     set rows [check_count $who -rows $rows]
+    check_most $who -rows $rows [most mirror.rows] "the most rows of a mirror"
     set total [tcl::mathop::+ {*}$counts]
+    if {$total > [most mirror.total]} {
+        fail $who "-units $units -ratio {$ratio} makes $total units, over [most mirror.total], the most units of a mirror"
+    }
     if {$total % $rows} {
         fail $who "-rows $rows does not divide the $total units of -units $units -ratio {$ratio}"
     }

@@ -19,12 +19,14 @@ proc lp::pair {name args} {
     }
     lassign [check_devsize $who ${-device} ${-w} ${-l}] W L
     set nf [check_count $who -fingers ${-fingers}]
+    check_most $who -fingers $nf [most pair.fingers] "the most fingers a side of a pair"
     if {$nf % 4} {
         fail $who "-fingers $nf: the ${-style} style places a multiple of 4 fingers a side"
     }
     set nrows [expr {${-style} eq "abba" ? 1 : 2}]
     if {${-rows} ne ""} {
         set nrows [check_count $who -rows ${-rows}]
+        check_most $who -rows $nrows [most pair.rows] "the most rows of a pair"
         if {${-style} eq "abba" && $nrows != 1} {
             fail $who "-rows $nrows: the abba style places one row"
         }

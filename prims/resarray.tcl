@@ -34,7 +34,18 @@ proc lp::resarray {name args} {
     if {[llength ${-units}] < 2} {
         fail $who "-units {${-units}} names fewer than two resistors"
     }
-    set counts [lmap n ${-units} {check_count $who -units $n}]
+    if {[llength ${-units}] > [most resarray.resistors]} {
+        fail $who "-units {${-units}} names [llength ${-units}] resistors, over [most resarray.resistors], the most resistors of an array"
+    }
+    set counts {}
+    foreach n ${-units} {
+        check_count $who -units $n
+        lappend counts [check_most $who -units $n [most resarray.strips] "the most strips of a resistor"]
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total > [most resarray.total]} {
+        fail $who "-units {${-units}} makes $total strips, over [most resarray.total], the most strips of an array"
+    }
     set odd [llength [lsearch -all [lmap c $counts {expr {$c % 2}}] 1]]
     if {$odd > 1} {
         fail $who "-units {${-units}}: $odd resistors have an odd strip count, and a common-centroid row takes at most one"

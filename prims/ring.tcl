@@ -43,10 +43,7 @@ proc lp::ring {name args} {
     if {[llength $inverted]} {
         fail $who "-box {${-box}} is inverted, with [join $inverted { and }]"
     }
-    set space [r diff/tap.3]
-    if {$x1 - $x0 < $space || $y1 - $y0 < $space} {
-        fail $who "-box {${-box}} is under [expr {$space / 1000.0}] um across, the tap's own spacing"
-    }
+    check_holes $who ${-type} ${-box} $box
     set net ${-net}
     if {$net eq ""} {
         set net [expr {${-type} eq "ptap" ? "vss" : "vdd"}]
@@ -63,6 +60,48 @@ proc lp::ring {name args} {
         views $who $name $net {}
     }
     return $name
+}
+
+# Refuse a box, in nm, whose ring would break a rule on its inner holes.
+# value is the box as the caller gave it, for the message.
+proc lp::check_holes {who type value box} {
+    variable grid
+    variable implant
+    lassign $box x0 y0 x1 y1
+    set sides [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+
+    # TAP
+    set space [r diff/tap.3]
+    if {[tcl::mathfunc::min {*}$sides] < $space} {
+        fail $who "-box {$value} is under [expr {$space / 1000.0}] um across, the tap spacing of rule diff/tap.3"
+    }
+
+    # METAL1
+    # The strap is narrower than the tap and centred on it, so its hole is
+    # the box grown on each side.
+    set margin [strapinset]
+    set hole [expr {([lindex $sides 0] + 2 * $margin) * ([lindex $sides 1] + 2 * $margin)}]
+    if {$hole < [r met1.7]} {
+        set least [expr {$grid * int(ceil((sqrt([r met1.7]) - 2 * $margin) / $grid))}]
+        fail $who "-box {$value} leaves a metal1 hole of [format %g [expr {$hole / 1e6}]] um2 inside the ring, under the [format %g [expr {[r met1.7] / 1e6}]] um2 of rule met1.7 (a square box needs [expr {$least / 1000.0}] um)"
+    }
+
+    # IMPLANT
+    set rule [expr {$type eq "ptap" ? "psd.1" : "nsd.1"}]
+    foreach side $sides {
+        set gap [expr {$side - 2 * [dict get $implant enclosure]}]
+        if {$gap > [dict get $implant closed] && $gap < [r $rule]} {
+            fail $who "-box {$value} is [expr {$side / 1000.0}] um across, which leaves an implant gap of [expr {$gap / 1000.0}] um inside the ring, under the [expr {[r $rule] / 1000.0}] um of rule $rule"
+        }
+    }
+}
+
+# How far the metal1 strap of a ring stands in from the tap's edges, as
+# lp::loop draws it, which is how far its inner edge stands outside the box
+proc lp::strapinset {} {
+    variable track
+    set width [expr {[r licon.1] + 2 * [r licon.7]}]
+    return [expr {($width - $track) / 2}]
 }
 
 # Paint a ring of the given type around a box in nm, outside it. Returns the

@@ -1,5 +1,6 @@
-# Rule values in nm, named as in the sky130 design rule manual. Magic's own
-# tech file decides what is legal; these are the values the generators draw to.
+# Rule values in nm, named as in the sky130 design rule manual, and met1.7,
+# the least metal1 hole, in nm2. Magic's tech file and the kit's KLayout deck
+# decide what is legal; these are the values the generators draw to.
 
 namespace eval lp {
     variable grid 5
@@ -30,11 +31,39 @@ namespace eval lp {
         met1.2          140
         met1.4          30
         met1.5          60
+        met1.7          140000
         via.1a          260
         via.5a          30
         met2.2          140
         nwell.1         840
         nwell.2a        1270
+        nsd.1           380
+        psd.1           380
+    }
+
+    # The kit's Magic tech file writes each tap's implant 125 nm around it
+    # into GDS and closes implant gaps up to 370 nm (grow and shrink by
+    # 185 nm). A wider gap under nsd.1 or psd.1 stays and breaks the rule.
+    variable implant {enclosure 125 closed 370}
+
+    # Most of each count a generator takes (doc/primitives.md gives the reasons)
+    variable most
+    array set most {
+        pair.fingers        64
+        pair.rows           8
+        mirror.units        16
+        mirror.ratio        64
+        mirror.outputs      16
+        mirror.rows         16
+        mirror.total        128
+        unitpart.units      64
+        rowpart.fingers     130
+        block.fingers       1024
+        mimarray.nx         16
+        mimarray.ny         16
+        resarray.strips     128
+        resarray.resistors  16
+        resarray.total      256
     }
 
     # Devices: Magic layers (the gate is saved under another name) and the L
@@ -58,6 +87,11 @@ namespace eval lp {
 proc lp::r {name} {
     variable rule
     return $rule($name)
+}
+
+proc lp::most {name} {
+    variable most
+    return $most($name)
 }
 
 # Microns as Magic takes them, from integer nm
@@ -215,6 +249,16 @@ proc lp::check_devsize {who devname w l} {
 proc lp::check_count {who option value} {
     if {![regexp {^[1-9][0-9]*$} $value]} {
         fail $who "$option $value is not a whole number of at least 1"
+    }
+    return $value
+}
+
+# A count, plain digits after lp::check_count, no larger than most. Tcl
+# compares whole numbers of any length exactly, so a huge count is refused
+# rather than wrapped.
+proc lp::check_most {who option value most what} {
+    if {$value > $most} {
+        fail $who "$option $value is over $most, $what"
     }
     return $value
 }

@@ -30,10 +30,10 @@ set sizes {
     lp_drc_npair         {lp::pair lp_drc_npair -device nfet_01v8_lvt -l 0.15 -w 0.42 -fingers 4}
     lp_drc_mirror_short  {lp::mirror lp_drc_mirror_short -l 0.15 -w 0.42 -ratio 2}
     lp_drc_mirror_pmos   {lp::mirror lp_drc_mirror_pmos -device pfet_01v8_lvt -l 0.5 -w 3 -units 2 -ratio {1 3}}
-    lp_drc_ptap_least    {lp::ring lp_drc_ptap_least -type ptap -box {0 0 0.27 0.27}}
+    lp_drc_ptap_least    {lp::ring lp_drc_ptap_least -type ptap -box {0 0 0.305 0.305}}
     lp_drc_ptap_sides    {lp::ring lp_drc_ptap_sides -type ptap -box {0 0 3.335 0.31}}
     lp_drc_ptap_short    {lp::ring lp_drc_ptap_short -type ptap -box {0 0 3.335 0.305}}
-    lp_drc_nwell_least   {lp::ring lp_drc_nwell_least -type nwell -box {0 0 0.27 0.27}}
+    lp_drc_nwell_least   {lp::ring lp_drc_nwell_least -type nwell -box {0 0 0.305 0.305}}
     lp_drc_nwell_filled  {lp::ring lp_drc_nwell_filled -type nwell -box {0 0 1.695 1.695}}
     lp_drc_nwell_hole    {lp::ring lp_drc_nwell_hole -type nwell -box {-0.5 -0.5 1.2 1.2}}
     lp_drc_nwell_odd     {lp::ring lp_drc_nwell_odd -type nwell -box {0.005 0 7.005 3.335}}

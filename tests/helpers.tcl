@@ -10,3 +10,16 @@ proc refusal {args} {
     }
     return none
 }
+
+# Whether a cell of that name is in memory, and its files under the build
+# folder
+proc leftover {name} {
+    set files [glob -nocomplain $lp::build/*/$name.*]
+    return [list [expr {[cellname list exists $name] ne "0"}] $files]
+}
+
+# A refused call's message, and whether the cell of that name and its files
+# were left behind
+proc refused {name args} {
+    list [uplevel 1 [list refusal {*}$args]] {*}[leftover $name]
+}

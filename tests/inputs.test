@@ -1,11 +1,5 @@
 namespace import -force tcltest::*
 
-# HELPERS
-proc leftover {name} {
-    set files [glob -nocomplain $lp::build/*/$name.*]
-    return [list [expr {[cellname list exists $name] ne "0"}] $files]
-}
-
 # SIZES
 test size-w-zero {W of zero is not positive} {
     refusal lp::pair lp_test -w 0

@@ -35,10 +35,45 @@ the left and right sides stop a cut spacing short of the top and bottom ones.
 An n-well ring has its own well, at least 0.84 um wide under the loop. A hole
 in that well narrower than the 1.27 um well spacing is filled. The box is
 given lower left corner first, and one with x1 below x0 or y1 below y0 is
-refused as inverted. It must be at least 0.27 um across, the tap's own
-spacing. The net defaults to vss for a
-p-tap ring and vdd for an n-well ring, and is the cell's one port, labelled on
-the metal1 strap.
+refused as inverted. The net defaults to vss for a p-tap ring and vdd for an
+n-well ring, and is the cell's one port, labelled on the metal1 strap.
+
+We refuse, before drawing, a box whose ring breaks a rule on its inner holes.
+The least box is 0.305 um square, set by the metal1 hole.
+
+| hole | size against the box | rule | least box |
+|---|---|---|---|
+| tap diffusion | the box | diff/tap.3, spacing 0.27 um | 0.27 um each way |
+| metal1 | 0.035 um larger on each side | met1.7, hole area 0.14 um2 | 0.305 um square, or 0.27 by 0.345 um |
+| p or n implant | 0.125 um smaller on each side | psd.1 or nsd.1, spacing 0.38 um | no side of 0.625 um |
+
+The metal1 strap is 0.34 um wide and centred on the 0.41 um tap, so a box of
+0.275 by 0.325 um, wider than the tap spacing, leaves a metal1 hole of
+0.136 um2. The kit's KLayout deck (`sky130A_mr.drc`, rule m1.7) fails it,
+and Magic's drc(full) passes it. A hole of exactly 0.14 um2, around a box of
+0.28 by 0.33 um, passes both.
+
+Magic writes the implant 0.125 um around the tap into GDS and closes implant
+gaps up to 0.37 um wide. A side of 0.625 um leaves a gap of 0.375 um, which
+the KLayout deck fails as psdm.1 or nsdm.1 and Magic, which does not check
+implants, passes. No other side on the 5 nm grid leaves such a gap.
+
+The other holes need nothing more. The local interconnect hole is the box
+plus 0.04 um a side and the contact holes the box plus 0.12 um a side, above
+their spacings li.3, licon.2 and mcon.2 for any box of 0.27 um, and neither
+deck has a hole area rule for them. The n-well ring's well hole is filled
+when narrower than nwell.2a, and nwell.6 applies only under deep n-well. We
+drew rings of both types around boxes from 0.27 to 2 um square, 0.27 to
+2 um by 5 um and 5 um by 0.27 to 2 um in 5 nm steps, once and outside CI,
+and the KLayout deck with its front-end and back-end rules found m1.7 on
+the holes under 0.14 um2, psdm.1 and nsdm.1 at 0.625 um, and nothing else.
+In `make test`, `tests/ring.test` runs the deck on the rings around the
+least boxes, which must pass, and on a loop drawn by `lp::loop` around the
+0.275 by 0.325 um box, which must fail m1.7 alone.
+
+The rings of `lp::finish`, `lp::block` and `lp::resarray` enclose rows,
+buses or strips with a gap of 0.3 um or more on each side, so their boxes
+are several um across and far above these limits.
 
 ## Differential pair
 
@@ -258,6 +293,36 @@ W must lie within the kit's continuous model bins.
 |---|---|---|
 | pfet_01v8_lvt | 0.35 to 20.2 | 0.42 to 100 |
 | nfet_01v8_lvt | 0.15 to 20.2 | 0.42 to 100 |
+
+Every count has an upper bound, kept in `lp::most` in `prims/rules.tcl`. A
+count past it is refused by name before anything is drawn or written, as in
+"lp::pair: -fingers 100000 is over 64, the most fingers a side of a pair".
+Each bound is several times what the OTA and the samples use, and leaves
+room for the next release's rail clamp, thousands of um of W in rows, and
+its instrumentation amplifier resistor array. Lists whose terms multiply,
+such as a mirror's units and ratios, have a bound on the total as well.
+
+| count | most | OTA and samples | why |
+|---|---|---|---|
+| `lp::pair -fingers`, a side | 64 | 16 | 6.4 mm of W a side at 100 um fingers, one row drawn in 0.5 s |
+| `lp::pair -rows` | 8 | 4 | 64 fingers a side in 8 rows are 8 a row |
+| mirror `-units` | 16 | 2 | 16 units at ratio 7 fill the 128 units of a mirror |
+| each mirror `-ratio` term | 64 | 16 | four times the OTA's largest ratio |
+| mirror outputs, the `-ratio` terms | 16 | 4 | four times the OTA's outputs |
+| mirror `-rows`, and `lp::mirrorpart -taps` | 16 | 8 | twice the OTA's rows, and a tap spacing over the rows draws no strip |
+| units of a mirror in all | 128 | 48 | 128 units of W 100 um and L 20.2 um in one row drawn in 2 s |
+| `lp::unitpart -units` | 64 | 4 | 128 fingers in one row, 12.8 mm of W at 100 um fingers |
+| `lp::rowpart` fingers | 130 | 6 | the row of the largest unit part |
+| fingers of a block, dummies included | 1024 | 118 (ota_pmos) | room for the rail clamp beside other devices, and 1024 fingers of W 100 um and L 20.2 um drawn in 3 s |
+| `lp::mimarray -nx` and `-ny` | 16 | 4 by 2 | 16 by 16 units of 30 um with the dummy ring, about 0.6 mm on a side, drawn in 3.4 to 4 s |
+| each MiM `-ratio` term | 256 | 3 | a larger term divides no array of 16 by 16 or less |
+| strips of one resistor | 128 | 8 | sixteen times ota_res's larger resistor |
+| resistors of an array | 16 | 2 | eight times ota_res's two |
+| strips of an array | 256 | 10 | 256 strips of 5.73 by 100 um drawn in 0.6 s |
+
+The times are of single calls in Magic on this machine, while sign-off ran
+on its cores. `lp::row` takes finger lists only from the generators and the
+parts above, which bound them.
 
 `lp::pair`, `lp::mimarray` and `lp::resarray` take `-nets {PORT NET ...}`,
 which renames ports so that a block's cell carries the block's net names.
