@@ -15,10 +15,11 @@ placement checker, the hand analysis, the OTA's netlist with its four
 binding benches and the step bench, and the OTA's six block cells exist, with
 the pair_aabb, ring_gap, load_aabb and startup_cut faults. The ota cell is
 placed and routed from its blocks, and every binding row is judged on its
-R-C extracted netlist at the nine locked corners by ``signoff run
+R-C extracted netlist at the ten locked corners by ``signoff run
 signoff/ota.toml``, with the miller_quarter, miller_via_lvs and
 miller_via_pm faults. The stretch benches, the mux and its fault are not
-built yet. For those, the coverage entry names the test or run that will
+built yet, and neither are the next release's analog pad and instrumentation
+amplifier. For those, the coverage entry names the test or run that will
 cover the finding once its part lands.
 
 Findings of the plan's review
@@ -45,7 +46,7 @@ Findings of the plan's review
      - ``make hand`` (``doc/ota_hand.md``) checks the window and the M6
        headroom at sf_cold before it sizes anything, and prints both edges
        and vcm at the locked corners. The gain and yield_1v08 rows run at
-       sf_cold and fs_hot (and at sf_cold_slow and fs_hot_1v32) on the R-C
+       sf_cold and fs_hot (and at sf_cold_slow, fs_hot_1v32 and sf_hot_slow) on the R-C
        extracted ota cell in ``signoff run signoff/ota.toml``, and the supply bench
        prints vcm and the drops across M5 and M1 at every corner. Not built
        yet: the crossing study
@@ -105,8 +106,10 @@ Findings of the plan's review
        margin from the continuous phase even without a clean crossing.
      - ``rshunt=1e12`` is in the spice options of ``signoff/ota.toml``, and
        the loop bench prints a margin from the continuous phase without a
-       crossing (``tests/ota.test``, loop-bench-no-crossing). Not built yet:
-       the miller_via_pm fault, which needs the layout
+       crossing (``tests/ota.test``, loop-bench-no-crossing). The
+       miller_via_pm fault removes the via stack on the extracted ota cell,
+       and the faults check of ``signoff run signoff/ota.toml`` finds the pm
+       row failed there
    * - 7
      - A reference that never starts still passed the start-up bench, because
        90 % of its own dead final current is reached during the ramp.
@@ -306,3 +309,127 @@ estimate of the layout's parasitics.
        (single-passes, single-dummy-on-top, single-end-dropped,
        parallel-source and the other parallel cases), and ``make check`` on
        the OTA's capacitor block ota_cc
+
+Third round: the analog pad and the instrumentation amplifier
+-------------------------------------------------------------
+
+The plan's third review (rows N1 to N8 of the design review of the plan) read
+the next release's section, with the OTA's extracted figures beside it. It
+worked by hand and with single-device ngspice probes of the kit's models, for
+the off and on current of nfet_01v8_lvt, gate capacitance, the output
+conductance of M5, M6 and M7, and both protection diodes up to 13.3 A.
+
+The pad and the instrumentation amplifier (IA) are not built yet. Every
+coverage entry below except N5 is planned and has not run. It names the row,
+bench test or fault that will cover the finding once its block lands. N5 is
+being worked on now in issue 21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by (test or run)
+   * - N1
+     - At 100 V/V many parts put the IA's output at a rail. The input OTAs'
+       offsets of 1.74 mV sigma each give an output sigma of 247 mV, while
+       the third OTA is linear only from about 0.15 to 0.88 V at 1.08 V.
+       That leaves 1.48 sigma of room each side, so about one part in seven
+       clips. The 3.5 mV offset row cannot see this, and a clipped sample
+       reads its cmrr and offset at a dead operating point.
+     - high
+     - The gain drops to 40 V/V, for an output sigma near 100 mV and more
+       than 3.5 sigma of room. ref sits in the middle of the output range.
+       A gain_mismatch row holds the gain of every sample at its own
+       operating point, at tt and sf_cold_slow.
+     - Planned and not run, since the IA is not built yet. The gain_mismatch
+       row, 40 samples at tt and 40 at sf_cold_slow
+   * - N2
+     - The step row cannot fail. A 10 mV differential step at 100 V/V asks
+       for a 1 V output step in a 0.73 V range, so the output runs flat into
+       the rail and reads about 0 % overshoot whatever the margin. The IA has
+       no other stability check.
+     - high
+     - A 1 mV step around the output's own level, on both edges. The run
+       fails when the settled step leaves the gain row's range. A loop-gain
+       probe of the third OTA's loop at tt is the bench's second simulation.
+     - Planned and not run, since the IA is not built yet. The step row with
+       its bench test, and the comparison with the loop-gain probe
+   * - N3
+     - A human-body-model source with no rise time fails every clamp. At
+       1.33 A into a rail of 2 to 50 pF, vdd passes 3.6 V within 5 to
+       135 ps, far sooner than three inverters can turn on a big FET with
+       about 5 pF of gate. esd_rail and esd_core would fail on any design,
+       and clamp_cap_open would prove nothing.
+     - high
+     - The stress bench models the tester network of the standard
+       (JS-001) with its series inductance and stray capacitance. A test
+       checks that network's short-circuit waveform against the standard
+       before any cell is judged with it.
+     - Planned and not run, since the pad is not built yet. A bench test of
+       the waveform into a short, then the esd_rail row and the
+       clamp_cap_open fault
+   * - N4
+     - The kit's protection diodes carry 1.33 A at 1.18 V when drawn 2 by
+       2 um and at 1.04 V at 400 um2. Their series resistance is divided by
+       the instance area and leaves about 1e-12 ohm, so no row keeps the
+       diodes large, while leakage and capacitance reward small ones.
+     - high
+     - The ESD bench puts 600 ohm um2 divided by the drawn area in series
+       with each diode, as a stated assumption. Each primary diode gets at
+       least 150 um of perimeter, which the placement checker reads from the
+       pad's record. The pad_diode_quarter fault draws the diode to vss at a
+       quarter of that perimeter.
+     - Planned and not run, since the pad is not built yet. The perimeter
+       rule of the placement check, and the pad_diode_quarter fault, which
+       that check must fail
+   * - N5
+     - CI no longer fits in 60 minutes on two cores. The OTA alone takes up
+       to 104 core-minutes (13 minutes on eight cores), with 369 loop runs of
+       about 8 s each. The IA, with three extracted OTAs, and the pad add at
+       least 19 minutes more on two cores.
+     - high
+     - We measure CI on two cores before either block is designed, cut the
+       OTA's cost first, and budget the new blocks from the measured run.
+       The IA runs at five corners, with mismatch samples at two of them.
+     - Being worked on in issue 21. The two-core CI measurement, a clean
+       clone run by ``taskset -c 0,1 bash .ci/run`` with an empty HOME. Its
+       figure is recorded in the CI section of ``README.md`` when the issue
+       lands
+   * - N6
+     - Two stages with 30 dB of loop gain each take the IA's gain 6 % low,
+       and at the slow corner the gain droops about 5 % at 50 kHz.
+     - low
+     - The resistors that load the OTAs are sized so that each stage keeps
+       at least 32 dB. The datasheet gives the gain at 50 kHz beside the
+       1 kHz row.
+     - Planned and not run, since the IA is not built yet. The gain row at
+       1 kHz and the 50 kHz gain in the IA's datasheet
+   * - N7
+     - Moving a single unit from R2 to R1 escapes once R1 has 32 or more
+       units, because the CMRR stays above 70 dB.
+     - low
+     - The fault moves enough units for a 10 % ratio error on one side, and
+       its patch says how many and why.
+     - Planned and not run, since the IA is not built yet. The ia_r2_ratio
+       fault, which the cmrr row must fail
+   * - N8
+     - pad_leak could fail at ff_hot_1v32 through an off mux switch on the
+       pad's node, whose leakage belongs to the mux's own row.
+     - low
+     - pad_leak is taken on the pad cell alone.
+     - Planned and not run, since the pad is not built yet. The pad_leak row
+       on the pad cell alone
+
+The review also checked, and found sound, the clamp's leakage at
+L = 0.35 um (about 91 nA at ff, 85 C and 1.32 V), the IA's noise (about
+48 nV/rtHz), its bandwidth at the slowest corner, its supply current, the
+CMRR that resistor mismatch allows, and the 10 us power-up ramp, where the
+timer lags vdd by 0.13 V and nothing triggers falsely.
+
+It did not check the inverter chain's trip points at low supply during the
+ramp, nor latch-up from substrate injection. Neither is covered by a row of
+the plan, so we do not count them as closed.
