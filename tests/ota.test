@@ -4,10 +4,10 @@ source design/ota/hand.tcl
 # HELPERS
 # A deck of the OTA at one process, temperature and supply: the kit, the
 # netlist, and a bench body with its {vdd} and {cload} filled in
-proc otadeck {title process temp vdd body {netlist design/ota/ota.spice}} {
+proc otadeck {title process temp vdd body {netlist design/ota/ota.spice} {options rshunt=1e12}} {
     set lib [hand::library]
     set body [string map [list "{vdd}" $vdd "{cload}" 10p] $body]
-    return "* $title\n.lib \"$lib\" $process\n.temp $temp\n.include [file normalize $netlist]\n.option rshunt=1e12\n$body"
+    return "* $title\n.lib \"$lib\" $process\n.temp $temp\n.include [file normalize $netlist]\n.option $options\n$body"
 }
 
 # The body of a bench file, without its title line
@@ -88,9 +88,11 @@ test loop-against-openloop {gain and UGF from the loop probe agree with the open
 
 # BENCHES AGAINST THEIR EARLIER FORM
 # The loop bench's sweep went from 40 to 20 points a decade and stops at
-# 100 MHz, and the start-up bench's steps from 20 to 100 ns. Both forms run on
-# the extracted ota cell at one corner; the figures must agree to well within
-# what a row could notice.
+# 100 MHz, the start-up bench's steps from 20 to 100 ns, and the spice
+# options gained noopiter, which starts each operating point with gmin
+# stepping. Both forms of each bench run on the extracted ota cell at one
+# corner, the earlier ones from tests/cases/ with the earlier options; the
+# figures must agree to well within what a row could notice.
 proc casebody {name} {
     set in [open tests/cases/$name.sp]
     set text [read $in]
@@ -107,28 +109,52 @@ proc extracted {} {
     return $path
 }
 
-test benches-before-after {loop figures at tt and the start at sf_cold agree before and after the cut} -body {
+# The [spice] options of signoff/ota.toml
+proc spiceoptions {} {
+    set in [open signoff/ota.toml]
+    set text [read $in]
+    close $in
+    if {![regexp -line {^options = "([^"]*)"$} $text -> options]} {
+        error "signoff/ota.toml has no options line"
+    }
+    return $options
+}
+
+# Figure, largest difference, and whether it is relative
+set agreement {
+    loop gain_db 0.01 absolute
+    loop ugf_mhz 0.001 relative
+    loop pm_deg 0.1 absolute
+    startup start_us 0.2 absolute
+    supply idd_ua 0.001 relative
+    supply vcm_v 0.0001 absolute
+    offset vos_mv 0.01 absolute
+}
+
+test benches-before-after {every bench's figures agree before and after the cut, on the extracted cell} -body {
     set netlist [extracted]
-    set outputs [hand::simulate $root [list \
-        [list loop_before [otadeck loop_before tt 27 1.2 [casebody loop_before] $netlist]] \
-        [list loop_after [otadeck loop_after tt 27 1.2 [bench loop] $netlist]] \
-        [list startup_before [otadeck startup_before sf -20 1.08 [casebody startup_before] $netlist]] \
-        [list startup_after [otadeck startup_after sf -20 1.08 [bench startup] $netlist]]]]
-    set figures {}
-    foreach name {gain_db ugf_mhz pm_deg} {
-        lappend figures $name [hand::figure [dict get $outputs loop_before] $name] [hand::figure [dict get $outputs loop_after] $name]
+    set decks {}
+    foreach {name process temp vdd} {loop tt 27 1.2 startup sf -20 1.08 supply tt 27 1.2 offset tt 27 1.2} {
+        set earlier [bench $name]
+        if {[file exists tests/cases/${name}_before.sp]} {
+            set earlier [casebody ${name}_before]
+        }
+        lappend decks [list ${name}_before [otadeck ${name}_before $process $temp $vdd $earlier $netlist "rshunt=1e12 klu"]]
+        lappend decks [list ${name}_after [otadeck ${name}_after $process $temp $vdd [bench $name] $netlist [spiceoptions]]]
     }
-    lappend figures start_us [hand::figure [dict get $outputs startup_before] start_us] [hand::figure [dict get $outputs startup_after] start_us]
-    foreach {name before after} $figures {
-        puts [format "ota extracted, %s: %.4f before, %.4f after" $name $before $after]
+    set outputs [hand::simulate $root $decks]
+    set apart {}
+    foreach {name figure most kind} $agreement {
+        set before [hand::figure [dict get $outputs ${name}_before] $figure]
+        set after [hand::figure [dict get $outputs ${name}_after] $figure]
+        puts [format "ota extracted, %s: %.4f before, %.4f after" $figure $before $after]
+        set difference [expr {$kind eq "relative" ? abs($after / $before - 1) : abs($after - $before)}]
+        if {$difference > $most} {
+            lappend apart $figure
+        }
     }
-    lassign [lrange $figures 1 2] gain0 gain1
-    lassign [lrange $figures 4 5] ugf0 ugf1
-    lassign [lrange $figures 7 8] pm0 pm1
-    lassign [lrange $figures 10 11] start0 start1
-    list [expr {abs($gain1 - $gain0) <= 0.01}] [expr {abs($ugf1 / $ugf0 - 1) <= 0.001}] \
-        [expr {abs($pm1 - $pm0) <= 0.1}] [expr {abs($start1 - $start0) <= 0.2 && $start0 < 20}]
-} -result {1 1 1 1}
+    set apart
+} -result {}
 
 # Second order: overshoot OS gives zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2),
 # and a phase margin of atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
