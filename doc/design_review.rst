@@ -321,8 +321,8 @@ conductance of M5, M6 and M7, and both protection diodes up to 13.3 A.
 
 The pad and the instrumentation amplifier (IA) are not built yet. Every
 coverage entry below except N5 is planned and has not run. It names the row,
-bench test or fault that will cover the finding once its block lands. N5 is
-being worked on now in issue 21.
+bench test or fault that will cover the finding once its block lands. N5,
+the cost of CI, is covered by the OTA's own measurement now.
 
 .. list-table::
    :header-rows: 1
@@ -395,10 +395,13 @@ being worked on now in issue 21.
      - We measure CI on two cores before either block is designed, cut the
        OTA's cost first, and budget the new blocks from the measured run.
        The IA runs at five corners, with mismatch samples at two of them.
-     - Being worked on in issue 21. The two-core CI measurement, a clean
-       clone run by ``taskset -c 0,1 bash .ci/run`` with an empty HOME. Its
-       figure is recorded in the CI section of ``README.md`` when the issue
-       lands
+     - The two-core CI measurement, a clean clone run by ``taskset -c 0,1
+       bash .ci/run`` with an empty HOME, recorded with its commit in the CI
+       section of ``README.md``. The OTA's cost was cut first: the schematic
+       runs left the build, and the loop and startup benches and the spice
+       options each got cheaper with a before-and-after test
+       (``tests/ota.test``, benches-before-after). The pad and the IA are
+       still to be budgeted when they land
    * - N6
      - Two stages with 30 dB of loop gain each take the IA's gain 6 % low,
        and at the slow corner the gain droops about 5 % at 50 kHz.

@@ -34,6 +34,29 @@ what we build and builds nothing. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which CI prints.
 
+## CI
+
+`.ci/run` must end within 60 minutes on a two-core machine. We time it on a
+clean clone with the shared folder beside it as `../shared` and an empty
+HOME, run as `taskset -c 0,1 bash .ci/run`.
+
+| commit | wall time | builds, `make test`, placement check and hand analysis | spec check | faults check | verdict |
+|---|---|---|---|---|---|
+| a00428b | 28 min 07 s | 4 min 56 s | 1278 s | 113 s | exit 0, SIGNOFF OPEN |
+| 45d4472 | 24 min 50 s | 3 min 22 s | 1198 s | 90 s | exit 0, SIGNOFF OPEN |
+
+The spec check runs 630 simulations of the extracted ota cell: the loop
+bench at ten corners, 40 mismatch samples at 1.08 V at every corner and 40 at
+each of the two 1.32 V corners, and the supply, offset and startup benches.
+The design review timed commit defe2ce, with nine corners and the schematic
+runs still in the build, at 35 min 55 s. By a00428b the schematic runs and
+the table of rows had moved into `make datasheet`, and the loop and startup
+benches had their cheaper sweep and steps (doc/ota.md, Cost of a run).
+45d4472 added the spice option noopiter. While the run of a00428b went on,
+single ngspice timings ran on two of the machine's other cores. We aim to
+keep the OTA within 30 minutes, which leaves the other 30 to the mux, the
+pad and the instrumentation amplifier.
+
 ## Layout of the repository
 
 | path | holds |

@@ -223,8 +223,8 @@ the pair run at a higher density, so vcm follows the window's bottom edge.
 vcm is not free of supply ripple. Its replica draws its current from the
 PMOS mirror, whose VSG moves with VDD, so with the input tied to the vcm pin,
 as a sensor biased from vcm is, 1 kHz ripple on VDD reaches the output at
--35.0 dB at tt, 1.2 V. The ripple on the vcm pin itself is the same
--35.0 dB, so nearly all of it comes in through vcm (`tests/ota.test`,
+-34.6 dB at tt, 1.2 V. The ripple on the vcm pin itself is the same
+-34.6 dB, so nearly all of it comes in through vcm (`tests/ota.test`,
 vcm-ripple, in `make test`). The psrr stretch row asks for 60 dB with the
 input on the vcm pin, so a vcm whose replica current does not follow VDD is
 the lever there.
@@ -235,20 +235,106 @@ against the pair's gate capacitance at the loop's UGF. The supply and
 startup benches tie inp to vcm directly, so the input follows vcm as the
 supply ramps.
 
-The drops across M5 and M1 at vcm, printed by the supply bench in the
-`signoff run signoff/ota.toml` of the commit that drew the blocks:
+The drops across M5 and M1 at vcm, printed by the supply bench on the
+extracted ota cell in the two-core `.ci/run` of commit 45d4472:
 
 | corner | vcm (V) | VSD of M5 (V) | VSD of M1 (V) | supply current (uA) |
 |---|---|---|---|---|
-| tt | 0.435 | 0.393 | 0.305 | 26.8 |
-| ss_cold | 0.365 | 0.157 | 0.368 | 27.9 |
-| ss_hot | 0.411 | 0.330 | 0.260 | 25.7 |
-| ff_hot | 0.476 | 0.435 | 0.201 | 24.9 |
-| ff_hot_1v32 | 0.489 | 0.644 | 0.211 | 35.1 |
-| sf_cold | 0.223 | 0.253 | 0.333 | 22.8 |
-| fs_hot | 0.647 | 0.316 | 0.258 | 29.7 |
-| sf_cold_slow | 0.220 | 0.262 | 0.330 | 20.0 |
-| fs_hot_1v32 | 0.660 | 0.531 | 0.270 | 36.7 |
+| tt | 0.466 | 0.362 | 0.335 | 26.5 |
+| ss_cold | 0.391 | 0.133 | 0.394 | 27.6 |
+| ss_hot | 0.446 | 0.296 | 0.294 | 25.5 |
+| ff_hot | 0.512 | 0.400 | 0.235 | 24.8 |
+| ff_hot_1v32 | 0.527 | 0.607 | 0.248 | 34.8 |
+| sf_cold | 0.249 | 0.228 | 0.358 | 22.6 |
+| fs_hot | 0.685 | 0.279 | 0.295 | 29.4 |
+| sf_cold_slow | 0.245 | 0.238 | 0.354 | 19.8 |
+| fs_hot_1v32 | 0.699 | 0.493 | 0.307 | 36.4 |
+| sf_hot_slow | 0.281 | 0.407 | 0.236 | 24.5 |
+
+M5 has the least room at ss_cold, 0.133 V against a saturation voltage of
+0.085 V in an operating point of the schematic there. With the plan's 0.1 V
+for that saturation voltage, vcm then lies 0.03 V under the window's top
+edge, not the 0.1 V the plan aims for. No row judges the window itself, and
+the crossing study will print both edges at every crossing.
+
+### Gain at sf_hot_slow
+
+The full grid on the extracted ota cell found the least gain at sf, 85 C,
+1.08 V with high passives, which joined the lock as sf_hot_slow. The cell
+as drawn at commit defe2ce gave 67.06 dB there, and its 40 mismatch samples
+at 1.08 V ran from 65.21 to 68.55 dB, so one sample missed the 66 dB row (a
+`signoff run signoff/ota.toml` of that commit with the new lock, outside
+CI).
+
+The follower holds out at vcm, which sat at 0.247 V there. An operating
+point of the schematic splits the gain into its stages, each from the sum
+of its fingers' gm and gds:
+
+| quantity | sf_cold_slow | sf_hot_slow |
+|---|---|---|
+| vcm (V) | 0.220 | 0.247 |
+| VSD of M1 and M2 (V) | 0.330 | 0.201 |
+| gds of M2, of M4 (uS) | 0.58, 0.36 | 0.95, 0.33 |
+| first stage, gm2/(gds2 + gds4) (dB) | 33.2 | 31.1 |
+| second stage, gm6/(gds6 + gds7) (dB) | 36.3 | 36.3 |
+| loop probe (dB) | 69.44 | 67.38 |
+
+The loss against the cold corner lies in the pair. From -20 to 85 C the
+pair's |VGS| falls by about 0.2 V and VGS3 by 0.05 V, so M1 and M2 keep only
+0.20 V of drain voltage and their output conductance grows to three times
+the load's. M6 at 0.25 V holds its stage to 36.3 dB at both sf corners,
+2.5 dB under tt. The worst samples are those whose vcm sits lowest. The
+schematic's worst at sf_hot_slow, 65.96 dB, has vcm 15 mV under the
+nominal, M1 at 0.187 V, and both stages lower.
+
+The drop across M1 is vcm + |VGS1| - VGS3, and the replica makes vcm =
+VGS3 + VGS(mro) - |VGS(mr1)|, so the drop is VGS(mro) less the difference of
+|VGS| between mr1 and the pair. That difference grows with temperature as
+long as mr1 runs at a higher density than the pair, so a wider mr1 lifts
+the drop most where it is least, hot. M5 pays for it, by the same amount.
+
+The candidates, run on the schematic by `signoff sim signoff/ota.toml loop
+supply --schematic` at every locked corner and `signoff sim ... loop
+--corner sf_hot_slow,sf_cold_slow,ss_cold --samples 40 --at vdd=1.08
+--schematic` on copies of the netlist, outside CI (the copies are not kept):
+
+| candidate | gain at sf_hot_slow, nominal and least of 40 (dB) | least UGF of 40 at sf_cold_slow (MHz) | VSD of M5 at ss_cold (V) | least nominal margin (deg) |
+|---|---|---|---|---|
+| as drawn, mr1 of 2 fingers of 6 um | 67.38, 65.96 | 2.201 | 0.157 | 65.6 |
+| mr1 of 2 fingers of 12 um | 69.68, 68.91 | 2.196 | 0.132 | 65.6 |
+| mr1 of 2 fingers of 18 um | 70.72, 70.18 | 2.188 | 0.113 | 65.6 |
+| pair at L = 3 um | 69.51, 68.19 | 2.123 | 0.145 | 60.3 |
+
+We keep mr1 at 12 um, about 3 times the pair's density against 6 before.
+At 18 um M5 would keep 0.113 V at ss_cold, close to its saturation
+voltage, for 1 dB more. The longer pair costs 5 degrees of margin and
+0.08 MHz of UGF, which the layout can't spare. The replica cell grows from
+13.27 by 10.22 um to 13.27 by 16.22 um and still fits above the pair, so
+the ota cell keeps its 25,106 um2.
+
+After extraction, in the two-core `.ci/run` of commit 45d4472, the 40
+samples at sf_hot_slow run from 68.40 to 70.27 dB, and the gain rose at
+every corner (table below). The other rows keep their margins: the least
+UGF of 40 samples at sf_cold_slow is 2.040 MHz, against 2.044 MHz before,
+because M5's current falls a little with its drain voltage, and the least
+margin of 40 samples at fs_hot_1v32 is 60.30 degrees as before. The offset
+sigma at tt went from 1.738 to 1.739 mV.
+
+The figures before are those of the run of commit defe2ce above, and its
+loop bench swept 40 points a decade to 1 GHz (see Benches).
+
+| corner | gain before (dB) | gain now (dB) | least of 40 at 1.08 V, before (dB) | least of 40 at 1.08 V, now (dB) |
+|---|---|---|---|---|
+| tt | 72.32 | 72.71 | 71.92 | 72.40 |
+| ss_cold | 71.93 | 72.14 | 71.85 | 72.06 |
+| ss_hot | 71.71 | 72.48 | 71.20 | 72.21 |
+| ff_hot | 69.47 | 71.07 | 68.33 | 70.48 |
+| ff_hot_1v32 | 70.46 | 72.12 | 68.89 | 71.03 |
+| sf_cold | 69.41 | 70.14 | 68.75 | 69.75 |
+| fs_hot | 71.62 | 71.92 | 71.30 | 71.86 |
+| sf_cold_slow | 69.23 | 69.93 | 68.58 | 69.55 |
+| fs_hot_1v32 | 73.13 | 73.83 | 71.35 | 71.78 |
+| sf_hot_slow | 67.06 | 69.42 | 65.21 | 68.40 |
 
 ## Compensation
 
@@ -309,10 +395,10 @@ fb102ab took 0.35 to 0.75 us (`signoff sim CONFIG step --schematic
 
 | bench | prints | method |
 |---|---|---|
-| loop | gain_db, ugf_mhz, pm_deg, pass | follower, loop broken at the output by Tian's double injection, two AC runs; UGF and margin at the first fall through 0 dB from the continuous phase; pass when all three meet their rows |
+| loop | gain_db, ugf_mhz, pm_deg, pass | follower, loop broken at the output by Tian's double injection, two AC runs of 20 points a decade from 0.1 Hz to 100 MHz; UGF and margin at the first fall through 0 dB from the continuous phase; pass when all three meet their rows |
 | supply | idd_ua, pass, vcm_v, vsd5_v, vsd1_v | follower operating point; pass when idd is at most 40 uA |
 | offset | vos_mv | follower, out less inp |
-| startup | start_us | supply ramp from 0 in 10 us; 1000 unless the operating-point current exceeds 10 uA, else the last entry into a 10 % band around it that holds to 60 us |
+| startup | start_us | supply ramp from 0 in 10 us, steps of at most 100 ns; 1000 unless the operating-point current exceeds 10 uA, else the last entry into a 10 % band around it that holds to 60 us |
 | step | overshoot_pct, settle_us | follower, 10 mV step at 1 us; overshoot over the level at 6 us, and the last time outside 1 % of the step; 1000 for both when the output never moves; no row, run by `signoff sim` |
 
 A loop that never crosses 0 dB prints a UGF of 0 and still prints a margin.
@@ -326,28 +412,70 @@ step bench reads 13.00 % and 0.420 us off a two-pole follower whose step
 response is worked out in closed form in the test (12.99 % and 0.421 us),
 and 1000 for both off an output that never moves.
 
+### Cost of a run
+
+A run on the extracted ota cell, with its 14,500 wire resistors, spends
+most of its time in the solver, so the points of a sweep, the steps of a
+transient and the operating points set its cost. The loop bench swept 40
+points a decade from 0.1 Hz to 1 GHz, and the startup bench stepped by at
+most 20 ns. A loop run at tt took 6.8 s against 4.2 s with the sweep of
+now, and a start-up run at sf_cold_slow 30.7 s against 8.0 s, each the best
+of three runs of ngspice on one core of this machine, on the extracted cell
+of commit defe2ce. Of the loop run, about 1.5 s is reading the netlist and
+0.5 s each of its two operating points, and the spice option noopiter (in
+`signoff/ota.toml`) takes 0.4 s off each operating point. It goes straight
+to the gmin stepping that 566 of the 630 runs of a spec check fell back to
+anyway, and every figure of a whole spec check on 8 cores moved by less
+than 3 parts per million with it.
+
+The sweep keeps its start at 0.1 Hz. On the extracted cell vcm follows the
+output at about -105 dB, and the input's bias filter passes that at 0.1 Hz,
+so the gain there reads 0.13 dB under the flat band from 1 Hz at tt. A
+start at 1 Hz would have moved the gain row up by that much.
+
+`tests/ota.test` (benches-before-after) runs each bench in its earlier form
+with the earlier options (the loop and start-up benches as kept in
+`tests/cases/`, without noopiter) beside its present form, on the ota cell
+that `signoff extract` writes: the start-up at sf_cold, the others at tt. It
+asks the gain to agree within 0.01 dB, the UGF within 0.1 %, the margin
+within 0.1 degree, the start within 0.2 us, the supply current within
+0.1 %, vcm within 0.1 mV and the offset within 0.01 mV. In the `make test`
+of the two-core `.ci/run` of commit 45d4472 it printed:
+
+| figure | before | now |
+|---|---|---|
+| gain at tt (dB) | 72.7051 | 72.7051 |
+| UGF at tt (MHz) | 3.0150 | 3.0145 |
+| margin at tt (deg) | 69.9825 | 69.9511 |
+| start at sf_cold (us) | 16.21 | 16.25 |
+| supply current at tt (uA) | 26.5326 | 26.5326 |
+| vcm at tt (V) | 0.4660 | 0.4660 |
+| offset at tt (mV) | -0.1176 | -0.1176 |
+
 ## Results
 
 Every row after extraction at its worst corner, beside the same row on the
 schematic. `make rows` writes this table from signoff's spec/table.md of
 `make signoff`, which judges the extracted ota cell, and of `make
 schematic`, which runs the same benches on `design/ota/ota.spice` with
-`signoff sim --schematic`. Both run in `.ci/run`, and the figures below
-are those of the `.ci/run` on a clean clone of commit c3d3cb8.
+`signoff sim --schematic`. `make datasheet` runs it outside CI, since the
+table gates nothing. The figures below are from `doc/rows.py` on the
+spec/table.md of the two-core `.ci/run` of commit 45d4472 and of `make
+schematic` in the same clone.
 
 <!-- rows: written by doc/rows.py from signoff's spec/table.md of both runs; do not edit -->
 | row | limit | schematic | where | extracted | where | status |
 |---|---|---|---|---|---|---|
-| open-loop gain | at least 66 dB | 69.44 dB | sf_cold_slow cload=10p | 69.228 dB | sf_cold_slow cload=10p | met |
-| unity-gain frequency into 10 pF | at least 2 MHz | 2.4191 MHz | sf_cold_slow cload=10p | 2.2691 MHz | sf_cold_slow cload=10p | met |
-| phase margin, loop-gain probe | at least 55 deg | 65.597 deg | fs_hot_1v32 cload=10p | 60.894 deg | fs_hot_1v32 cload=10p | met |
-| supply current, bias included | at most 40 uA | 36.733 uA | fs_hot_1v32 cload=10p | 36.458 uA | fs_hot_1v32 cload=10p | met |
-| input offset sigma over Monte Carlo | at most 2.5 mV | 1.6387 mV | tt cload=10p, sigma of 40 samples | 1.7377 mV | tt cload=10p, sigma of 40 samples | met |
+| open-loop gain | at least 66 dB | 69.681 dB | sf_hot_slow cload=10p | 69.425 dB | sf_hot_slow cload=10p | met |
+| unity-gain frequency into 10 pF | at least 2 MHz | 2.4142 MHz | sf_cold_slow cload=10p | 2.2649 MHz | sf_cold_slow cload=10p | met |
+| phase margin, loop-gain probe | at least 55 deg | 65.576 deg | fs_hot_1v32 cload=10p | 60.888 deg | fs_hot_1v32 cload=10p | met |
+| supply current, bias included | at most 40 uA | 36.685 uA | fs_hot_1v32 cload=10p | 36.41 uA | fs_hot_1v32 cload=10p | met |
+| input offset sigma over Monte Carlo | at most 2.5 mV | 1.6399 mV | tt cload=10p, sigma of 40 samples | 1.7389 mV | tt cload=10p, sigma of 40 samples | met |
 | share of 40 mismatch samples meeting gain, UGF and phase margin at 1.08 V | at least 0.95 | 1 | tt cload=10p vdd=1.08, mean of 40 samples | 1 | tt cload=10p vdd=1.08, mean of 40 samples | met |
-| bias start-up after a 10 us supply ramp | at most 20 us | 16.27 us | sf_cold_slow cload=10p | 16.67 us | sf_cold_slow cload=10p | met |
+| bias start-up after a 10 us supply ramp | at most 20 us | 16.35 us | sf_cold_slow cload=10p | 16.75 us | sf_cold_slow cload=10p | met |
 | share of 40 mismatch samples with supply current at most 40 uA | at least 0.95 | 1 | ff_hot_1v32 cload=10p, mean of 40 samples | 1 | ff_hot_1v32 cload=10p, mean of 40 samples | met |
-| phase margin of every one of 40 mismatch samples at 1.32 V and 85 C | at least 55 deg | 65.002 deg | fs_hot_1v32 cload=10p sample 2 | 60.3 deg | fs_hot_1v32 cload=10p sample 29 | met |
-| open-loop gain, stretch | at least 74 dB | 69.44 dB | sf_cold_slow cload=10p | 69.228 dB | sf_cold_slow cload=10p | missed (stretch) |
+| phase margin of every one of 40 mismatch samples at 1.32 V and 85 C | at least 55 deg | 64.984 deg | fs_hot_1v32 cload=10p sample 2 | 60.303 deg | fs_hot_1v32 cload=10p sample 29 | met |
+| open-loop gain, stretch | at least 74 dB | 69.681 dB | sf_hot_slow cload=10p | 69.425 dB | sf_hot_slow cload=10p | missed (stretch) |
 | slew rate, slower edge | at least 5 V/us | not measured |  | not measured |  | not measured (stretch) |
 | common-mode rejection | at least 70 dB | not measured |  | not measured |  | not measured (stretch) |
 | supply rejection at 1 kHz | at least 60 dB | not measured |  | not measured |  | not measured (stretch) |
@@ -360,39 +488,42 @@ corner, from signoff's spec/values.csv of the same run, with 10 pF load:
 
 | corner | gain (dB) | UGF (MHz) | margin (deg) | idd (uA) | start-up (us) |
 |---|---|---|---|---|---|
-| tt | 72.32 | 3.02 | 70.0 | 26.6 | 11.4 |
-| ss_cold | 71.93 | 3.45 | 65.1 | 27.7 | 15.6 |
-| ss_hot | 71.71 | 2.55 | 73.7 | 25.6 | 12.6 |
-| ff_hot | 69.47 | 2.47 | 74.9 | 24.8 | 10.9 |
-| ff_hot_1v32 | 70.46 | 3.73 | 61.7 | 34.9 | 9.4 |
-| sf_cold | 69.41 | 2.73 | 71.6 | 22.7 | 16.2 |
-| fs_hot | 71.62 | 3.05 | 68.1 | 29.5 | 11.1 |
-| sf_cold_slow | 69.23 | 2.27 | 77.4 | 19.8 | 16.7 |
-| fs_hot_1v32 | 73.13 | 3.90 | 60.9 | 36.5 | 9.6 |
+| tt | 72.71 | 3.01 | 70.0 | 26.5 | 11.5 |
+| ss_cold | 72.14 | 3.38 | 65.3 | 27.6 | 15.7 |
+| ss_hot | 72.48 | 2.55 | 73.7 | 25.5 | 12.7 |
+| ff_hot | 71.07 | 2.48 | 74.7 | 24.8 | 11.0 |
+| ff_hot_1v32 | 72.12 | 3.74 | 61.5 | 34.8 | 9.4 |
+| sf_cold | 70.14 | 2.73 | 71.7 | 22.6 | 16.3 |
+| fs_hot | 71.92 | 3.04 | 68.1 | 29.4 | 11.2 |
+| sf_cold_slow | 69.93 | 2.26 | 77.4 | 19.8 | 16.8 |
+| fs_hot_1v32 | 73.83 | 3.90 | 60.9 | 36.4 | 9.6 |
+| sf_hot_slow | 69.42 | 2.45 | 74.1 | 24.5 | 12.8 |
 
-Over 40 mismatch samples at 1.08 V, the least figures are 68.33 dB at
-ff_hot, 2.04 MHz at sf_cold_slow and 60.4 degrees at fs_hot_1v32, and every
-sample at every corner passes. Supply current over 40 samples runs from
-33.53 to 36.67 uA at ff_hot_1v32 and from 35.11 to 38.27 uA at fs_hot_1v32.
-The phase margin over 40 samples at 1.32 V and 85 C runs from 61.0 to 62.6
-degrees at ff_hot_1v32 and from 60.3 to 61.9 at fs_hot_1v32. These ranges
-are read from the run folders of the same run.
+Over 40 mismatch samples at 1.08 V, the least figures are 68.40 dB at
+sf_hot_slow, 2.04 MHz at sf_cold_slow and 60.5 degrees at fs_hot_1v32, and
+every sample at every corner passes. Supply current over 40 samples runs
+from 33.49 to 36.63 uA at ff_hot_1v32 and from 35.06 to 38.22 uA at
+fs_hot_1v32. The phase margin over 40 samples at 1.32 V and 85 C runs from
+60.9 to 62.5 degrees at ff_hot_1v32 and from 60.3 to 61.9 at fs_hot_1v32.
+These ranges are read from the run folders of the same run.
 
 Extraction takes 3.7 to 4.7 degrees of margin at every corner, the most at
 fs_hot_1v32, where the review's estimate of the layout's parasitics had
 taken about 3. The margin stays 5.3 degrees over the row for the worst
-sample, so the circuit is unchanged. The UGF falls by 6 to 8 %. Summed net
-to net, signoff's extracted netlist in the same run holds 145 fF between nz
-and out, from the capacitor's metal4 buses, which run over its own bottom
-plate. That adds 5.8 % to the 2.49 pF of Cc and accounts for most of the
-fall. The netlist also holds
-379 fF from tail to vss, where the review had assumed 0.4 pF of well, and
-14 to 26 fF from each of x1 and x2 to vss, tail and the inputs. The
-coupling from the inputs is not balanced: 25.7 fF from inp to x2 against
-20.1 fF from inn to x1, and 5.7 fF from inn to x2 against 1.2 fF from inp
-to x1. out reaches x2 through 3.5 fF and x1 through 0.1 fF. The schematic
-figures behind these differences are those of `make schematic` in the same
-run.
+sample, so the compensation is unchanged. The UGF falls by 6 to 8 % and the
+gain by 0.1 to 0.3 dB. These differences set the table's two columns side
+by side, from the same two runs.
+
+Summed net to net, signoff's extracted netlist in the `.ci/run` of commit
+c3d3cb8 held 145 fF between nz and out, from the capacitor's metal4 buses,
+which run over its own bottom plate. That adds 5.8 % to the 2.49 pF of Cc
+and accounts for most of the fall of the UGF. The netlist also held 379 fF
+from tail to vss, where the review had assumed 0.4 pF of well, and 14 to
+26 fF from each of x1 and x2 to vss, tail and the inputs. The coupling from
+the inputs is not balanced: 25.7 fF from inp to x2 against 20.1 fF from inn
+to x1, and 5.7 fF from inn to x2 against 1.2 fF from inp to x1. out reaches
+x2 through 3.5 fF and x1 through 0.1 fF. They were not summed again for
+this run, in which only the replica cell, above the pair, had changed.
 
 The stretch rows slew, cmrr, psrr and noise have no bench yet. The gain_74
 and area rows are missed, and both stay on our list with their figures.
@@ -400,16 +531,16 @@ and area rows are missed, and both stay on our list with their figures.
 ## Cross-checks
 
 `tests/ota.test` runs these on the schematic, and the figures are those of
-`make test` in the `.ci/run` of commit c3d3cb8:
+`make test` in the two-core `.ci/run` of commit 45d4472:
 
 | figure | bench | second simulation or hand figure |
 |---|---|---|
-| gain, tt | 72.55 dB, loop probe | 72.55 dB, open loop with a DC servo |
-| UGF, tt | 3.245 MHz, loop probe | 3.363 MHz, open loop |
-| phase margin, fs_hot_1v32 | 65.6 deg, loop probe | 68.3 deg from the step bench's 2.39 % overshoot, second order |
-| supply current, tt | 26.75 uA | 25.70 uA, hand analysis |
+| gain, tt | 72.93 dB, loop probe | 72.93 dB, open loop with a DC servo |
+| UGF, tt | 3.238 MHz, loop probe | 3.356 MHz, open loop |
+| phase margin, fs_hot_1v32 | 65.6 deg, loop probe | 68.4 deg from the step bench's 2.39 % overshoot, second order |
+| supply current, tt | 26.71 uA | 25.70 uA, hand analysis |
 | offset sigma, tt | 1.64 mV | 1.35 mV, Pelgrom with the hand analysis's A_VT |
-| supply ripple at out, tt | -35.0 dB | -35.0 dB on the vcm pin |
+| supply ripple at out, tt | -34.6 dB | -34.6 dB on the vcm pin |
 
 The step comparison runs at fs_hot_1v32, the corner with the least margin,
 where the step overshoots enough to read; at tt the overshoot is 0.004 %.
@@ -432,14 +563,15 @@ must fail. The faults below patch the ota cell or what it is drawn from.
 | miller_via_pm | the same patch | `make ota` | the pm row |
 | startup_cut | the route of su left out of `ota.tcl`, and the weak PMOS's drain renamed in `ota.spice` to match | `make ota` | the startup row |
 
-Each is caught in the faults check of the `.ci/run` of commit c3d3cb8. The
-quarter capacitor takes the margin to 8.7 to 23.7 degrees over the nine
-corners, against the review's estimate of 16.5 to 26.7. With the via stack
-gone, lvs finds the top plates and Rz's end on two nets where the schematic
-has nz, and the margin falls to -23.6 to -15.4 degrees. Without the route
-of su the bias stays dead at tt and at the cold and ss corners (1000 us),
-starts late at ff_hot (21.6 us), and still starts within 13.0 to 18.6 us
-at fs_hot, fs_hot_1v32 and ff_hot_1v32.
+Each is caught in the faults check of the two-core `.ci/run` of commit
+45d4472. The quarter capacitor takes the margin to 8.7 to 23.6 degrees over
+the ten corners, against the review's estimate of 16.5 to 26.7. With the
+via stack gone, lvs finds the top plates and Rz's end on two nets where the
+schematic has nz, and the margin falls to -23.7 to -15.7 degrees. Without
+the route of su the startup row fails at seven of the ten corners, with the
+bias dead (1000 us) at tt, and the earliest start at the other three is
+13.05 us. In the `.ci/run` of commit c3d3cb8 the three that still started
+were fs_hot, fs_hot_1v32 and ff_hot_1v32.
 
 The capacitor is drawn with the vias it needs in every build, and the via
 fault removes all of them at the one junction, so the four top plates
