@@ -105,8 +105,9 @@ has its own port bus.
 
 The picture is drawn from the GDS of each block by `doc/blocks.py` with
 KLayout's Python module (`make pictures`). The sizes below come from the
-`signoff run signoff/ota.toml` of the commit that drew the blocks. The area
-is signoff's figure. Width and height are the bounding box of each GDS, read
+`signoff run signoff/ota.toml` of the commit that drew the blocks, and for
+ota_replica, whose mr1 has since gone from 6 to 12 um fingers, from the
+two-core `.ci/run` of commit 45d4472. The area is signoff's figure. Width and height are the bounding box of each GDS, read
 with KLayout's Python module, and their product gives signoff's area for
 every block.
 
@@ -115,17 +116,17 @@ every block.
 | ota_pmos | 68.83 | 86.92 | 5982.7 |
 | ota_pair | 28.45 | 114.09 | 3245.9 |
 | ota_nmos | 61.87 | 40.47 | 2503.9 |
-| ota_replica | 13.27 | 10.22 | 135.6 |
+| ota_replica | 13.27 | 16.22 | 215.2 |
 | ota_res | 13.47 | 20.51 | 276.3 |
 | ota_cc | 79.10 | 89.00 | 7039.9 |
-| sum | | | 19184.3 |
+| sum | | | 19263.9 |
 
 The well of each PMOS block reaches the edge of its bounding box, so blocks
 whose wells sit at different potentials (vdd, tail, rb) must stand at least
 1.27 um apart when they are placed (rule nwell.2a).
 
 ota_pmos is narrower than ota_cc, as planned. The blocks alone cover
-19,184 um2 against the 20,000 um2 area row, so the row is out of reach while
+19,264 um2 against the 20,000 um2 area row, so the row is out of reach while
 they stand side by side. An earlier estimate of 16,200 um2 put ota_cc over
 ota_pmos. We dropped it, because the MiM units would then straddle the
 mirror's wells, diffusions, poly, local interconnect and metal1, which rule
@@ -149,7 +150,7 @@ that joins two guard rings. The blocks keep their own metal1 and metal2, and
 nothing but the capacitor's own plates and buses lies on metal3 or above
 over ota_cc.
 
-![The ota cell, drawn by doc/ota.py (make pictures) from the GDS that make ota builds, the layout of commit c3d3cb8](ota.png)
+![The ota cell, drawn by doc/ota.py (make pictures) from the GDS that make ota builds, the layout of commit 45d4472](ota.png)
 
 | place | blocks |
 |---|---|
