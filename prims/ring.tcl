@@ -96,8 +96,8 @@ proc lp::check_holes {who type value box} {
     }
 }
 
-# How far the metal1 strap of a ring stands in from the tap's edges, as
-# lp::loop draws it, which is how far its inner edge stands outside the box
+# How far the metal1 strap of a ring stands in from the tap's edges, which
+# is how far its inner edge stands outside the box
 proc lp::strapinset {} {
     variable track
     set width [expr {[r licon.1] + 2 * [r licon.7]}]
@@ -109,7 +109,6 @@ proc lp::strapinset {} {
 # box.
 proc lp::loop {type net box} {
     variable ringtype
-    variable track
     variable at {0 0}
     set layers [dict get $ringtype $type]
     lassign $box bx0 by0 bx1 by1
@@ -146,7 +145,7 @@ proc lp::loop {type net box} {
     }
 
     # LOCAL INTERCONNECT AND METAL1
-    foreach {layer inset} [list locali [expr {$enclosure - [r li.5]}] metal1 [expr {($width - $track) / 2}]] {
+    foreach {layer inset} [list locali [expr {$enclosure - [r li.5]}] metal1 [strapinset]] {
         set i0 [expr {$width - $inset}]
         P $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $i0}]
         P $layer [expr {$x0 + $inset}] [expr {$y1 - $i0}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
@@ -178,7 +177,7 @@ proc lp::loop {type net box} {
         }
     }
 
-    set m0 [expr {($width - $track) / 2}]
+    set m0 [strapinset]
     set top [list $net [expr {$x0 + $m0}] [expr {$x1 - $m0}] [expr {$y1 - $width + $m0}] [expr {$y1 - $m0}]]
     set bottom [list $net [expr {$x0 + $m0}] [expr {$x1 - $m0}] [expr {$y0 + $m0}] [expr {$y0 + $width - $m0}]]
     return [dict create tracks [list $top $bottom] box [list $x0 $y0 $x1 $y1]]
