@@ -10,12 +10,15 @@ proc otadeck {title process temp vdd body {netlist design/ota/ota.spice} {option
     return "* $title\n.lib \"$lib\" $process\n.temp $temp\n.include [file normalize $netlist]\n.option $options\n$body"
 }
 
-# The body of a bench file, without its title line
-proc bench {name} {
-    set in [open benches/$name.sp]
+# The body of a deck file, without its title line
+proc body {path} {
+    set in [open $path]
     set text [read $in]
     close $in
     return [join [lrange [split $text \n] 1 end] \n]
+}
+proc bench {name} {
+    body benches/$name.sp
 }
 
 # A bench's figures as signoff sim prints them on the schematic at one corner
@@ -93,13 +96,6 @@ test loop-against-openloop {gain and UGF from the loop probe agree with the open
 # stepping. Both forms of each bench run on the extracted ota cell at one
 # corner, the earlier ones from tests/cases/ with the earlier options; the
 # figures must agree to well within what a row could notice.
-proc casebody {name} {
-    set in [open tests/cases/$name.sp]
-    set text [read $in]
-    close $in
-    return [join [lrange [split $text \n] 1 end] \n]
-}
-
 proc extracted {} {
     exec signoff extract signoff/ota.toml ota 2>@1
     set path [file normalize build/extracted/ota.spice]
@@ -134,11 +130,14 @@ set agreement {
 test benches-before-after {every bench's figures agree before and after the cut, on the extracted cell} -body {
     set netlist [extracted]
     set decks {}
-    foreach {name process temp vdd} {loop tt 27 1.2 startup sf -20 1.08 supply tt 27 1.2 offset tt 27 1.2} {
-        set earlier [bench $name]
-        if {[file exists tests/cases/${name}_before.sp]} {
-            set earlier [casebody ${name}_before]
-        }
+    # The supply and offset benches changed only in their options
+    foreach {name process temp vdd form} {
+        loop tt 27 1.2 tests/cases/loop_before.sp
+        startup sf -20 1.08 tests/cases/startup_before.sp
+        supply tt 27 1.2 benches/supply.sp
+        offset tt 27 1.2 benches/offset.sp
+    } {
+        set earlier [body $form]
         lappend decks [list ${name}_before [otadeck ${name}_before $process $temp $vdd $earlier $netlist "rshunt=1e12 klu"]]
         lappend decks [list ${name}_after [otadeck ${name}_after $process $temp $vdd [bench $name] $netlist [spiceoptions]]]
     }
