@@ -67,5 +67,10 @@ end
 * Rows: gain at least 66 dB, UGF at least 2 MHz, phase margin at least 55
 let pass = (gain_db ge 66) & (ugf_mhz ge 2) & (pm_deg ge 55)
 print gain_db ugf_mhz pm_deg pass
+
+* Bode plot for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata bode.txt tdb tph
 .endc
 .end

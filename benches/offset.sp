@@ -10,5 +10,9 @@ set num_threads=1
 op
 let vos_mv = (v(out) - v(inp))*1e3
 print vos_mv
+
+* Histogram for the datasheet
+set wr_vecnames
+wrdata offset.txt vos_mv
 .endc
 .end

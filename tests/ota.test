@@ -93,7 +93,8 @@ test loop-against-openloop {gain and UGF from the loop probe agree with the open
 # The loop bench's sweep went from 40 to 20 points a decade and stops at
 # 100 MHz, the start-up bench's steps from 20 to 100 ns, and the spice
 # options gained noopiter, which starts each operating point with gmin
-# stepping. Both forms of each bench run on the extracted ota cell at one
+# stepping. The loop and offset benches later began to write their data for
+# the datasheet's plots. Both forms of each bench run on the extracted ota cell at one
 # corner, the earlier ones from tests/cases/ with the earlier options; the
 # figures must agree to well within what a row could notice.
 proc extracted {} {
@@ -130,12 +131,12 @@ set agreement {
 test benches-before-after {every bench's figures agree before and after the cut, on the extracted cell} -body {
     set netlist [extracted]
     set decks {}
-    # The supply and offset benches changed only in their options
+    # The supply bench changed only in its options
     foreach {name process temp vdd form} {
         loop tt 27 1.2 tests/cases/loop_before.sp
         startup sf -20 1.08 tests/cases/startup_before.sp
         supply tt 27 1.2 benches/supply.sp
-        offset tt 27 1.2 benches/offset.sp
+        offset tt 27 1.2 tests/cases/offset_before.sp
     } {
         set earlier [body $form]
         lappend decks [list ${name}_before [otadeck ${name}_before $process $temp $vdd $earlier $netlist "rshunt=1e12 klu"]]
@@ -226,31 +227,6 @@ print gm1 gm3
     puts [format "ota tt: offset sigma %.3f mV simulated, %.3f mV by Pelgrom" $simulated $pelgrom]
     expr {$simulated / $pelgrom > 0.5 && $simulated / $pelgrom < 2}
 } -result 1
-
-# VCM CARRIES SUPPLY RIPPLE
-# The follower with its input on the vcm pin, as a sensor biased from vcm
-# sees it. The second figure is the ripple on the vcm pin itself, which the
-# follower passes at unity gain, so the two agree where the ripple comes in
-# through vcm.
-test vcm-ripple {1 kHz ripple on vdd reaches the output through vcm, above -60 dB, at tt} -body {
-    set output [dict get [hand::simulate $root [list [list ripple [otadeck ripple tt 27 1.2 {
-xdut vcm out out vcm vdd 0 ota
-vdd vdd 0 dc {vdd} ac 1
-cl out 0 {cload}
-.control
-set num_threads=1
-ac lin 1 1k 1k
-let out_db = db(v(out))
-let vcm_db = db(v(vcm))
-print out_db vcm_db
-.endc
-.end
-}]]]] ripple]
-    set out [hand::figure $output out_db]
-    set vcm [hand::figure $output vcm_db]
-    puts [format "ota tt: 1 kHz ripple from vdd %.1f dB at out, %.1f dB on the vcm pin" $out $vcm]
-    list [expr {abs($out - $vcm) <= 2.0}] [expr {$out > -60}]
-} -result {1 1}
 
 # START-UP BRANCH CUT
 test startup-cut {without its start-up branch the bias stays dead at ss_cold} -body {
@@ -385,6 +361,226 @@ test step-bench-dead {an output that never moves prints 1000 for both figures} -
     set output [idealrun dead_step 0 530.5n 4469.7 0 step]
     list [hand::figure $output overshoot_pct] [hand::figure $output settle_us]
 } -result {1.000000e+03 1.000000e+03}
+
+# STRETCH BENCHES ON KNOWN OTAS
+# Stand-ins whose figures are set by one element each. The slew stand-in
+# drives its output from a current clamped at rise*10 pF up and fall*10 pF
+# down, with 100 mS before the clamp, so that each edge is a ramp at its own
+# rate. The figures in V/us and the load of 10 pF make the clamp rise*1e-5 A.
+proc slewota {rise fall {gm 0.1}} {
+    set up [expr {$rise * 1e-5}]
+    set down [expr {$fall * 1e-5}]
+    return "
+.subckt ota inp inn out vcm vdd vss
+bslew vss out i = min(max($gm*v(inp,inn), -$down), $up)
+rout out vss 1g
+vcm vcm vss 0.6
+.ends ota
+"
+}
+# Open-loop gains ad from inp less inn and acm from their mean over vcm
+proc cmrrota {ad acm} {
+    return "
+.subckt ota inp inn out vcm vdd vss
+bout out vss v = $ad*v(inp,inn) + $acm*((v(inp) + v(inn))/2 - v(vcm))
+vcm vcm vss 0.6
+.ends ota
+"
+}
+# A follower that passes kout of the supply's ripple to its output, with a
+# vcm pin that carries kvcm of it
+proc psrrota {kout kvcm} {
+    return "
+.subckt ota inp inn out vcm vdd vss
+bout out vss v = v(inp) + $kout*(v(vdd) - 1.2)
+bvcm vcm vss v = 0.6 + $kvcm*(v(vdd) - 1.2)
+.ends ota
+"
+}
+# A follower whose only noise is a resistor in series with its input
+proc noiseota {ohms} {
+    return "
+.subckt ota inp inn out vcm vdd vss
+rnoise inp nin $ohms
+eamp out vss nin inn 1e6
+vcm vcm vss 0.6
+.ends ota
+"
+}
+proc standin {name bench subckt} {
+    set deck "* $name\n$subckt\n[string map {"{vdd}" 1.2 "{cload}" 10p} [bench $bench]]"
+    dict get [hand::simulate $::root [list [list $name $deck]]] $name
+}
+
+# Just either side of 5 V/us, and one edge slower than the other in both
+# orders, so that the row reads the slower edge and each edge its own name
+foreach {name rise fall expected} {
+    under 4.9 4.9 {4.90 4.90 4.90}
+    over 5.1 5.1 {5.10 5.10 5.10}
+    rise_slower 4 6 {4.00 6.00 4.00}
+    fall_slower 6 4 {6.00 4.00 4.00}
+} {
+    test slew-bench-$name "the slew bench reads $rise V/us up and $fall V/us down" -body [list apply {{name rise fall} {
+        set output [standin slew_$name slew [slewota $rise $fall]]
+        lmap figure {rise_vus fall_vus sr_vus} {format %.2f [hand::figure $output $figure]}
+    }} $name $rise $fall] -result $expected
+}
+test slew-bench-dead {an output that never moves has no slew rate} -body {
+    hand::figure [standin slew_dead slew [slewota 5 5 0]] sr_vus
+} -result 0.000000e+00
+
+# 60 dB of differential gain over a common-mode gain 69.9 and 70.1 dB under
+# it, with either sign, and a common-mode gain over the differential one
+foreach {name ad acm expected} {
+    under 1000 0.319890 69.90
+    over 1000 0.312611 70.10
+    inverted 1000 -0.319890 69.90
+    sense 1 10 -20.00
+} {
+    test cmrr-bench-$name "the cmrr bench reads $expected dB" -body [list apply {{name ad acm} {
+        format %.2f [hand::figure [standin cmrr_$name cmrr [cmrrota $ad $acm]] cmrr_db]
+    }} $name $ad $acm] -result $expected
+}
+
+# Ripple through the follower at 59.9 and 60.1 dB under the supply, through
+# the vcm pin alone, and an output that carries twice the supply's ripple.
+# The follower passes the pin's ripple too, so where it isn't the one under
+# test the pin carries a millionth, 120 dB under the supply, and kout makes
+# up the rest.
+foreach {name kout kvcm expected} {
+    under 1.0105795e-3 1e-6 {59.90 120.00}
+    over 0.9875531e-3 1e-6 {60.10 120.00}
+    vcm 0 1e-3 {60.00 60.00}
+    sense 1.999999 1e-6 {-6.02 120.00}
+} {
+    test psrr-bench-$name "the psrr bench reads [lindex $expected 0] dB" -body [list apply {{name kout kvcm} {
+        set output [standin psrr_$name psrr [psrrota $kout $kvcm]]
+        list [format %.2f [hand::figure $output psrr_db]] [format %.2f [hand::figure $output vcm_db]]
+    }} $name $kout $kvcm] -result $expected
+}
+
+# 4kTR at 27 C: 39.9 and 40.1 nV/rtHz come from 96,045 and 97,011 ohm
+foreach {name density} {under 39.9 over 40.1} {
+    set ohms [expr {($density * 1e-9) ** 2 / (4 * 1.380649e-23 * 300.15)}]
+    test noise-bench-$name "the noise bench reads $density nV/rtHz off [format %.0f $ohms] ohm" -body [list apply {{name ohms} {
+        format %.2f [hand::figure [standin noise_$name noise [noiseota $ohms]] vn_nv]
+    }} $name $ohms] -result [format %.2f $density]
+}
+
+# STRETCH BENCHES AGAINST HAND FIGURES
+# Small-signal parameters of the tt operating point, each device's first
+# finger times its count of fingers
+proc operatingpoint {} {
+    set lines {}
+    foreach {name device fingers parameter} {
+        gm1 xm1_1 16 gm gm2 xm2_1 16 gm gds1 xm1_1 16 gds gds2 xm2_1 16 gds
+        gm3 xm3_1 4 gm gds3 xm3_1 4 gds gm4 xm4_1 4 gm gds4 xm4_1 4 gds
+        gds5 xm5_1 20 gds id5 xm5_1 20 id id7 xm7_1 64 id
+    } {
+        set kind [expr {[string match xm\[125\]* $device] || [string match xm7* $device] ? "pfet" : "nfet"}]
+        lappend lines "let $name = abs(@m.xdut.$device.msky130_fd_pr__${kind}_01v8_lvt\[$parameter\])*$fingers"
+        lappend names $name
+    }
+    set output [dict get [hand::simulate $::root [list [list op [otadeck op tt 27 1.2 "
+xdut inp inn out vcm vdd 0 ota
+vdd vdd 0 {vdd}
+cl out 0 {cload}
+rbias quiet vcm 1meg
+cbias quiet 0 1u
+vin inp quiet dc 0
+rservo out inn 1g
+cservo inn quiet 1
+.control
+set num_threads=1
+op
+[join $lines \n]
+print [join $names]
+.endc
+.end
+"]]]] op]
+    set values {}
+    foreach name $names {
+        dict set values $name [hand::figure $output $name]
+    }
+    return $values
+}
+set op [operatingpoint]
+
+# With a 0.2 V step the pair never fully switches between the 10 % and 90 %
+# points, so this runs the bench with a step of 0.4 V around vcm, which the
+# input window holds at tt. The rising output is held to I7/(CL + Cc) and
+# the falling one, which M6 sinks at will, to I5/Cc, with Cc of 2.49 pF.
+test slew-against-hand {each edge within 25 % of its hand slew rate, the falling one faster, at tt} -body {
+    set body [string map {"dc -0.1 pulse(-0.1 0.1" "dc -0.2 pulse(-0.2 0.2"} [bench slew]]
+    set output [dict get [hand::simulate $root [list [list slew [otadeck slew tt 27 1.2 $body]]]] slew]
+    set rise [hand::figure $output rise_vus]
+    set fall [hand::figure $output fall_vus]
+    set up [expr {[dict get $op id7] / 12.49e-12 / 1e6}]
+    set down [expr {[dict get $op id5] / 2.49e-12 / 1e6}]
+    puts [format "ota tt, 0.4 V step: rising %.3f V/us against I7/(CL + Cc) %.3f, falling %.3f V/us against I5/Cc %.3f" $rise $up $fall $down]
+    list [expr {abs($rise / $up - 1) <= 0.25}] [expr {abs($fall / $down - 1) <= 0.25}] [expr {$fall > $rise}]
+} -result {1 1 1}
+
+# The first stage's three nodes, tail, x1 and x2, from the operating point's
+# conductances: M1 and M2 work into the diode M3 and into M4 and their own
+# gds, over M5's gds on the tail. The second stage multiplies the common-mode
+# and the differential signal at x2 alike, so the ratio at x2 is the CMRR.
+proc firststage {op drive1 drive2} {
+    dict with op {}
+    set a [list \
+        [list [expr {$gm1 + $gds1 + $gm2 + $gds2 + $gds5}] [expr {-$gds1}] [expr {-$gds2}]] \
+        [list [expr {$gm1 + $gds1}] [expr {-($gds1 + $gm3 + $gds3)}] 0.0] \
+        [list [expr {$gm2 + $gds2}] [expr {-$gm4}] [expr {-($gds2 + $gds4)}]]]
+    set b [list [expr {$gm1 * $drive1 + $gm2 * $drive2}] [expr {$gm1 * $drive1}] [expr {$gm2 * $drive2}]]
+    return [lindex [cramer $a $b] 2]
+}
+proc determinant {m} {
+    lassign $m r0 r1 r2
+    expr {[lindex $r0 0] * ([lindex $r1 1] * [lindex $r2 2] - [lindex $r1 2] * [lindex $r2 1]) \
+        - [lindex $r0 1] * ([lindex $r1 0] * [lindex $r2 2] - [lindex $r1 2] * [lindex $r2 0]) \
+        + [lindex $r0 2] * ([lindex $r1 0] * [lindex $r2 1] - [lindex $r1 1] * [lindex $r2 0])}
+}
+proc cramer {a b} {
+    set d [determinant $a]
+    set x {}
+    foreach column {0 1 2} {
+        set m {}
+        foreach row $a value $b {
+            lappend m [lreplace $row $column $column $value]
+        }
+        lappend x [expr {[determinant $m] / $d}]
+    }
+    return $x
+}
+test cmrr-against-hand {the cmrr bench within 3 dB of the first stage's node equations at tt} -body {
+    set bench [hand::figure [dict get [hand::simulate $root [list [list cmrr [otadeck cmrr tt 27 1.2 [bench cmrr]]]]] cmrr] cmrr_db]
+    set common [firststage $op 1.0 1.0]
+    set differential [firststage $op 0.0 1.0]
+    set hand [expr {20 * log10(abs($differential / $common))}]
+    puts [format "ota tt: cmrr %.2f dB by the bench, %.2f dB from the node equations" $bench $hand]
+    expr {abs($bench - $hand) <= 3.0}
+} -result 1
+
+# With its input on the vcm pin the follower passes the pin's ripple at
+# A/(1 + A), which at 72 dB is 1 to within 0.003 dB, and rejects its own
+# supply ripple by far more, so the rejection equals the pin's.
+test psrr-against-hand {the psrr bench within 1 dB of the ripple on the vcm pin at tt} -body {
+    set output [dict get [hand::simulate $root [list [list psrr [otadeck psrr tt 27 1.2 [bench psrr]]]]] psrr]
+    set bench [hand::figure $output psrr_db]
+    set pin [hand::figure $output vcm_db]
+    puts [format "ota tt: psrr %.2f dB, ripple on the vcm pin %.2f dB under the supply" $bench $pin]
+    list [expr {abs($bench - $pin) <= 1.0}] [expr {$bench > 0}]
+} -result {1 1}
+
+# Thermal noise of the pair and the load mirror, 16kT/(3 gm1) (1 + gm3/gm1),
+# against the bench at 50 kHz, where flicker noise adds a few percent
+test noise-against-hand {the noise bench within a factor of 1.4 of the pair's and load's thermal noise at tt} -body {
+    set bench [hand::figure [dict get [hand::simulate $root [list [list noise [otadeck noise tt 27 1.2 [bench noise]]]]] noise] vn_nv]
+    set gm1 [dict get $op gm1]
+    set hand [expr {sqrt(16 * 1.380649e-23 * 300.15 / (3 * $gm1) * (1 + [dict get $op gm3] / $gm1)) * 1e9}]
+    puts [format "ota tt: noise %.2f nV/rtHz by the bench, %.2f nV/rtHz thermal by hand" $bench $hand]
+    expr {$bench / $hand > 1 / 1.4 && $bench / $hand < 1.4}
+} -result 1
 
 # BLOCK SCHEMATICS
 # The schematics of the block cells hold the device lines of the OTA's
