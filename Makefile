@@ -28,11 +28,6 @@ build/ota.done: build/blocks.done design/ota/ota.tcl
 	$(MAGIC) design/ota/ota.tcl < /dev/null > build/ota.log 2>&1 || { cat build/ota.log; exit 1; }
 	touch $@
 
-# The block cells side by side and the ota cell, for the datasheet
-pictures: blocks ota
-	$(PYTHON_EXE) doc/blocks.py build doc/blocks.png
-	$(PYTHON_EXE) doc/ota.py build/gds/ota.gds doc/ota.png
-
 # HAND ANALYSIS
 hand:
 	tclsh design/ota/hand.tcl -out doc/ota_hand.md
@@ -47,18 +42,37 @@ signoff: cells blocks ota
 
 # The rows on the schematic, for the table in doc/ota.md that sets them
 # beside the extracted figures of make signoff
-SCHEMATIC = build/signoff/ota.sim.loop+supply+offset+startup/spec/table.md
+SCHEMATIC = build/signoff/ota.sim.loop+supply+offset+startup+slew+cmrr+psrr+noise/spec/table.md
 
 schematic:
-	signoff sim signoff/ota.toml loop supply offset startup --schematic > build/schematic.log 2>&1 || { cat build/schematic.log; exit 1; }
+	signoff sim signoff/ota.toml loop supply offset startup slew cmrr psrr noise --schematic > build/schematic.log 2>&1 || { cat build/schematic.log; exit 1; }
 	test -f $(SCHEMATIC) || { echo "make schematic: signoff sim wrote no $(SCHEMATIC)"; exit 1; }
 
 rows: signoff schematic
 	python3 doc/rows.py $(SCHEMATIC) build/signoff/ota/spec/table.md doc/ota.md
 
 # DATASHEET
-# The table of rows and the pictures, outside CI
-datasheet: rows pictures
+# The table of rows, the pictures and the plots, outside CI
+datasheet: rows pictures plots
+
+# The block cells side by side and the ota cell
+pictures: blocks ota
+	$(PYTHON_EXE) doc/plots/blocks.py build doc/plots/blocks.png
+	$(PYTHON_EXE) doc/plots/ota.py build/gds/ota.gds doc/plots/ota.png
+
+# Plots of the curves that the benches of a finished run wrote. CI draws
+# them into build/plots to check that they can be drawn.
+SPEC = build/signoff/ota/spec
+PLOTS = doc/plots
+PLOTDATA = build/plotdata
+
+plots:
+	rm -rf $(PLOTDATA)
+	python3 doc/plots/collect.py signoff/ota.limits.toml $(SPEC) $(PLOTDATA)
+	mkdir -p $(PLOTS)
+	for plot in bode step offset gain; do \
+	    gnuplot -e "data='$(PLOTDATA)'; out='$(PLOTS)'" doc/plots/$$plot.gp || exit 1; \
+	done
 
 # Copies the emitted subcircuits over the committed ones, for a change made on purpose
 views: cells
@@ -72,4 +86,4 @@ test: cells blocks ota
 clean:
 	rm -rf build
 
-.PHONY: all cells blocks ota pictures check hand signoff schematic rows datasheet views test clean
+.PHONY: all cells blocks ota pictures plots check hand signoff schematic rows datasheet views test clean

@@ -18,7 +18,7 @@ def main(build, out):
     for name in BLOCKS:
         path = os.path.join(build, "gds", name + ".gds")
         if not os.path.exists(path):
-            sys.exit("doc/blocks.py: %s is missing; run make blocks" % path)
+            sys.exit("doc/plots/blocks.py: %s is missing; run make blocks" % path)
         part = db.Layout()
         part.read(path)
         cell = layout.create_cell(name)
@@ -43,4 +43,4 @@ def save(view, out, width, height):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build", sys.argv[2] if len(sys.argv) > 2 else "doc/blocks.png")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build", sys.argv[2] if len(sys.argv) > 2 else "doc/plots/blocks.png")

@@ -17,14 +17,15 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 | `make ota` | places and routes the ota cell from its blocks with `design/ota/ota.tcl` |
 | `make schematic` | runs the OTA's benches on the schematic with `signoff sim`, for the table of rows |
 | `make rows` | writes the table of every row on the schematic and after extraction into `doc/ota.md` (`doc/rows.py`) |
-| `make datasheet` | `make rows` and `make pictures`, outside CI, since they gate nothing |
-| `make pictures` | draws `doc/blocks.png`, the block cells side by side, and `doc/ota.png`, the ota cell, with KLayout's Python module |
+| `make datasheet` | `make rows`, `make pictures` and `make plots`, outside CI, since they gate nothing |
+| `make pictures` | draws `doc/plots/blocks.png`, the block cells side by side, and `doc/plots/ota.png`, the ota cell, with KLayout's Python module |
+| `make plots` | draws the Bode plot, the step response and the histograms of offset and gain into `doc/plots/` with gnuplot, from the curves that the benches of the last `make signoff` wrote; `SPEC=` names another run's `spec` folder and `PLOTS=` another output folder |
 | `make check` | the placement checker on the record of every built cell |
 | `make hand` | the OTA hand analysis from ngspice sweeps, written to `doc/ota_hand.md` |
 | `make test` | builds the sample cells, then runs the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |
 | `make views` | copies the emitted subcircuits over the committed ones in `cells/`, after a change made on purpose |
 | `make clean` | removes `build/` |
-| `.ci/run` | installs make, Tcl and Python where they are missing, checks the other tools, runs `make test` and `make`, and prints `signoff/pending` |
+| `.ci/run` | installs make, Tcl, Python and gnuplot where they are missing, checks the other tools, runs `make test` and `make`, draws the plots into `build/plots` from the sign-off run, and prints `signoff/pending` |
 
 ## Tools
 
@@ -44,16 +45,19 @@ HOME, run as `taskset -c 0,1 bash .ci/run`.
 |---|---|---|---|---|---|
 | a00428b | 28 min 07 s | 4 min 56 s | 1278 s | 113 s | exit 0, SIGNOFF OPEN |
 | 45d4472 | 24 min 50 s | 3 min 22 s | 1198 s | 90 s | exit 0, SIGNOFF OPEN |
+| e038724 | 25 min 42 s | 3 min 48 s | 1206 s | 108 s | exit 0, SIGNOFF OPEN |
 
-The spec check runs 630 simulations of the extracted ota cell: the loop
+The spec check runs 670 simulations of the extracted ota cell: the loop
 bench at ten corners, 40 mismatch samples at 1.08 V at every corner and 40 at
-each of the two 1.32 V corners, and the supply, offset and startup benches.
+each of the two 1.32 V corners, the supply, offset and startup benches, and
+from e038724 on the slew, cmrr, psrr and noise benches at ten corners.
 The design review timed commit defe2ce, with nine corners and the schematic
 runs still in the build, at 35 min 55 s. By a00428b the schematic runs and
 the table of rows had moved into `make datasheet`, and the loop and startup
 benches had their cheaper sweep and steps (doc/ota.md, Cost of a run).
 45d4472 added the spice option noopiter. While the run of a00428b went on,
-single ngspice timings ran on two of the machine's other cores. We aim to
+single ngspice timings ran on two of the machine's other cores, and while
+that of e038724 went on, schematic simulations ran on the other six. We aim to
 keep the OTA within 30 minutes, which leaves the other 30 to the mux, the
 pad and the instrumentation amplifier.
 
@@ -68,7 +72,7 @@ pad and the instrumentation amplifier.
 | `cells/` | `samples.tcl`, which draws the sample cells, and their emitted subcircuits |
 | `signoff/` | `ota.toml`, the locked `*.limits.toml` and the open items in `pending` |
 | `tests/` | tcltest files, their driver `all.tcl`, and the planted faults under `faults/` |
-| `doc/` | the OTA's datasheet, its hand analysis, the pictures of its block cells and of the ota cell with `blocks.py` and `ota.py`, which draw them, `rows.py`, which writes the datasheet's table of rows, notes on the primitives and the design review table |
+| `doc/` | the OTA's datasheet, its hand analysis, `rows.py`, which writes the datasheet's table of rows, notes on the primitives and the design review table, and under `plots/` the datasheet's pictures and plots, each beside the script that draws it, with `collect.py`, which gathers the benches' curves for gnuplot |
 
 The limits files under `signoff/` are copies of the locked specification and
 are never edited here.

@@ -101,9 +101,9 @@ none of the five planned blocks can hold, and the floor plan puts that well
 beside the pair. The two columns of ota_nmos share no net but vss, so each
 has its own port bus.
 
-![The six block cells side by side, left to right ota_pmos, ota_pair, ota_replica, ota_nmos, ota_res and ota_cc](blocks.png)
+![The six block cells side by side, left to right ota_pmos, ota_pair, ota_replica, ota_nmos, ota_res and ota_cc](plots/blocks.png)
 
-The picture is drawn from the GDS of each block by `doc/blocks.py` with
+The picture is drawn from the GDS of each block by `doc/plots/blocks.py` with
 KLayout's Python module (`make pictures`). The sizes below come from the
 `signoff run signoff/ota.toml` of the commit that drew the blocks, and for
 ota_replica, whose mr1 has since gone from 6 to 12 um fingers, from the
@@ -150,7 +150,7 @@ that joins two guard rings. The blocks keep their own metal1 and metal2, and
 nothing but the capacitor's own plates and buses lies on metal3 or above
 over ota_cc.
 
-![The ota cell, drawn by doc/ota.py (make pictures) from the GDS that make ota builds, the layout of commit 45d4472](ota.png)
+![The ota cell, drawn by doc/plots/ota.py (make pictures) from the GDS that make ota builds, the layout of commit 45d4472](plots/ota.png)
 
 | place | blocks |
 |---|---|
@@ -221,14 +221,12 @@ threshold, so no fixed common mode fits every corner. The replica builds vcm
 from VSS as VGS3 plus the drop of an NMOS diode, less |VGS| of a PMOS copy of
 the pair run at a higher density, so vcm follows the window's bottom edge.
 
-vcm is not free of supply ripple. Its replica draws its current from the
-PMOS mirror, whose VSG moves with VDD, so with the input tied to the vcm pin,
-as a sensor biased from vcm is, 1 kHz ripple on VDD reaches the output at
--34.6 dB at tt, 1.2 V. The ripple on the vcm pin itself is the same
--34.6 dB, so nearly all of it comes in through vcm (`tests/ota.test`,
-vcm-ripple, in `make test`). The psrr stretch row asks for 60 dB with the
-input on the vcm pin, so a vcm whose replica current does not follow VDD is
-the lever there.
+vcm is not free of supply ripple. Its replica draws its current from mra,
+a unit of the PMOS mirror, whose drain voltage takes the ripple, so with
+the input tied to the vcm pin, as a sensor biased from vcm is, 1 kHz ripple
+on VDD reaches the output 34.6 dB under it at tt, 1.2 V, and the ripple on
+the vcm pin itself is the same (the psrr bench, and psrr-against-hand in
+`tests/ota.test`). Its cause at every corner is under Stretch rows.
 
 The loop, offset and step benches bias inp from the vcm pin through 1 Mohm
 with 1 uF to ground, because the vcm pin is too weak to hold the input
@@ -401,6 +399,10 @@ fb102ab took 0.35 to 0.75 us (`signoff sim CONFIG step --schematic
 | offset | vos_mv | follower, out less inp |
 | startup | start_us | supply ramp from 0 in 10 us, steps of at most 100 ns; 1000 unless the operating-point current exceeds 10 uA, else the last entry into a 10 % band around it that holds to 60 us |
 | step | overshoot_pct, settle_us | follower, 10 mV step at 1 us; overshoot over the level at 6 us, and the last time outside 1 % of the step; 1000 for both when the output never moves; no row, run by `signoff sim` |
+| slew | rise_vus, fall_vus, sr_vus | follower, input from 0.1 V under vcm to 0.1 V over it at 0.5 us and back at 2.5 us; each edge from 10 % to 90 % of the output's swing between its level before the edge and 2 us later; sr_vus is the slower edge, and an edge that never reaches 90 %, or a swing under 20 mV, reads 0 |
+| cmrr | ad_db, acm_db, cmrr_db | open loop, held at its operating point by a DC servo of 1 Gohm into 1 F; differential gain over common-mode gain at 100 Hz |
+| psrr | psrr_db, vcm_db | follower with its input on the vcm pin; 1 kHz ripple from vdd to out as rejection, and to the vcm pin |
+| noise | vn_nv | follower, input-referred noise density at 50 kHz, a point of a sweep of 10 a decade from 5 Hz; ngspice's noise analysis refuses KLU, so this bench sets the default solver |
 
 A loop that never crosses 0 dB prints a UGF of 0 and still prints a margin.
 `tests/ota.test` runs the loop bench on a single-pole loop whose figures are
@@ -412,6 +414,18 @@ real start, and a current that leaves the band before the run ends. The
 step bench reads 13.00 % and 0.420 us off a two-pole follower whose step
 response is worked out in closed form in the test (12.99 % and 0.421 us),
 and 1000 for both off an output that never moves.
+
+The stretch benches run in `tests/ota.test` on stand-ins whose figures one
+element sets:
+
+- The slew stand-in clamps its output current at 4.9 and 5.1 V/us into 10 pF, and at 4 V/us on one edge and 6 V/us on the other, in both orders. The bench reads each to 0.01 V/us, and an output that never moves reads 0.
+- The cmrr stand-in rejects the common mode by 69.9 and 70.1 dB, with either sign of common-mode gain. One whose common-mode gain is ten times its differential gain reads -20 dB.
+- The psrr stand-in passes ripple 59.9 and 60.1 dB under the supply, or 60 dB through the vcm pin alone. One that passes twice the supply's ripple reads -6.02 dB.
+- The noise stand-in has a resistor in series with its input whose 4kTR is 39.9 and 40.1 nV/rtHz.
+
+The loop bench also writes its loop gain to bode.txt, the offset bench its
+offset to offset.txt and the slew bench its step to step.txt, in each run's
+folder, for the plots of the datasheet.
 
 ### Cost of a run
 
@@ -461,8 +475,8 @@ schematic. `make rows` writes this table from signoff's spec/table.md of
 schematic`, which runs the same benches on `design/ota/ota.spice` with
 `signoff sim --schematic`. `make datasheet` runs it outside CI, since the
 table gates nothing. The figures below are from `doc/rows.py` on the
-spec/table.md of the two-core `.ci/run` of commit 45d4472 and of `make
-schematic` in the same clone.
+spec/table.md of the two-core `.ci/run` of commit e038724 and of `make
+schematic` on the same commit's netlist and benches.
 
 <!-- rows: written by doc/rows.py from signoff's spec/table.md of both runs; do not edit -->
 | row | limit | schematic | where | extracted | where | status |
@@ -477,15 +491,16 @@ schematic` in the same clone.
 | share of 40 mismatch samples with supply current at most 40 uA | at least 0.95 | 1 | ff_hot_1v32 cload=10p, mean of 40 samples | 1 | ff_hot_1v32 cload=10p, mean of 40 samples | met |
 | phase margin of every one of 40 mismatch samples at 1.32 V and 85 C | at least 55 deg | 64.984 deg | fs_hot_1v32 cload=10p sample 2 | 60.303 deg | fs_hot_1v32 cload=10p sample 29 | met |
 | open-loop gain, stretch | at least 74 dB | 69.681 dB | sf_hot_slow cload=10p | 69.425 dB | sf_hot_slow cload=10p | missed (stretch) |
-| slew rate, slower edge | at least 5 V/us | not measured |  | not measured |  | not measured (stretch) |
-| common-mode rejection | at least 70 dB | not measured |  | not measured |  | not measured (stretch) |
-| supply rejection at 1 kHz | at least 60 dB | not measured |  | not measured |  | not measured (stretch) |
-| input noise density at 50 kHz | at most 40 nV/rtHz | not measured |  | not measured |  | not measured (stretch) |
+| slew rate, slower edge | at least 5 V/us | 0.84487 V/us | sf_cold_slow cload=10p | 0.82252 V/us | sf_cold_slow cload=10p | missed (stretch) |
+| common-mode rejection | at least 70 dB | 58.911 dB | ss_cold cload=10p | 58.266 dB | ss_cold cload=10p | missed (stretch) |
+| supply rejection at 1 kHz | at least 60 dB | 6.7402 dB | ss_cold cload=10p | 6.756 dB | ss_cold cload=10p | missed (stretch) |
+| input noise density at 50 kHz | at most 40 nV/rtHz | 44.467 nV/rtHz | ff_hot cload=10p | 44.8 nV/rtHz | ff_hot cload=10p | missed (stretch) |
 | OTA area (0.02 mm2) | at most 20000 um2 |  |  | 25106 um2 | the bounding box of ota | missed (stretch) |
 <!-- end of rows -->
 
 Every binding row is met after extraction. The extracted figures at each
-corner, from signoff's spec/values.csv of the same run, with 10 pF load:
+corner, from signoff's spec/values.csv of the same run, with 10 pF load,
+are the same as those of commit 45d4472, whose ota cell is the same:
 
 | corner | gain (dB) | UGF (MHz) | margin (deg) | idd (uA) | start-up (us) |
 |---|---|---|---|---|---|
@@ -526,13 +541,237 @@ to x1, and 5.7 fF from inn to x2 against 1.2 fF from inp to x1. out reaches
 x2 through 3.5 fF and x1 through 0.1 fF. They were not summed again for
 this run, in which only the replica cell, above the pair, had changed.
 
-The stretch rows slew, cmrr, psrr and noise have no bench yet. The gain_74
-and area rows are missed, and both stay on our list with their figures.
+## Stretch rows
+
+The stretch rows gate nothing, but signoff measures each on the extracted
+ota cell at every locked corner. The figures below are from signoff's
+spec/values.csv and the run folders of the two-core `.ci/run` of commit
+e038724:
+
+| corner | slew up, down (V/us) | CMRR (dB) | PSRR (dB) | noise (nV/rtHz) |
+|---|---|---|---|---|
+| tt | 1.115, 1.307 | 78.86 | 34.60 | 37.43 |
+| ss_cold | 1.248, 1.684 | 58.27 | 6.76 | 32.57 |
+| ss_hot | 1.003, 1.035 | 74.23 | 26.45 | 43.60 |
+| ff_hot | 0.969, 0.952 | 86.27 | 34.80 | 44.80 |
+| ff_hot_1v32 | 1.455, 2.059 | 100.67 | 41.69 | 38.56 |
+| sf_cold | 0.985, 1.190 | 73.80 | 24.83 | 34.91 |
+| fs_hot | 1.200, 1.366 | 70.06 | 20.64 | 41.73 |
+| sf_cold_slow | 0.823, 0.899 | 75.05 | 26.73 | 36.98 |
+| fs_hot_1v32 | 1.522, 2.252 | 76.65 | 38.45 | 38.02 |
+| sf_hot_slow | 0.964, 0.974 | 78.26 | 36.03 | 44.10 |
+| row | at least 5 | at least 70 | at least 60 | at most 40 |
+
+Every one of the four rows is missed at some corner, as are gain_74 and
+area. Each stays on our list with its worst figure.
+
+### Slew rate
+
+A class-A Miller output slews at two rates. On a rising output M6 turns
+off, and M7's fixed current charges the load and Cc, so the rate is
+I7/(CL + Cc). On a falling output M6 sinks the load at will, and the first
+stage's I5 charges Cc, so the rate is I5/Cc. At tt, with I5 of 5.36 uA and
+I7 of 17.5 uA from the operating point, these are 1.40 and 2.15 V/us, and
+with a 0.4 V step the bench reads 1.36 and 1.79 V/us (Cross-checks). The
+bench's own 0.2 V step reads lower, 1.12 and 1.31 V/us after extraction,
+because the pair is not fully switched for the whole of the edge.
+
+The row is out of reach within the specified topology and budget. Even if
+all 40 uA went into M7 and Cc were zero, the rising edge would reach only
+40 uA/10 pF = 4 V/us. With the present split M7 takes two thirds of the
+supply current, 17.5 of 26.5 uA at tt, and Cc can't go much below 0.22 CL
+without losing the phase margin, so a supply current right at the 40 uA
+row would give M7 about 27 uA and the edge about 27 uA/12.2 pF = 2.2 V/us.
+5 V/us into 10 pF needs an output stage whose pull-up current
+grows with the step, a class-AB stage, which the plan's topology doesn't
+have. We make no sizing attempt, and the best figure is the present one,
+0.82 V/us at sf_cold_slow.
+
+Only the rising edge overshoots, by 6.3 to 20.5 % of the 0.2 V step after
+extraction, the most at the two 1.32 V corners (the step plot under Plots),
+while the 10 mV step of the step bench overshoots by 2.4 % at fs_hot_1v32
+(Cross-checks). We have not traced the cause. M6 is cut off while the
+output rises, and the output may run on under M7's current until x2 has
+climbed back to turn it on.
+
+### Open-loop gain at 74 dB
+
+The gain row misses 74 dB at every corner but fs_hot_1v32, by the most at
+sf_hot_slow, 69.43 dB after extraction. We made three attempts within the
+topology and the current budget, each on copies of the netlist by
+`signoff sim signoff/ota.toml loop supply offset startup --schematic` at
+every locked corner with every row's samples, outside CI. The copies are
+not kept. All meet every binding row on the schematic:
+
+| attempt | change | gain_74, worst (corners under 74 dB) | least of 40 at sf_hot_slow, 1.08 V (dB) | least margin of 40 at fs_hot_1v32 (deg) | least UGF of 40 at sf_cold_slow (MHz) | VSD of M5 at ss_cold (V) | offset sigma at tt (mV) |
+|---|---|---|---|---|---|---|---|
+| as drawn | | 69.68 dB (9) | 68.91 | 64.98 | 2.196 | 0.132 | 1.640 |
+| 1 | M6 at L = 3 um, M3 and M4 at L = 3.75 um, Rz of 2.5 units, Cc of 18.5 um units | 71.66 dB (4) | 70.63 | 60.68 | 2.261 | 0.132 | 1.240 |
+| 2 | pair at L = 3.5 um, Rz and Cc as in 1 | 72.31 dB (3) | 71.62 | 62.71 | 2.249 | 0.115 | 1.694 |
+| 3 | pair at L = 3 um, M6 at 2.5 um, M3 and M4 at 3.125 um, mr1 of 15 um fingers, Rz and Cc as in 1 | 73.78 dB (1) | 73.09 | 60.84 | 2.220 | 0.110 | 1.433 |
+
+- **Attempt 1.** The longer M6 lifts the second stage at sf_hot_slow from
+  37.2 to 39.0 dB, but its gate grows from 461 to 719 fF and gm6 falls, which
+  lowers the second pole and the pole of Rz. A larger Rz and Cc win back
+  the margin only to 60.7 degrees, and M6 at 4 um fell to 49.7 degrees
+  before any retune. The first stage gains only 0.2 dB, because the higher
+  VGS3 = VGS6 takes 12 mV more from M2's small drain voltage.
+- **Attempt 2.** The longer pair raises |VGS1|, which gives M1 more drain
+  voltage hot, 0.260 against 0.237 V at sf_hot_slow, but takes as much from
+  M5. At ss_cold M5 keeps 0.115 V against a saturation voltage of about
+  0.085 V.
+- **Attempt 3.** Both levers together miss only at sf_hot_slow, by 0.2 dB
+  nominal and 0.9 dB over mismatch, and spend both margins. M5 keeps
+  0.110 V, less than the 0.113 V for which we refused mr1 at 18 um.
+
+Each attempt's Rz is above the rule, so its zero sits a little under the
+second pole, which buys back margin but widens the UGF's spread. Extraction
+takes another 3.7 to 4.7 degrees and 0.1 to 0.3 dB (Results), so attempt 3
+would keep 56 to 57 degrees for the worst sample at fs_hot_1v32 and would
+still miss 74 dB. With M5 at 0.110 V it would also lower the common-mode
+rejection at ss_cold, which M5's drain voltage sets (below). We keep the
+design as drawn, whose best figure is 69.43 dB at sf_hot_slow after
+extraction, and the row stays on our list. Within the two stages, each
+further lever costs phase margin or drain voltage that the binding rows
+need.
+
+### Common-mode rejection
+
+The rejection is least at ss_cold, 58.27 dB, where the common-mode gain is
++13.9 dB against -6.1 dB at tt. An operating point of the schematic there
+gives M5 a gds of 3.5 uS against 0.40 uS at tt, since M5 keeps only 0.133 V
+of drain voltage (Operating point). The first stage's node equations put
+the common-mode gain at x2 in proportion to that gds, and they read within
+0.01 dB of the bench at tt. fs_hot meets 70 dB by 0.06 dB. The lever is M5's
+room at ss_cold, which the replica trades against M1's room at the hot sf
+corners, where the gain is least. We made no attempt, and the row stays on
+our list with 58.27 dB at ss_cold.
+
+### Supply rejection
+
+With its input on the vcm pin the follower passes the pin's ripple, and
+the rejection on the pin is within 0.05 dB of the bench's at every corner.
+With its input on a quiet DC the follower itself rejects 76 to 106 dB at
+every corner but ss_cold, where it gives 59.4 dB (ngspice runs of a copy of
+the bench on the schematic, outside CI). So vcm sets the row.
+
+The cause is mra's drain conductance. The diodes mr3 and mro hold rb up
+from vss, so mra's source-drain voltage, VDD less rb, takes nearly all of
+the ripple, and the current it adds flows into the diodes, since mrs sinks
+a fixed current from vcm. vcm is rb less |VGS| of mr1, and mr1's 1/gm takes
+back only part of rb's ripple. mra has less room than M5 by design, 55 to
+70 mV less, since mr1 runs at about 3 times the pair's density. Operating
+points and 1 kHz AC runs of the supply bench's circuit on the schematic,
+outside CI, give:
+
+| corner | VSD of mra over its saturation voltage (mV) | gds of mra (uS) | ripple on vcm (mV/V) | of which through mra's gds (mV/V) |
+|---|---|---|---|---|
+| tt | 300 over 100 | 0.128 | 18.7 | 20.3 |
+| ss_cold | 77 over 85 | 4.97 | 461 | 483 |
+| ss_hot | 229 over 108 | 0.279 | 47.8 | 50.5 |
+| ff_hot_1v32 | 533 over 132 | 0.064 | 8.2 | 9.4 |
+| fs_hot | 204 over 130 | 0.609 | 93.2 | 97.8 |
+| sf_cold_slow | 185 over 71 | 0.278 | 46.3 | 49.0 |
+
+At ss_cold mra is out of saturation, with rb at 1.003 V on a 1.08 V supply.
+It delivers 21 % less current than M8, and vcm follows VDD at 0.46 V/V,
+which is the 6.7 dB of the row. The reference's own supply sensitivity
+reaches vcm too, but since it drives both mra and mrs, most of it cancels,
+leaving -1 to -4.6 mV/V (-22 mV/V at ss_cold). That sets a floor of 47 to
+60 dB over the corners once mra is fixed.
+
+We tried three changes on copies of the netlist, each at every locked
+corner by `signoff sim signoff/ota.toml psrr noise cmrr supply --schematic`
+and, for the binding rows, `signoff sim signoff/ota.toml loop supply offset
+startup --schematic`, outside CI. The copies are not kept.
+
+- **p1.** A cascode on mra, four fingers of 5.25 by 4 um from a new node to
+  rb, its gate one weak PMOS diode under VDD, fed from vbn. It adds 0.7 uA.
+- **p2.** mra longer, 4 fingers of 13 by 8 um, with W set to hold vcm.
+- **p3.** Both.
+
+| corner | as drawn (dB) | p1 (dB) | p2 (dB) | p3 (dB) |
+|---|---|---|---|---|
+| tt | 34.6 | 39.3 | 40.1 | 44.5 |
+| ss_cold | 6.7 | 6.5 | 7.5 | 6.8 |
+| ss_hot | 26.4 | 24.3 | 32.1 | 28.8 |
+| ff_hot | 34.8 | 38.8 | 40.7 | 44.2 |
+| ff_hot_1v32 | 41.7 | 54.0 | 45.1 | 54.6 |
+| sf_cold | 24.8 | 23.8 | 31.5 | 29.8 |
+| fs_hot | 20.6 | 17.3 | 26.0 | 20.7 |
+| sf_cold_slow | 26.7 | 27.0 | 33.6 | 33.4 |
+| fs_hot_1v32 | 38.4 | 45.0 | 42.9 | 48.3 |
+| sf_hot_slow | 36.0 | 44.0 | 41.1 | 47.7 |
+
+Every binding row stays met in all three, and the gain, UGF, margin and
+offset barely move. p2 leaves M5 with 0.127 V at ss_cold. Headroom limits
+them all. A cascode works only where VDD less rb exceeds about two
+saturation voltages, which at the 1.08 V corners leaves 180 to 340 mV for
+two devices, and at ss_cold 79 mV, in which no source from VDD can work.
+Where the cascode does saturate, at ff_hot_1v32, the reference's residue
+stops it at 54.6 dB. More room for mra means a lower |VGS| of mr1, so a
+much lower density, with the diodes dropping as much to hold vcm. Probes of
+such replicas, by operating points only, either raised vcm and left M5
+0.045 to 0.11 V at ss_cold, or took M1 to 0.185 to 0.22 V at the hot
+corners. 60 dB with the input on the vcm pin over these corners needs
+another way to build vcm, not a resize, and we keep the replica as drawn.
+The row stays on our list with 6.76 dB at ss_cold after extraction.
+
+### Noise
+
+Thermal noise of the pair and the load mirror sets the figure. Per-device
+contributions of `.noise` at 50 kHz on a copy of the noise bench, on the
+schematic outside CI, give these shares of the input noise power:
+
+| corner | input noise (nV/rtHz) | load mirror, flicker and thermal | pair, flicker and thermal |
+|---|---|---|---|
+| tt | 37.1 | 3.7 % and 70.7 % | 0.8 % and 24.8 % |
+| ff_hot | 44.5 | 2.7 % and 71.3 % | 0.5 % and 25.3 % |
+
+The load's noise follows gm3 only weakly in the kit's models. A quarter of
+M3's W/L at the same area cuts gm3 from 49.3 to 30.8 uS but the load's
+noise power by only 28 %, so the input noise follows 1/I5 more than
+gm3/gm1. We tried three changes in the same way as for the supply
+rejection:
+
+| attempt | change | worst noise (nV/rtHz) | binding rows | worst CMRR (dB) |
+|---|---|---|---|---|
+| as drawn | | 44.5 at ff_hot | met | 58.9 |
+| n1 | M3 and M4 at 1.175 by 5 um, M6 at 6 by 4 um to keep VGS4 = VGS6 | 39.7 at ff_hot | gain 63.87 dB, UGF 1.981 MHz, margin 48.1 degrees, yield 0 | 41.6 |
+| n2 | M3 and M4 at 2.35 by 5 um, M6 at 12 by 4 um | 42.7 at ff_hot | margin 46.0 degrees, yield 0 | 55.0 |
+| n3 | M5 of 12 units, M3 and M4 fingers of 2.82 um | 41.1 at ff_hot | met, idd 38.16 uA | 57.6 |
+
+n1 meets 40 nV/rtHz at every corner, but VGS3 rises by about 90 mV, which
+takes M1 to 0.14 V of drain voltage at sf_hot_slow, and the longer M6
+costs the margin. n3 comes within 1.1 nV/rtHz, but M5's higher density
+leaves it 0.124 V at ss_cold, and 40 nV/rtHz at every corner would take
+about 35 to 40 % more I5, which brings fs_hot_1v32 near the 40 uA row. We
+keep the design as drawn, and the row stays on our list with 44.80 nV/rtHz
+at ff_hot after extraction.
+
+## Plots
+
+`make plots` draws these with gnuplot from the curves that the loop, offset
+and slew benches write into their run folders, gathered by
+`doc/plots/collect.py`. The ones here come from the run folders of the
+two-core `.ci/run` of commit e038724, by `make plots` with `SPEC` set to that
+clone's `build/signoff/ota/spec`. CI draws them again into `build/plots`
+from its own run.
+
+![Loop gain of the OTA as a follower into 10 pF at the ten locked corners, magnitude over phase, from the loop bench's double-injection probe on the extracted ota cell, in the two-core .ci/run of commit e038724](plots/bode.png)
+
+![The follower into 10 pF at every locked corner, for the slew bench's 0.2 V input step up and down, with time from each edge and the output less its level at the edge, extracted ota cell, two-core .ci/run of commit e038724](plots/step.png)
+
+![Input offset of 40 mismatch samples at tt in 0.5 mV bins, extracted ota cell, two-core .ci/run of commit e038724. The dashed lines at 2.5 mV either side are one sigma at the row's limit, since the row judges sigma](plots/offset.png)
+
+![Open-loop gain at 1.08 V of 40 mismatch samples at each of the ten corners, in 0.25 dB bins, with the 66 dB binding row solid and the 74 dB stretch row dashed, extracted ota cell, two-core .ci/run of commit e038724](plots/gain.png)
+
+The layout picture is under Layout.
 
 ## Cross-checks
 
 `tests/ota.test` runs these on the schematic, and the figures are those of
-`make test` in the two-core `.ci/run` of commit 45d4472:
+`make test` in the two-core `.ci/run` of commit e038724:
 
 | figure | bench | second simulation or hand figure |
 |---|---|---|
@@ -541,10 +780,22 @@ and area rows are missed, and both stay on our list with their figures.
 | phase margin, fs_hot_1v32 | 65.6 deg, loop probe | 68.4 deg from the step bench's 2.39 % overshoot, second order |
 | supply current, tt | 26.71 uA | 25.70 uA, hand analysis |
 | offset sigma, tt | 1.64 mV | 1.35 mV, Pelgrom with the hand analysis's A_VT |
-| supply ripple at out, tt | -34.6 dB | -34.6 dB on the vcm pin |
+| slew, tt, 0.4 V step | 1.360 V/us rising, 1.789 V/us falling | 1.402 V/us, I7/(CL + Cc), and 2.153 V/us, I5/Cc |
+| CMRR, tt | 78.08 dB | 78.09 dB, node equations of the first stage |
+| PSRR, tt | 34.59 dB | 34.57 dB of rejection on the vcm pin |
+| noise at 50 kHz, tt | 37.09 nV/rtHz | 28.64 nV/rtHz, thermal noise of pair and load |
 
 The step comparison runs at fs_hot_1v32, the corner with the least margin,
 where the step overshoots enough to read; at tt the overshoot is 0.004 %.
+
+The stretch benches' comparisons take I5, I7, gm and gds from an operating
+point of the open loop held by its DC servo, each device's first finger
+times its count of fingers:
+
+- The slew comparison steps the input by 0.4 V rather than the bench's 0.2 V, since with 0.2 V the pair is not fully switched between the 10 % and 90 % points. M7's fixed current charges CL and Cc on the rising edge, and the first stage's I5 charges Cc on the falling one, while M6 sinks the load at will. The test asks each edge to lie within 25 % of its figure and the falling edge to be the faster, so a swapped edge fails.
+- The CMRR comparison solves the first stage's three node equations, at tail, x1 and x2, for a common-mode and a differential drive, with M1 and M2 working into the diode M3, into M4 and their own gds, over M5's gds on the tail. The second stage multiplies both alike. The test asks for 3 dB.
+- With its input on the vcm pin, the follower passes the pin's ripple at A/(1 + A), within 0.003 dB of unity at 72 dB, so the PSRR should equal the rejection on the pin. The test asks for 1 dB.
+- The noise comparison is 16kT/(3 gm1) (1 + gm3/gm1), the thermal noise of pair and load mirror. The bench reads 30 % over it. Flicker noise adds only a few percent of the power at 50 kHz, since the same bench on the schematic at tt reads 36.5 nV/rtHz at 200 kHz (`signoff sim signoff/ota.toml noise --schematic --corner tt`, outside CI), and the kit's models use BSIM4's holistic thermal noise (tnoimod = 1), not the 2/3 of the long-channel formula. The test asks for a factor of 1.4 either way, which still fails a factor of 2.
 
 Without its start-up branch the reference stays dead at ss_cold and the
 startup bench prints 1000 (`tests/ota.test`, on the schematic). Note that the
