@@ -46,18 +46,22 @@ HOME, run as `taskset -c 0,1 bash .ci/run`.
 | a00428b | 28 min 07 s | 4 min 56 s | 1278 s | 113 s | exit 0, SIGNOFF OPEN |
 | 45d4472 | 24 min 50 s | 3 min 22 s | 1198 s | 90 s | exit 0, SIGNOFF OPEN |
 | e038724 | 25 min 42 s | 3 min 48 s | 1206 s | 108 s | exit 0, SIGNOFF OPEN |
+| 006e618 | 25 min 52 s | 3 min 44 s | 1221 s | 107 s | exit 0, SIGNOFF OPEN |
 
 The spec check runs 670 simulations of the extracted ota cell: the loop
 bench at ten corners, 40 mismatch samples at 1.08 V at every corner and 40 at
 each of the two 1.32 V corners, the supply, offset and startup benches, and
 from e038724 on the slew, cmrr, psrr and noise benches at ten corners.
+006e618 adds the plots that CI draws from its own run, which take about a
+second.
 The design review timed commit defe2ce, with nine corners and the schematic
 runs still in the build, at 35 min 55 s. By a00428b the schematic runs and
 the table of rows had moved into `make datasheet`, and the loop and startup
 benches had their cheaper sweep and steps (doc/ota.md, Cost of a run).
 45d4472 added the spice option noopiter. While the run of a00428b went on,
 single ngspice timings ran on two of the machine's other cores, and while
-that of e038724 went on, schematic simulations ran on the other six. We aim to
+those of e038724 and 006e618 went on, other simulations ran on the other
+six. We aim to
 keep the OTA within 30 minutes, which leaves the other 30 to the mux, the
 pad and the instrumentation amplifier.
 

@@ -596,8 +596,8 @@ climbed back to turn it on.
 
 ### Open-loop gain at 74 dB
 
-The gain row misses 74 dB at every corner but fs_hot_1v32, by the most at
-sf_hot_slow, 69.43 dB after extraction. We made three attempts within the
+After extraction the gain misses 74 dB at every corner, by the most at
+sf_hot_slow with 69.43 dB. On the schematic it misses at nine of the ten. We made three attempts within the
 topology and the current budget, each on copies of the netlist by
 `signoff sim signoff/ota.toml loop supply offset startup --schematic` at
 every locked corner with every row's samples, outside CI. The copies are
@@ -613,8 +613,8 @@ not kept. All meet every binding row on the schematic:
 - **Attempt 1.** The longer M6 lifts the second stage at sf_hot_slow from
   37.2 to 39.0 dB, but its gate grows from 461 to 719 fF and gm6 falls, which
   lowers the second pole and the pole of Rz. A larger Rz and Cc win back
-  the margin only to 60.7 degrees, and M6 at 4 um fell to 49.7 degrees
-  before any retune. The first stage gains only 0.2 dB, because the higher
+  the margin only to 60.7 degrees, and M6 at L = 4 um fell to 49.7
+  degrees before any retune. The first stage gains only 0.2 dB, because the higher
   VGS3 = VGS6 takes 12 mV more from M2's small drain voltage.
 - **Attempt 2.** The longer pair raises |VGS1|, which gives M1 more drain
   voltage hot, 0.260 against 0.237 V at sf_hot_slow, but takes as much from
