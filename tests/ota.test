@@ -94,9 +94,9 @@ test loop-against-openloop {gain and UGF from the loop probe agree with the open
 # 100 MHz, the start-up bench's steps from 20 to 100 ns, and the spice
 # options gained noopiter, which starts each operating point with gmin
 # stepping. The loop and offset benches later began to write their data for
-# the datasheet's plots. Both forms of each bench run on the extracted ota cell at one
-# corner, the earlier ones from tests/cases/ with the earlier options; the
-# figures must agree to well within what a row could notice.
+# the datasheet's plots. Both forms of each bench run on the extracted ota
+# cell at one corner, the earlier ones from tests/cases/ with the earlier
+# options; the figures must agree to well within what a row could notice.
 proc extracted {} {
     exec signoff extract signoff/ota.toml ota 2>@1
     set path [file normalize build/extracted/ota.spice]
