@@ -30,7 +30,7 @@ build/ota.done: build/blocks.done design/ota/ota.tcl
 
 # HAND ANALYSIS
 hand:
-	tclsh design/ota/hand.tcl -out doc/ota_hand.md
+	tclsh design/ota/hand.tcl -simulated design/ota/simulated.csv -out doc/ota_hand.md
 
 # PLACEMENT CHECK
 check: cells blocks

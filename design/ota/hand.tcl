@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh design/ota/hand.tcl [-range LOW HIGH] [-fixture FILE] [-out FILE]
+# Usage: tclsh design/ota/hand.tcl [-range LOW HIGH] [-fixture FILE] [-simulated FILE] [-out FILE]
 
 namespace eval hand {
     # Aspect ratios outside this range stop the script
@@ -9,10 +9,44 @@ namespace eval hand {
     # give lambda
     variable sweep {w 10 l 2 vds1 0.4 vds2 0.6 step 0.005}
 
-    # Mismatch: pairs in one deck at a fixed seed, the count fixed
-    variable mismatch {pairs 40 seed 7 w 10 l 2 vgs 0.55}
+    # Probes of the netlist's devices add a third, low drain voltage, near the
+    # least that M2 and M6 see at the hot corners
+    variable low 0.25
+
+    # Mismatch: pairs in one deck at a fixed seed, the count fixed. Two
+    # hundred pairs hold the standard error of A_VT near 5 %, against 11 %
+    # for forty.
+    variable mismatch {pairs 200 seed 7 w 10 l 2 vgs 0.55}
 
     variable workers 4
+
+    # The netlist as built, and the devices of it that the prediction reads,
+    # by instance name less the x and the finger number
+    variable netlist design/ota/ota.spice
+    variable roles {
+        m1 pfet m2 pfet m3 nfet m4 nfet m5 pfet m6 nfet m7 pfet m8 pfet mp2 pfet mra pfet
+        mn1 nfet mn2 nfet rref res_ rz res_ cc cap_
+    }
+
+    # The simulated figures, a copy of signoff's values.csv, and the rows of
+    # it compared, with their units
+    variable simulated design/ota/simulated.csv
+    variable units {gain dB ugf MHz pm deg idd uA offset_sigma mV}
+
+    # A prediction that misses its simulated figure by more than this share
+    # (for gain, of V/V) is marked, and must have its reason below
+    variable miss 0.2
+    variable run {a copy of spec/values.csv from `signoff sim signoff/ota.toml loop supply offset --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_1v32,sf_cold,fs_hot,sf_cold_slow,fs_hot_1v32,sf_hot_slow --samples 40`, run outside CI on the extracted ota cell drawn from the sources of commit 7a5151b, with 40 mismatch samples at each corner}
+    variable reasons {
+        gain {
+            corners {sf_hot_slow}
+            text {The follower holds the output, M6's drain, at vcm, and the supply bench of the same run printed vcm_v = 0.28 V and vsd1_v = 0.24 V there, so M2 and M6 both sit well under the 0.4 to 0.6 V of the sweeps' lambda. At 0.25 V the sweeps give the hot corners' M2 and M6 about a third more gds than lambda does (the tables above), and with both there the hand gain falls to 68.8 dB, under the simulated 69.4 dB.}
+        }
+        ugf {
+            corners {ss_cold sf_cold}
+            text {The hand's gm1 runs high at the cold corners. An operating point of design/ota/ota.spice as a follower (ngspice on the schematic, outside CI) gives a reference current of 1.00 uA at ss_cold against the hand's 1.25 uA, and 0.95 uA at sf_cold against 1.00 uA. The loop sets I Rref, about 70 mV, as the difference of two gate voltages near 0.5 V read off two sweeps, so a few millivolts of error in either, as from the body effect on MN2 that the factor n only stands in for, move the current by tens of per cent. At ss_cold M5 also carries 4.6 rather than 5 times M8 with 0.13 V across it (vsd5_v of the supply bench), and the operating point's gm1 is 48 uS at both corners against the hand's 65 and 53 uS. The rest lies in the crossover: the simulated UGF is 0.89 to 0.90 of the operating point's gm1/(2 pi Cc) at tt and sf_cold alike, where the hand's own solution gives 0.95 to 0.97, since it leaves out the extracted capacitance on x2 and out.}
+        }
+    }
 
     # Design choices for the OTA. The UGF target leaves margin over the 2 MHz
     # row for the corners with high R and C. The 5 V/us slew row is out of
@@ -182,12 +216,37 @@ proc hand::library {} {
 
 # VGS sweep of each device type at two drain voltages, at one corner. The
 # PMOS gate sits vg below its source at VDD. The sweep starts 0.2 V below
-# zero, where a fast hot PMOS still runs in weak inversion.
-proc hand::sweepdeck {corner} {
+# zero, where a fast hot PMOS still runs in weak inversion. Probes, as
+# {name model w l ...}, add one finger of a netlist device at both drain
+# voltages and at the low one; probes.txt holds, for each, the currents at
+# the two, the gate capacitance at the first, and the current and output
+# conductance at the low one.
+proc hand::sweepdeck {corner {probes {}}} {
     variable sweep
+    variable low
     dict with sweep {}
     dict with corner {}
     set lib [library]
+    set lines {}
+    set saved {}
+    set vectors {}
+    foreach {probe model w l} $probes {
+        foreach side {lo hi low} vds [list $vds1 $vds2 $low] {
+            if {[string match *pfet* $model]} {
+                lappend lines "x${probe}_$side d${probe}_$side gp vs vs $model w=$w l=$l" \
+                    "v${probe}_$side d${probe}_$side 0 [expr {$vdd - $vds}]"
+            } else {
+                lappend lines "x${probe}_$side d${probe}_$side g 0 0 $model w=$w l=$l" \
+                    "v${probe}_$side d${probe}_$side 0 $vds"
+            }
+        }
+        set cgg "@m.x${probe}_lo.m$model\[cgg\]"
+        set gds "@m.x${probe}_low.m$model\[gds\]"
+        lappend saved $cgg $gds
+        lappend vectors "abs(i(v${probe}_lo))" "abs(i(v${probe}_hi))" $cgg "abs(i(v${probe}_low))" $gds
+    }
+    set save [expr {[llength $probes] ? "save all [join $saved]" : ""}]
+    set write [expr {[llength $probes] ? "wrdata probes.txt [join $vectors]" : ""}]
     return [subst {* hand analysis sweep at $name
 .lib "$lib" $process
 .temp $temp
@@ -202,11 +261,14 @@ xp1 dp1 gp vs vs sky130_fd_pr__pfet_01v8_lvt w=$w l=$l
 vp1 dp1 0 [expr {$vdd - $vds1}]
 xp2 dp2 gp vs vs sky130_fd_pr__pfet_01v8_lvt w=$w l=$l
 vp2 dp2 0 [expr {$vdd - $vds2}]
+[join $lines \n]
 .control
 set num_threads=1
 set wr_singlescale
+$save
 dc vg -0.2 $vdd $step
 wrdata sweep.txt abs(i(vn1)) abs(i(vn2)) abs(i(vp1)) abs(i(vp2))
+$write
 alter vg dc = [expr {$vdd / 2.0}]
 op
 let cggn = @m.xn1.msky130_fd_pr__nfet_01v8_lvt\[cgg\]
@@ -214,6 +276,35 @@ let cggp = @m.xp1.msky130_fd_pr__pfet_01v8_lvt\[cgg\]
 print cggn cggp
 .endc
 .end}]
+}
+
+# One resistor unit and one capacitor unit of the netlist at a corner's
+# passives, with the kit files that signoff's benches include. The MiM unit
+# is measured by its current at 1 MHz.
+proc hand::passivedeck {corner resistor capacitor} {
+    dict with corner {}
+    set kit [file dirname [library]]
+    set res [expr {[info exists res] ? $res : "nom"}]
+    set cap [expr {[info exists cap] ? $cap : "nom"}]
+    set rescap [string map {nom typical} "res_${res}__cap_$cap"]
+    set files [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_resistors.spice \
+        continuous/models_capacitors.spice rescap/$rescap.spice]
+    set lines [list "* hand analysis passives at $name" ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" \
+        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach file $files {
+        if {![file readable $kit/$file]} {
+            error "no kit file $kit/$file"
+        }
+        lappend lines ".include \"$kit/$file\""
+    }
+    lassign $resistor rmodel rl
+    lassign $capacitor cmodel cw cl
+    lappend lines ".temp $temp" "vr r 0 0.01" "xr r 0 0 $rmodel l=$rl" \
+        "vc c 0 dc 0 ac 1" "xc c 0 $cmodel w=$cw l=$cl" \
+        ".control" "set num_threads=1" "op" "let runit = 0.01 / abs(i(vr))" "print runit" \
+        "ac lin 1 1e6 1e6" "let cunit = abs(imag(i(vc))) / (2 * pi * 1e6)" "print cunit" ".endc" ".end"
+    return [join $lines \n]
 }
 
 # Pairs of each type at one gate voltage and 2 mV either side, on the kit's
@@ -305,7 +396,8 @@ proc hand::lambda {i1 v1 i2 v2} {
 # A square-law model {kind square kprime K vt VT lambda L spread S cox C},
 # or a gm/ID model {kind gmid table {{density gmid vgs lambda} ...} cgg C}
 # from a sweep of {vgs id lambda} rows, with density = ID/(W/L) rising
-# through the table and cgg the gate capacitance per area.
+# through the table and cgg the gate capacitance per area. Further columns
+# of a row, as a probe's {cgg glow}, follow lambda in the table.
 proc hand::gmidmodel {rows ratio cgg} {
     set points {}
     set n [llength $rows]
@@ -314,7 +406,8 @@ proc hand::gmidmodel {rows ratio cgg} {
         lassign [lindex $rows $k] v i lambda
         lassign [lindex $rows [expr {$k + 1}]] v1 i1
         if {$i <= 0} continue
-        lappend points [list [expr {$i / $ratio}] [expr {($i1 - $i0) / ($v1 - $v0) / $i}] $v $lambda]
+        lappend points [list [expr {$i / $ratio}] [expr {($i1 - $i0) / ($v1 - $v0) / $i}] $v $lambda \
+            {*}[lrange [lindex $rows $k] 3 end]]
     }
     # Keep the part above the peak of gm/ID, where it falls as density rises
     set peak 0
@@ -618,12 +711,18 @@ proc hand::models {folder output} {
     return $models
 }
 
-# Density, gm/ID, |VGS| and lambda of a model at a density or a gm/ID
+# Density, gm/ID, |VGS| and lambda of a model at a density or a gm/ID, and
+# a probe's gate capacitance and gds/ID at the low drain voltage
 proc hand::at {model column value} {
     set table [dict get $model table]
     set density [expr {$column eq "gmid" ? [lookup $table 1 $value 0] : $value}]
-    return [dict create density $density gmid [lookup $table 0 $density 1] \
+    set result [dict create density $density gmid [lookup $table 0 $density 1] \
         vgs [lookup $table 0 $density 2] lambda [lookup $table 0 $density 3]]
+    if {[llength [lindex $table 0]] > 5} {
+        dict set result cgg [lookup $table 0 $density 4]
+        dict set result glow [lookup $table 0 $density 5]
+    }
+    return $result
 }
 
 # WINDOW
@@ -681,25 +780,553 @@ proc hand::predict {corner models values nominal} {
         idd_ua [expr {$idd * 1e6}] vds6_sat [expr {2.0 / [dict get $a6 gmid]}]] $window]
 }
 
+# NETLIST AS BUILT
+# The instances of a subcircuit file grouped by name, the x and the finger
+# number dropped: name -> {model M fingers F w W l L}. Every finger of one
+# device must have the same model and size.
+proc hand::netlist {path} {
+    if {![file readable $path]} {
+        error "netlist: $path is missing"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set devices {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*" || [regexp -nocase {^\.(subckt|ends)\M} $line]} continue
+        if {![regexp -nocase {^x(\w+?)_\d+\s+(.*)$} $line -> name rest]} {
+            error "netlist: $path line $number not understood: $line"
+        }
+        set name [string tolower $name]
+        set model ""
+        set size {}
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                set key [string tolower $key]
+                if {$key ni {w l}} {
+                    error "netlist: $path line $number: $key=$value is not read, only w and l"
+                }
+                if {![decimal $value]} {
+                    error "netlist: $path line $number: $key=$value is not a number"
+                }
+                dict set size $key $value
+            } elseif {[string match -nocase sky130_fd_pr__* $word]} {
+                set model [string tolower $word]
+            }
+        }
+        if {$model eq ""} {
+            error "netlist: $path line $number names no kit device: $line"
+        }
+        set device [dict create model $model w [expr {[dict exists $size w] ? [dict get $size w] : ""}] \
+            l [expr {[dict exists $size l] ? [dict get $size l] : ""}]]
+        if {[dict exists $devices $name]} {
+            set first [dict get $devices $name]
+            foreach key {model w l} {
+                if {[dict get $first $key] != [dict get $device $key]} {
+                    error "netlist: $path line $number: $name has $key [dict get $device $key], its first finger [dict get $first $key]"
+                }
+            }
+            dict set devices $name fingers [expr {[dict get $first fingers] + 1}]
+        } else {
+            dict set devices $name [dict merge $device {fingers 1}]
+        }
+    }
+    return $devices
+}
+
+# The devices that the prediction uses, each with its aspect ratio S (all
+# fingers) and gate area in um2, or its number of units. A pair's sides must
+# match.
+proc hand::asbuilt {devices} {
+    variable roles
+    set built {}
+    foreach {role kind} $roles {
+        if {![dict exists $devices $role]} {
+            error "netlist: no device $role"
+        }
+        set device [dict get $devices $role]
+        if {![string match "*$kind*" [dict get $device model]]} {
+            error "netlist: $role is [dict get $device model], not a $kind"
+        }
+        dict with device {}
+        if {$kind in {pfet nfet}} {
+            if {$w eq "" || $l eq ""} {
+                error "netlist: $role has no w or l"
+            }
+            dict set device S [expr {$fingers * double($w) / $l}]
+            dict set device area [expr {$fingers * $w * $l}]
+        }
+        dict set built $role $device
+    }
+    foreach {one other} {m1 m2 m3 m4} {
+        if {[dict get $built $one] ne [dict get $built $other]} {
+            error "netlist: $other differs from $one"
+        }
+    }
+    foreach key {model l} {
+        if {[dict get $built rz $key] ne [dict get $built rref $key]} {
+            error "netlist: rz is not a unit of rref, its $key differs"
+        }
+    }
+    foreach role {m5 m8 mp2 mra} {
+        foreach key {model w l} {
+            if {[dict get $built $role $key] ne [dict get $built m7 $key]} {
+                error "netlist: $role is not a unit of the PMOS mirror, its $key differs from m7's"
+            }
+        }
+    }
+    return $built
+}
+
+# One finger of each device whose sweep the prediction reads, as
+# {name model w l ...}. M2 and M4 take the sweeps of M1 and M3, and the
+# mirror's other units that of M7.
+proc hand::probes {built} {
+    set probes {}
+    foreach role {m1 m3 m6 m7 mn1 mn2} {
+        lappend probes $role [dict get $built $role model] [dict get $built $role w] [dict get $built $role l]
+    }
+    return $probes
+}
+
+# gm/ID models of the probes from probes.txt, with each finger's gate
+# capacitance and its gds/ID at the low drain voltage in the table
+proc hand::probemodels {folder probes} {
+    variable sweep
+    set vds1 [dict get $sweep vds1]
+    set vds2 [dict get $sweep vds2]
+    set rows [table $folder/probes.txt [expr {1 + 5 * [llength $probes] / 4}]]
+    set models {}
+    set column 1
+    foreach {probe model w l} $probes {
+        set device {}
+        foreach row $rows {
+            lassign [lrange $row $column [expr {$column + 4}]] i1 i2 cgg i0 gds0
+            set lambda [expr {$i1 > 0 ? [lambda $i1 $vds1 $i2 $vds2] : 0}]
+            set glow [expr {$i0 > 0 ? $gds0 / $i0 : 0}]
+            lappend device [list [lindex $row 0] $i1 $lambda $cgg $glow]
+        }
+        dict set models $probe [gmidmodel $device [expr {double($w) / $l}] {}]
+        incr column 5
+    }
+    return $models
+}
+
+# Slope factor n from the greatest gm/ID of a gm/ID model, which in weak
+# inversion is 1/(n UT)
+proc hand::slopefactor {model ut} {
+    set greatest 0
+    foreach point [dict get $model table] {
+        set greatest [expr {max($greatest, [lindex $point 1])}]
+    }
+    if {$greatest <= 0} {
+        error "slope factor: the table has no positive gm/ID"
+    }
+    return [expr {1.0 / ($ut * $greatest)}]
+}
+
+# Current of the constant-gm reference from its devices' tables: MN2, its
+# source at I Rref and its bulk at VSS, carries I when VGS1 - n I Rref
+# equals the VGS of the swept device at MN2's density. In weak inversion
+# this is I = UT ln(K) / Rref; MN1 runs nearer moderate inversion, where
+# its VGS rises faster with current. Solved by bisection over the currents
+# that keep both densities inside the tables.
+proc hand::reference {mn1 S1 mn2 S2 n R} {
+    set low [expr {max([lindex [dict get $mn1 table] 0 0] * $S1, [lindex [dict get $mn2 table] 0 0] * $S2)}]
+    set high [expr {min([lindex [dict get $mn1 table] end 0] * $S1, [lindex [dict get $mn2 table] end 0] * $S2)}]
+    set f [list apply {{mn1 S1 mn2 S2 n R I} {
+        expr {[dict get [hand::at $mn1 density [expr {$I / $S1}]] vgs] \
+            - [dict get [hand::at $mn2 density [expr {$I / $S2}]] vgs] - $n * $I * $R}
+    }} $mn1 $S1 $mn2 $S2 $n $R]
+    if {!($low < $high) || [{*}$f $low] <= 0 || [{*}$f $high] >= 0} {
+        error "reference: no current between [format %.3g $low] and [format %.3g $high] A meets the constant-gm law"
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$f $middle] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Figures of the netlist at one corner, from its devices' sweeps and its
+# passives' units. M8 carries the reference's current and the PMOS mirror
+# copies it by its ratios. The weak-inversion laws, UT ln(K) / Rref for
+# MN2's bulk on VSS and n UT ln(K) / Rref for a bulk on its source, are
+# kept beside the solved current.
+proc hand::built {corner probes units built avt} {
+    variable design
+    set cl [dict get $design cl]
+    set pi [expr {acos(-1)}]
+    set ut [expr {1.380649e-23 * ([dict get $corner temp] + 273.15) / 1.602176634e-19}]
+    set S [dict map {role device} $built {
+        expr {[dict exists $device S] ? [dict get $device S] : 0}
+    }]
+    set fingers [dict map {role device} $built {dict get $device fingers}]
+
+    # REFERENCE AND BRANCHES
+    set n [slopefactor [dict get $probes mn2] $ut]
+    set K [expr {[dict get $S mn2] / [dict get $S mn1]}]
+    set Rref [expr {[dict get $fingers rref] * [dict get $units runit]}]
+    set Iweak [expr {$ut * log($K) / $Rref}]
+    set Islope [expr {$n * $Iweak}]
+    set Iref [reference [dict get $probes mn1] [dict get $S mn1] [dict get $probes mn2] [dict get $S mn2] $n $Rref]
+    set idd 0.0
+    foreach role {m8 mp2 m5 m7 mra} {
+        set I($role) [expr {$Iref * [dict get $S $role] / [dict get $S m8]}]
+        set idd [expr {$idd + $I($role)}]
+    }
+    set I1 [expr {$I(m5) / 2.0}]
+    set I6 $I(m7)
+
+    # SMALL SIGNAL
+    set a1 [at [dict get $probes m1] density [expr {$I1 / [dict get $S m1]}]]
+    set a3 [at [dict get $probes m3] density [expr {$I1 / [dict get $S m3]}]]
+    set a6 [at [dict get $probes m6] density [expr {$I6 / [dict get $S m6]}]]
+    set a7 [at [dict get $probes m7] density [expr {$I6 / [dict get $S m7]}]]
+    set a5 [at [dict get $probes m7] density [expr {$I(m5) / [dict get $S m5]}]]
+    set gm1 [expr {$I1 * [dict get $a1 gmid]}]
+    set gm3 [expr {$I1 * [dict get $a3 gmid]}]
+    set gm6 [expr {$I6 * [dict get $a6 gmid]}]
+    set gds2 [expr {$I1 * [dict get $a1 lambda]}]
+    set gds4 [expr {$I1 * [dict get $a3 lambda]}]
+    set gds6 [expr {$I6 * [dict get $a6 lambda]}]
+    set gds7 [expr {$I6 * [dict get $a7 lambda]}]
+    set gain1 [expr {$gm1 / ($gds2 + $gds4)}]
+    set gain2 [expr {$gm6 / ($gds6 + $gds7)}]
+    set squeezed [expr {$gm1 / ($I1 * [dict get $a1 glow] + $gds4) * $gm6 / ($I6 * [dict get $a6 glow] + $gds7)}]
+    set lambdas [list [dict get $a1 lambda] [dict get $a1 glow] [dict get $a6 lambda] [dict get $a6 glow]]
+
+    # POLES AND ZEROS
+    # x2 holds the gate of M6 and the output the load; the mirror pole comes
+    # with its zero at twice its frequency. The crossover is where the loop
+    # gain's magnitude reaches one, with the dominant pole far below.
+    set Cc [expr {[dict get $fingers cc] * [dict get $units cunit]}]
+    set Rz [expr {[dict get $fingers rz] * [dict get $units runit]}]
+    set C3 [expr {([dict get $fingers m3] + [dict get $fingers m4]) * [dict get $a3 cgg]}]
+    set C6 [expr {[dict get $fingers m6] * [dict get $a6 cgg]}]
+    set p2 [expr {$gm6 * $Cc / ($C6 * $cl + $Cc * ($C6 + $cl)) / (2 * $pi)}]
+    set z [expr {1.0 / ($Cc * ($Rz - 1.0 / $gm6)) / (2 * $pi)}]
+    set p3 [expr {$gm3 / $C3 / (2 * $pi)}]
+    set p4 [expr {1.0 / ($Rz * $C6) / (2 * $pi)}]
+    set shape [list apply {{p2 z p3 p4 f} {
+        expr {sqrt((1 + ($f / $z) ** 2) * (1 + ($f / (2 * $p3)) ** 2)
+            / ((1 + ($f / $p2) ** 2) * (1 + ($f / $p3) ** 2) * (1 + ($f / $p4) ** 2)))}
+    }} $p2 $z $p3 $p4]
+    set single [expr {$gm1 / (2 * $pi * $Cc)}]
+    set low [expr {$single / 100.0}]
+    set high [expr {$single * 10.0}]
+    for {set k 0} {$k < 60} {incr k} {
+        set f [expr {sqrt($low * $high)}]
+        if {$single / $f * [{*}$shape $f] > 1} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    set ugf [expr {sqrt($low * $high)}]
+    set pm [expr {90.0 + (atan($ugf / $z) + atan($ugf / (2 * $p3)) - atan($ugf / $p2) - atan($ugf / $p3) \
+        - atan($ugf / $p4)) * 180 / $pi}]
+
+    # OFFSET
+    set offset [expr {sqrt([dict get $avt p] ** 2 / [dict get $built m1 area] \
+        + ($gm3 / $gm1) ** 2 * [dict get $avt n] ** 2 / [dict get $built m3 area])}]
+
+    return [dict create n $n K $K Rref $Rref Iweak $Iweak Islope $Islope Iref $Iref I5 $I(m5) I7 $I(m7) gm1 $gm1 gm3 $gm3 gm6 $gm6 \
+        gds2 $gds2 gds4 $gds4 gds6 $gds6 gds7 $gds7 gain1 $gain1 gain2 $gain2 Cc $Cc Rz $Rz C3 $C3 C6 $C6 \
+        single [expr {$single / 1e6}] p2 [expr {$p2 / 1e6}] z [expr {$z / 1e6}] p3 [expr {$p3 / 1e6}] p4 [expr {$p4 / 1e6}] \
+        squeezed [expr {20 * log10($squeezed)}] lambdas $lambdas vsd5_sat [expr {2.0 / [dict get $a5 gmid]}] \
+        gain [expr {20 * log10($gain1 * $gain2)}] ugf [expr {$ugf / 1e6}] pm $pm idd [expr {$idd * 1e6}] \
+        offset_sigma [expr {$offset * 1e3}]]
+}
+
+# SIMULATED FIGURES
+# Fields of one comma-separated line; a field in double quotes may hold
+# commas. An unbalanced quote is an error.
+proc hand::fields {line} {
+    set fields {}
+    while 1 {
+        if {![regexp {^"([^"]*)"(,|$)(.*)$} $line -> field separator line]
+                && ![regexp {^([^,"]*)(,|$)(.*)$} $line -> field separator line]} {
+            error "unbalanced quote"
+        }
+        lappend fields $field
+        if {$separator eq ""} {
+            return $fields
+        }
+    }
+}
+
+# The rows of a signoff values.csv as row -> where -> {value unit netlist}.
+# Every line must parse, whatever its row, and a figure the comparison reads
+# must come in its own unit.
+proc hand::simulated {path} {
+    variable units
+    if {![file readable $path]} {
+        error "simulated: $path is missing"
+    }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "simulated: $path line 1 is not the header row,where,value,unit,netlist"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {$line eq ""} continue
+        if {[catch {fields $line} fields] || [llength $fields] != 5} {
+            error "simulated: $path line $number is garbled: $line"
+        }
+        lassign $fields row where value unit netlist
+        if {$row eq "" || $where eq "" || ![decimal $value]} {
+            error "simulated: $path line $number is garbled: $line"
+        }
+        if {[dict exists $units $row] && $unit ne [dict get $units $row]} {
+            error "simulated: $path line $number gives $row in '$unit', not [dict get $units $row]"
+        }
+        if {[dict exists $rows $row $where]} {
+            error "simulated: $path line $number repeats $row at $where"
+        }
+        dict set rows $row $where [list $value $unit $netlist]
+    }
+    return $rows
+}
+
+# The figures the comparison needs, figure -> corner -> {value netlist}:
+# gain, UGF, phase margin, supply current and offset sigma at every corner.
+# A figure or corner that the file lacks is an error.
+proc hand::wanted {rows path corners} {
+    variable design
+    variable units
+    set load "cload=[format %g [expr {[dict get $design cl] * 1e12}]]p"
+    set wanted {}
+    dict for {figure unit} $units {
+        if {$figure eq "offset_sigma"} {
+            set places {}
+            foreach corner $corners {
+                set found {}
+                if {[dict exists $rows $figure]} {
+                    dict for {where entry} [dict get $rows $figure] {
+                        if {[regexp "^$corner $load, sigma of \\d+ samples\$" $where]} {
+                            lappend found $where
+                        }
+                    }
+                }
+                if {![llength $found]} {
+                    error "simulated: $path has no $figure at $corner $load"
+                }
+                if {[llength $found] > 1} {
+                    error "simulated: $path has [llength $found] rows of $figure at $corner $load"
+                }
+                lappend places $corner [lindex $found 0]
+            }
+        } else {
+            set places [concat {*}[lmap corner $corners {list $corner "$corner $load"}]]
+        }
+        foreach {corner where} $places {
+            if {![dict exists $rows $figure $where]} {
+                error "simulated: $path has no $figure at $where"
+            }
+            lassign [dict get $rows $figure $where] value unit netlist
+            dict set wanted $figure $corner [list $value $netlist]
+        }
+    }
+    return $wanted
+}
+
+# Difference of a prediction from the simulated figure, in dB for gain and
+# in per cent for the others, and whether it misses, by more than the share
+# miss of the simulated figure (for gain, of its V/V)
+proc hand::compare {figure predicted simulated} {
+    variable miss
+    if {$figure eq "gain"} {
+        set difference [expr {$predicted - $simulated}]
+        set share [expr {10 ** ($difference / 20.0) - 1}]
+    } else {
+        if {$simulated == 0} {
+            error "compare: the simulated $figure is zero"
+        }
+        set share [expr {($predicted - $simulated) / double($simulated)}]
+        set difference [expr {100 * $share}]
+    }
+    return [list $difference [expr {abs($share) > $miss}]]
+}
+
+# Each compared figure at each corner as {predicted simulated difference
+# missed}. A miss at a corner that the figure's reason does not name is an
+# error.
+proc hand::comparison {predictions measured} {
+    variable reasons
+    set result {}
+    dict for {figure places} $measured {
+        dict for {corner entry} $places {
+            set predicted [dict get $predictions $corner $figure]
+            set simulated [lindex $entry 0]
+            lassign [compare $figure $predicted $simulated] difference missed
+            if {$missed && !([dict exists $reasons $figure corners]
+                    && $corner in [dict get $reasons $figure corners])} {
+                error "$figure at $corner misses the simulated figure, and hand::reasons gives no reason for it there"
+            }
+            dict set result $figure $corner [list $predicted $simulated $difference $missed]
+        }
+    }
+    return $result
+}
+
+# The sections on the netlist as built, as lines
+proc hand::netlistreport {built passive predictions comparison measured simulated} {
+    variable design
+    variable sweep
+    variable low
+    variable miss
+    variable run
+    variable reasons
+    variable netlist
+    set lines {}
+
+    # SIZES
+    lappend lines "## The netlist as built" "" \
+        "The script reads the sizes from $netlist, summing the fingers of each device by its instance name, and counts the units of Rref, Rz and Cc." "" \
+        "| device | fingers | W (um) | L (um) | W/L |" "|---|---|---|---|---|"
+    foreach {label role} {"M1, M2" m1 "M3, M4" m3 M5 m5 M6 m6 M7 m7 M8 m8 MP2 mp2 MRA mra MN1 mn1 MN2 mn2} {
+        dict with built $role {}
+        lappend lines [format "| %s | %d | %g | %g | %.4g |" $label $fingers $w $l $S]
+    }
+    lappend lines "" "| passive | units | unit |" "|---|---|---|"
+    foreach {label role} {Rref rref Rz rz} {
+        lappend lines [format "| %s | %d | %s, l = %g um |" $label [dict get $built $role fingers] \
+            [string map {sky130_fd_pr__ ""} [dict get $built $role model]] [dict get $built $role l]]
+    }
+    lappend lines [format "| Cc | %d | %s, %g by %g um |" [dict get $built cc fingers] \
+        [string map {sky130_fd_pr__ ""} [dict get $built cc model]] [dict get $built cc w] [dict get $built cc l]] ""
+
+    # PROCESS
+    lappend lines "## Process figures of the netlist's devices" "" \
+        "One finger of M1, M3, M6, M7, MN1 and MN2, each at its own W and L, is swept with the devices above at |VDS| = [dict get $sweep vds1] V and [dict get $sweep vds2] V, which give lambda, and at $low V, where the sweep records gds. The gate capacitance of each finger comes from the same sweep, so it is read at the device's own density. M2, M4 and the other units of the PMOS mirror share these sweeps. A second deck at each corner's R and C measures one unit of the resistor at 10 mV and one MiM unit at 1 MHz. The slope factor n is the least 1/(UT gm/ID) of MN2's sweep." "" \
+        "| corner | resistor unit (kohm) | MiM unit (pF) | n |" "|---|---|---|---|"
+    dict for {name values} $passive {
+        lappend lines [format "| %s | %.3f | %.4f | %.3f |" $name [expr {[dict get $values runit] / 1e3}] \
+            [expr {[dict get $values cunit] * 1e12}] [dict get $predictions $name n]]
+    }
+    lappend lines ""
+
+    # PREDICTIONS
+    set K [dict get $predictions tt K]
+    lappend lines "## Predictions of the netlist as built" "" \
+        "- The reference's current I comes from the constant-gm loop, with K = [format %g $K], MN2 over MN1. In weak inversion the loop would set I Rref = UT ln(K), since MN2's bulk is on VSS, or n UT ln(K) with its bulk on its source. MN1 runs at K times MN2's density, nearer moderate inversion, where its VGS grows faster with current, so we solve VGS1 - n I Rref = VGS2 on the two sweeps instead, the factor n on MN2's source voltage standing for its bulk on VSS. The table lists both weak-inversion figures beside the solved one." \
+        "- M8 carries I, and M5, M7, MP2 and MRA copy it by their ratios to M8. The supply current is the sum of the five branches. The start-up branch's weak PMOS, which stays on, is left out." \
+        "- gm1, gm3 and gm6 come from gm/ID at each device's density, and each gds from lambda times the current at the device's own length. Gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7)." \
+        "- x2 holds the gate of M6 (C1) and the output the [format %g [expr {[dict get $design cl] * 1e12}]] pF load (CL). The output pole is p2 = gm6 Cc / (C1 CL + Cc (C1 + CL)), Rz puts a zero at 1 / (Cc (Rz - 1/gm6)) and a pole at 1 / (Rz C1), and the mirror's pole gm3 / (Cgs3 + Cgs4) comes with a zero at twice its frequency. The UGF is where the loop gain's magnitude falls to one. The phase margin there is 90 degrees plus the zeros' phase less the poles'." \
+        "- Offset sigma is the Pelgrom sum sqrt(A_p^2 / (W1 L1) + (gm3/gm1)^2 A_n^2 / (W3 L3)) with the A_VT fitted above." "" \
+        "| corner | UT ln(K) / Rref (uA) | n UT ln(K) / Rref (uA) | I (uA) | I5 (uA) | I7 (uA) | gm1 (uS) | gm3 (uS) | gm6 (uS) | VSD5,sat = 2/(gm/ID) (V) |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
+    dict for {name p} $predictions {
+        lappend lines [format "| %s | %.3f | %.3f | %.3f | %.2f | %.2f | %.1f | %.1f | %.0f | %.3f |" $name \
+            [expr {[dict get $p Iweak] * 1e6}] [expr {[dict get $p Islope] * 1e6}] [expr {[dict get $p Iref] * 1e6}] \
+            [expr {[dict get $p I5] * 1e6}] \
+            [expr {[dict get $p I7] * 1e6}] [expr {[dict get $p gm1] * 1e6}] [expr {[dict get $p gm3] * 1e6}] \
+            [expr {[dict get $p gm6] * 1e6}] [dict get $p vsd5_sat]]
+    }
+    lappend lines "" \
+        "| corner | gds/ID of M2, lambda and at $low V (1/V) | gds/ID of M6, lambda and at $low V (1/V) | gm1/(gds2 + gds4) | gm6/(gds6 + gds7) | gain with M2 and M6 at $low V (dB) | offset sigma (mV) |" \
+        "|---|---|---|---|---|---|---|"
+    dict for {name p} $predictions {
+        lappend lines [format "| %s | %.3f, %.3f | %.3f, %.3f | %.1f | %.1f | %.1f | %.2f |" $name {*}[dict get $p lambdas] \
+            [dict get $p gain1] [dict get $p gain2] [dict get $p squeezed] [dict get $p offset_sigma]]
+    }
+    lappend lines "" \
+        "| corner | Cc (pF) | Rz (kohm) | gm1/(2 pi Cc) (MHz) | p2 (MHz) | zero (MHz) | mirror pole (MHz) | Rz pole (MHz) |" \
+        "|---|---|---|---|---|---|---|---|"
+    dict for {name p} $predictions {
+        lappend lines [format "| %s | %.3f | %.2f | %.2f | %.2f | %.2f | %.1f | %.1f |" $name \
+            [expr {[dict get $p Cc] * 1e12}] [expr {[dict get $p Rz] / 1e3}] [dict get $p single] [dict get $p p2] \
+            [dict get $p z] [dict get $p p3] [dict get $p p4]]
+    }
+    lappend lines ""
+
+    # AGAINST SIMULATION
+    set netlists [lsort -unique [concat {*}[lmap {figure places} $measured {
+        lmap {corner entry} $places {lindex $entry 1}
+    }]]]
+    set up [expr {20 * log10(1 + $miss)}]
+    set down [expr {20 * log10(1 - $miss)}]
+    lappend lines "## Against simulation" "" \
+        "The simulated column is $simulated, $run. Every row compared reads netlist = [join $netlists {, }]." "" \
+        [format "Gain's difference is in dB, the others' in per cent of the simulated figure. A prediction off by more than %g %% (for gain, %g %% of V/V, %+.2f or %+.2f dB) is marked as a miss, and its reason follows the tables." \
+            [expr {100 * $miss}] [expr {100 * $miss}] $up $down] ""
+    set titles {gain {Gain (dB)} ugf {UGF (MHz)} pm {Phase margin (deg)} idd {Supply current (uA)} offset_sigma {Offset sigma (mV)}}
+    set formats {gain %.1f ugf %.2f pm %.1f idd %.1f offset_sigma %.2f}
+    dict for {figure places} $comparison {
+        set unit [expr {$figure eq "gain" ? "dB" : "%"}]
+        lappend lines "[dict get $titles $figure]:" "" "| corner | hand | simulated | difference ($unit) | |" "|---|---|---|---|---|"
+        dict for {corner entry} $places {
+            lassign $entry predicted simulated difference missed
+            set f [dict get $formats $figure]
+            lappend lines [format "| %s | $f | $f | %+.1f | %s |" $corner $predicted $simulated $difference \
+                [expr {$missed ? "miss" : ""}]]
+        }
+        lappend lines ""
+    }
+
+    # MISSES
+    set missed {}
+    dict for {figure places} $comparison {
+        dict for {corner entry} $places {
+            if {[lindex $entry 3]} {
+                dict lappend missed $figure $corner
+            }
+        }
+    }
+    lappend lines "### Misses" ""
+    if {![dict size $missed]} {
+        lappend lines "No prediction misses its simulated figure by more than [expr {100 * $miss}] %." ""
+    }
+    dict for {figure corners} $missed {
+        set label [dict get {gain Gain ugf UGF pm "Phase margin" idd "Supply current" offset_sigma "Offset sigma"} $figure]
+        lappend lines "- $label at [join $corners {, }]. [dict get $reasons $figure text]"
+    }
+    return $lines
+}
+
 # DESIGN
-proc hand::design {out} {
+proc hand::design {out simulated} {
     variable design
     variable sweep
     variable mismatch
     variable range
+    variable netlist
     set corners [corners signoff/ota.limits.toml]
+    set measured [wanted [simulated $simulated] $simulated [dict keys $corners]]
+    set built [asbuilt [netlist $netlist]]
+    set probes [probes $built]
+    set resistor [list [dict get $built rref model] [dict get $built rref l]]
+    set capacitor [list [dict get $built cc model] [dict get $built cc w] [dict get $built cc l]]
     set root build/hand
 
     # SIMULATIONS
-    set decks {}
+    # The mismatch deck runs longest, so it starts first
+    set decks [list [list mismatch [mismatchdeck]]]
     dict for {name corner} $corners {
-        lappend decks [list $name [sweepdeck $corner]]
+        lappend decks [list $name [sweepdeck $corner $probes]]
+        lappend decks [list $name.passives [passivedeck $corner $resistor $capacitor]]
     }
-    lappend decks [list mismatch [mismatchdeck]]
     set outputs [simulate $root $decks]
     set models {}
+    set probed {}
+    set passive {}
     dict for {name corner} $corners {
         dict set models $name [models $root/$name [dict get $outputs $name]]
+        dict set probed $name [probemodels $root/$name $probes]
+        set output [dict get $outputs $name.passives]
+        dict set passive $name [dict create runit [figure $output runit] cunit [figure $output cunit]]
     }
     set avt [avt [table $root/mismatch/mismatch.txt [expr {1 + 4 * [dict get $mismatch pairs]}]]]
 
@@ -739,10 +1366,18 @@ proc hand::design {out} {
     set offset [expr {sqrt(([dict get $avt p] ** 2) / $area1 + $ratio ** 2 * ([dict get $avt n] ** 2) / $area3)}]
     set noise [expr {sqrt(16.0 * 1.380649e-23 * 300.15 / (3.0 * [dict get $values gm1]) * (1 + $ratio))}]
 
-    report $out $corners $models $avt $first $inputs $values $predictions $offset $noise
+    # NETLIST AS BUILT
+    set asbuilt {}
+    dict for {name corner} $corners {
+        dict set asbuilt $name [built $corner [dict get $probed $name] [dict get $passive $name] $built $avt]
+    }
+    set comparison [comparison $asbuilt $measured]
+    set more [netlistreport $built $passive $asbuilt $comparison $measured $simulated]
+
+    report $out $corners $models $avt $first $inputs $values $predictions $offset $noise $more
 }
 # REPORT
-proc hand::report {out corners models avt first inputs values predictions offset noise} {
+proc hand::report {out corners models avt first inputs values predictions offset noise more} {
     variable design
     variable sweep
     variable mismatch
@@ -752,7 +1387,8 @@ proc hand::report {out corners models avt first inputs values predictions offset
     set lines {}
     lappend lines "<!-- Generated by design/ota/hand.tcl (make hand) from ngspice runs; do not edit. -->" \
         "# OTA hand analysis" "" \
-        "This note is written by \`design/ota/hand.tcl\`. It sizes the two-stage Miller OTA by the procedure of Design of an Analog CMOS Interface for Resonant Microsensors (Chapter 4, sections 4.2.2 to 4.2.5), with every process figure taken from ngspice runs of the kit's models at the locked corners. The pair and the NMOS load are sized by gm/ID from the sweep tables, because at 1.2 V they run in weak and moderate inversion, where the square law does not hold. Aspect ratios must lie within [lindex $range 0] to [lindex $range 1]." ""
+        "This note is written by \`design/ota/hand.tcl\`. It sizes the two-stage Miller OTA by the procedure of Design of an Analog CMOS Interface for Resonant Microsensors (Chapter 4, sections 4.2.2 to 4.2.5), with every process figure taken from ngspice runs of the kit's models at the locked corners. The pair and the NMOS load are sized by gm/ID from the sweep tables, because at 1.2 V they run in weak and moderate inversion, where the square law does not hold. Aspect ratios must lie within [lindex $range 0] to [lindex $range 1]." "" \
+        "The netlist departs from the procedure's sizes where the benches said so. The later sections read the netlist as built, predict its figures at every locked corner from the same kind of sweeps, and set them beside the simulated figures of the extracted cell." ""
 
     # INPUTS
     dict with design {}
@@ -842,7 +1478,7 @@ proc hand::report {out corners models avt first inputs values predictions offset
     lappend lines ""
 
     # PREDICTIONS
-    lappend lines "## Predictions" "" \
+    lappend lines "## Predictions for the procedure's sizes" "" \
         "Branch currents scale from tt as T/R, as a constant-gm reference's do in weak inversion. Phase margin counts the mirror pole and the pole of Rz with the gate of M6, with the zero placed on the output pole." "" \
         "| corner | current scale | gain (dB) | UGF (MHz) | PM (deg) | idd (uA) | window (V) | vcm (V) | vcm under top (V) | vcm over headroom (V) |" "|---|---|---|---|---|---|---|---|---|---|"
     set short {}
@@ -859,7 +1495,7 @@ proc hand::report {out corners models avt first inputs values predictions offset
         lappend lines "" "vcm leaves the window or the headroom for M6 at [join $short {, }]."
     }
     lappend lines "" [format "Input offset sigma (Pelgrom, pair and load): %.2f mV. Input thermal noise, 16kT/(3 gm1) (1 + gm3/gm1): %.1f nV/rtHz." \
-        [expr {$offset * 1e3}] [expr {$noise * 1e9}]]
+        [expr {$offset * 1e3}] [expr {$noise * 1e9}]] "" {*}$more
 
     file mkdir [file dirname $out]
     set channel [open $out w]
@@ -871,8 +1507,10 @@ proc hand::report {out corners models avt first inputs values predictions offset
 # MAIN
 proc hand::main {arguments} {
     variable range
+    variable simulated
     set fixture {}
     set out doc/ota_hand.md
+    set figures $simulated
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -890,6 +1528,9 @@ proc hand::main {arguments} {
             -out {
                 set arguments [lassign $arguments out]
             }
+            -simulated {
+                set arguments [lassign $arguments figures]
+            }
             default {
                 puts stderr "hand: unknown option $option"
                 return 2
@@ -904,7 +1545,7 @@ proc hand::main {arguments} {
                 puts "$name = $value"
             }
         } else {
-            design $out
+            design $out $figures
         }
     } message options]} {
         puts stderr "hand: $message"

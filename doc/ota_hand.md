@@ -3,6 +3,8 @@
 
 This note is written by `design/ota/hand.tcl`. It sizes the two-stage Miller OTA by the procedure of Design of an Analog CMOS Interface for Resonant Microsensors (Chapter 4, sections 4.2.2 to 4.2.5), with every process figure taken from ngspice runs of the kit's models at the locked corners. The pair and the NMOS load are sized by gm/ID from the sweep tables, because at 1.2 V they run in weak and moderate inversion, where the square law does not hold. Aspect ratios must lie within 0.5 to 200.
 
+The netlist departs from the procedure's sizes where the benches said so. The later sections read the netlist as built, predict its figures at every locked corner from the same kind of sweeps, and set them beside the simulated figures of the extracted cell.
+
 ## Inputs
 
 | input | value |
@@ -45,7 +47,7 @@ gm/ID against ID/(W/L) at tt:
 | 10 | 4489.7 | 771.5 |
 | 5 | 17243.8 | 4218.2 |
 
-A_VT from 40 pairs of W = 10 um, L = 2 um at |VGS| = 0.55 V on the tt mismatch models (seed 7): 6.40 mV um for nfet_01v8_lvt and 14.90 mV um for pfet_01v8_lvt.
+A_VT from 200 pairs of W = 10 um, L = 2 um at |VGS| = 0.55 V on the tt mismatch models (seed 7): 7.46 mV um for nfet_01v8_lvt and 15.16 mV um for pfet_01v8_lvt.
 
 ## Common-mode window at sf_cold
 
@@ -116,7 +118,7 @@ design/ota/ota.spice starts from these sizes and departs from them where the ben
 - Cc is 2.5 pF, four units of 17.5 um, a little over the rule's 0.22 CL for margin at the fast corners after layout. Rz is two units of the reference's resistor, 17.6 kohm; (CL + Cc)/(gm6 Cc) with the netlist's gm6 of 325 uS at tt gives 15.3 kohm, and the two units put the zero at 4.4 MHz, just above the second pole at 4.2 MHz (with the gate of M6 alone at x2), where it cancels it. The reference's resistor is 8 units of 8.8 kohm (l = 7.9 um), which keeps the supply current of the earlier 5 units of 13.4 kohm.
 - The vcm replica adds an NMOS diode (mro, 4 fingers of 10 um) to VGS3 and runs its pair copy mr1 (2 fingers of 12 by 2 um) at about 3 times the pair's density. vcm had sat near the pair's bottom edge at the hot corners, where M2 with 0.12 V over its saturation voltage held the gain at ff_hot to 66.5 dB. With mr1 at 6 um fingers, about 6 times the pair's density, M1 kept 0.20 V and M6 0.25 V at sf_hot_slow, and the worst of 40 samples there fell to 65.2 dB after extraction. Now vcm stays at least 0.24 V above VSS at every locked corner, and the drops across M5 and M1 at vcm are at least 0.13 V and 0.23 V (the supply bench's vsd5_v and vsd1_v on the extracted ota cell).
 
-## Predictions
+## Predictions for the procedure's sizes
 
 Branch currents scale from tt as T/R, as a constant-gm reference's do in weak inversion. Phase margin counts the mirror pole and the pole of Rz with the gate of M6, with the zero placed on the output pole.
 
@@ -135,4 +137,177 @@ Branch currents scale from tt as T/R, as a constant-gm reference's do in weak in
 
 vcm leaves the window or the headroom for M6 at sf_cold, sf_cold_slow.
 
-Input offset sigma (Pelgrom, pair and load): 1.51 mV. Input thermal noise, 16kT/(3 gm1) (1 + gm3/gm1): 34.0 nV/rtHz.
+Input offset sigma (Pelgrom, pair and load): 1.71 mV. Input thermal noise, 16kT/(3 gm1) (1 + gm3/gm1): 34.0 nV/rtHz.
+
+## The netlist as built
+
+The script reads the sizes from design/ota/ota.spice, summing the fingers of each device by its instance name, and counts the units of Rref, Rz and Cc.
+
+| device | fingers | W (um) | L (um) | W/L |
+|---|---|---|---|---|
+| M1, M2 | 16 | 25 | 2 | 200 |
+| M3, M4 | 4 | 2.35 | 2.5 | 3.76 |
+| M5 | 20 | 5.25 | 4 | 26.25 |
+| M6 | 4 | 12 | 2 | 24 |
+| M7 | 64 | 5.25 | 4 | 84 |
+| M8 | 4 | 5.25 | 4 | 5.25 |
+| MP2 | 4 | 5.25 | 4 | 5.25 |
+| MRA | 4 | 5.25 | 4 | 5.25 |
+| MN1 | 2 | 5 | 2 | 5 |
+| MN2 | 8 | 10 | 2 | 40 |
+
+| passive | units | unit |
+|---|---|---|
+| Rref | 8 | res_high_po_0p35, l = 7.9 um |
+| Rz | 2 | res_high_po_0p35, l = 7.9 um |
+| Cc | 4 | cap_mim_m3_1, 17.5 by 17.5 um |
+
+## Process figures of the netlist's devices
+
+One finger of M1, M3, M6, M7, MN1 and MN2, each at its own W and L, is swept with the devices above at |VDS| = 0.4 V and 0.6 V, which give lambda, and at 0.25 V, where the sweep records gds. The gate capacitance of each finger comes from the same sweep, so it is read at the device's own density. M2, M4 and the other units of the PMOS mirror share these sweeps. A second deck at each corner's R and C measures one unit of the resistor at 10 mV and one MiM unit at 1 MHz. The slope factor n is the least 1/(UT gm/ID) of MN2's sweep.
+
+| corner | resistor unit (kohm) | MiM unit (pF) | n |
+|---|---|---|---|
+| tt | 8.823 | 0.6230 | 1.222 |
+| ss_cold | 7.156 | 0.5486 | 1.165 |
+| ss_hot | 10.016 | 0.7022 | 1.221 |
+| ff_hot | 10.697 | 0.7022 | 1.222 |
+| ff_hot_1v32 | 8.032 | 0.5486 | 1.222 |
+| sf_cold | 8.652 | 0.6230 | 1.166 |
+| fs_hot | 9.095 | 0.6230 | 1.222 |
+| sf_cold_slow | 9.840 | 0.7022 | 1.166 |
+| fs_hot_1v32 | 7.768 | 0.5486 | 1.222 |
+| sf_hot_slow | 10.345 | 0.7022 | 1.181 |
+
+## Predictions of the netlist as built
+
+- The reference's current I comes from the constant-gm loop, with K = 8, MN2 over MN1. In weak inversion the loop would set I Rref = UT ln(K), since MN2's bulk is on VSS, or n UT ln(K) with its bulk on its source. MN1 runs at K times MN2's density, nearer moderate inversion, where its VGS grows faster with current, so we solve VGS1 - n I Rref = VGS2 on the two sweeps instead, the factor n on MN2's source voltage standing for its bulk on VSS. The table lists both weak-inversion figures beside the solved one.
+- M8 carries I, and M5, M7, MP2 and MRA copy it by their ratios to M8. The supply current is the sum of the five branches. The start-up branch's weak PMOS, which stays on, is left out.
+- gm1, gm3 and gm6 come from gm/ID at each device's density, and each gds from lambda times the current at the device's own length. Gain is gm1/(gds2 + gds4) times gm6/(gds6 + gds7).
+- x2 holds the gate of M6 (C1) and the output the 10 pF load (CL). The output pole is p2 = gm6 Cc / (C1 CL + Cc (C1 + CL)), Rz puts a zero at 1 / (Cc (Rz - 1/gm6)) and a pole at 1 / (Rz C1), and the mirror's pole gm3 / (Cgs3 + Cgs4) comes with a zero at twice its frequency. The UGF is where the loop gain's magnitude falls to one. The phase margin there is 90 degrees plus the zeros' phase less the poles'.
+- Offset sigma is the Pelgrom sum sqrt(A_p^2 / (W1 L1) + (gm3/gm1)^2 A_n^2 / (W3 L3)) with the A_VT fitted above.
+
+| corner | UT ln(K) / Rref (uA) | n UT ln(K) / Rref (uA) | I (uA) | I5 (uA) | I7 (uA) | gm1 (uS) | gm3 (uS) | gm6 (uS) | VSD5,sat = 2/(gm/ID) (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.762 | 0.931 | 1.033 | 5.17 | 16.53 | 50.6 | 47.9 | 310 | 0.144 |
+| ss_cold | 0.792 | 0.923 | 1.249 | 6.24 | 19.98 | 64.6 | 60.8 | 397 | 0.130 |
+| ss_hot | 0.801 | 0.978 | 1.025 | 5.12 | 16.39 | 46.6 | 42.7 | 275 | 0.155 |
+| ff_hot | 0.750 | 0.916 | 0.944 | 4.72 | 15.10 | 42.5 | 40.5 | 260 | 0.160 |
+| ff_hot_1v32 | 0.999 | 1.221 | 1.282 | 6.41 | 20.50 | 56.7 | 51.4 | 329 | 0.173 |
+| sf_cold | 0.655 | 0.764 | 1.003 | 5.01 | 16.04 | 52.8 | 51.6 | 335 | 0.122 |
+| fs_hot | 0.882 | 1.078 | 1.134 | 5.67 | 18.14 | 50.2 | 46.4 | 298 | 0.172 |
+| sf_cold_slow | 0.576 | 0.672 | 0.872 | 4.36 | 13.95 | 46.4 | 46.2 | 300 | 0.119 |
+| fs_hot_1v32 | 1.033 | 1.262 | 1.342 | 6.71 | 21.48 | 58.8 | 52.8 | 339 | 0.180 |
+| sf_hot_slow | 0.775 | 0.916 | 1.016 | 5.08 | 16.26 | 46.4 | 42.8 | 275 | 0.152 |
+
+| corner | gds/ID of M2, lambda and at 0.25 V (1/V) | gds/ID of M6, lambda and at 0.25 V (1/V) | gm1/(gds2 + gds4) | gm6/(gds6 + gds7) | gain with M2 and M6 at 0.25 V (dB) | offset sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.239, 0.300 | 0.180, 0.223 | 49.6 | 78.4 | 69.1 | 1.55 |
+| ss_cold | 0.271, 0.323 | 0.195, 0.233 | 47.2 | 77.0 | 69.1 | 1.54 |
+| ss_hot | 0.207, 0.279 | 0.156, 0.211 | 53.1 | 79.3 | 68.8 | 1.51 |
+| ff_hot | 0.207, 0.280 | 0.161, 0.213 | 52.0 | 79.6 | 68.8 | 1.56 |
+| ff_hot_1v32 | 0.198, 0.275 | 0.148, 0.210 | 54.2 | 80.3 | 68.6 | 1.50 |
+| sf_cold | 0.286, 0.334 | 0.210, 0.243 | 45.1 | 74.9 | 68.8 | 1.60 |
+| fs_hot | 0.197, 0.273 | 0.152, 0.210 | 53.8 | 80.5 | 68.8 | 1.52 |
+| sf_cold_slow | 0.291, 0.338 | 0.219, 0.250 | 44.3 | 73.8 | 68.6 | 1.62 |
+| fs_hot_1v32 | 0.192, 0.271 | 0.145, 0.209 | 55.2 | 80.6 | 68.6 | 1.48 |
+| sf_hot_slow | 0.211, 0.282 | 0.157, 0.212 | 52.6 | 78.8 | 68.8 | 1.51 |
+
+| corner | Cc (pF) | Rz (kohm) | gm1/(2 pi Cc) (MHz) | p2 (MHz) | zero (MHz) | mirror pole (MHz) | Rz pole (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.492 | 17.65 | 3.23 | 4.00 | 4.43 | 33.7 | 19.3 |
+| ss_cold | 2.194 | 14.31 | 4.69 | 4.98 | 6.15 | 41.2 | 22.9 |
+| ss_hot | 2.809 | 20.03 | 2.64 | 3.63 | 3.45 | 30.7 | 17.4 |
+| ff_hot | 2.809 | 21.39 | 2.41 | 3.42 | 3.23 | 29.4 | 16.4 |
+| ff_hot_1v32 | 2.194 | 16.06 | 4.11 | 4.17 | 5.57 | 36.6 | 21.4 |
+| sf_cold | 2.492 | 17.30 | 3.37 | 4.30 | 4.46 | 35.4 | 19.2 |
+| fs_hot | 2.492 | 18.19 | 3.21 | 3.86 | 4.30 | 33.2 | 19.0 |
+| sf_cold_slow | 2.809 | 19.68 | 2.63 | 3.92 | 3.47 | 31.9 | 17.0 |
+| fs_hot_1v32 | 2.194 | 15.54 | 4.26 | 4.29 | 5.76 | 37.4 | 22.0 |
+| sf_hot_slow | 2.809 | 20.69 | 2.63 | 3.62 | 3.32 | 30.8 | 16.8 |
+
+## Against simulation
+
+The simulated column is design/ota/simulated.csv, a copy of spec/values.csv from `signoff sim signoff/ota.toml loop supply offset --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_1v32,sf_cold,fs_hot,sf_cold_slow,fs_hot_1v32,sf_hot_slow --samples 40`, run outside CI on the extracted ota cell drawn from the sources of commit 7a5151b, with 40 mismatch samples at each corner. Every row compared reads netlist = layout.
+
+Gain's difference is in dB, the others' in per cent of the simulated figure. A prediction off by more than 20 % (for gain, 20 % of V/V, +1.58 or -1.94 dB) is marked as a miss, and its reason follows the tables.
+
+Gain (dB):
+
+| corner | hand | simulated | difference (dB) | |
+|---|---|---|---|---|
+| tt | 71.8 | 72.7 | -0.9 |  |
+| ss_cold | 71.2 | 72.1 | -0.9 |  |
+| ss_hot | 72.5 | 72.5 | +0.0 |  |
+| ff_hot | 72.3 | 71.1 | +1.3 |  |
+| ff_hot_1v32 | 72.8 | 72.1 | +0.7 |  |
+| sf_cold | 70.6 | 70.1 | +0.4 |  |
+| fs_hot | 72.7 | 71.9 | +0.8 |  |
+| sf_cold_slow | 70.3 | 69.9 | +0.4 |  |
+| fs_hot_1v32 | 73.0 | 73.8 | -0.9 |  |
+| sf_hot_slow | 72.3 | 69.4 | +2.9 | miss |
+
+UGF (MHz):
+
+| corner | hand | simulated | difference (%) | |
+|---|---|---|---|---|
+| tt | 3.07 | 3.01 | +1.8 |  |
+| ss_cold | 4.24 | 3.38 | +25.7 | miss |
+| ss_hot | 2.65 | 2.55 | +4.0 |  |
+| ff_hot | 2.43 | 2.48 | -2.2 |  |
+| ff_hot_1v32 | 3.63 | 3.74 | -3.0 |  |
+| sf_cold | 3.27 | 2.73 | +20.1 | miss |
+| fs_hot | 3.04 | 3.04 | -0.2 |  |
+| sf_cold_slow | 2.70 | 2.26 | +19.3 |  |
+| fs_hot_1v32 | 3.76 | 3.90 | -3.5 |  |
+| sf_hot_slow | 2.68 | 2.45 | +9.1 |  |
+
+Phase margin (deg):
+
+| corner | hand | simulated | difference (%) | |
+|---|---|---|---|---|
+| tt | 75.6 | 70.0 | +8.1 |  |
+| ss_cold | 70.7 | 65.3 | +8.3 |  |
+| ss_hot | 80.2 | 73.7 | +8.9 |  |
+| ff_hot | 80.8 | 74.7 | +8.1 |  |
+| ff_hot_1v32 | 69.6 | 61.5 | +13.2 |  |
+| sf_cold | 76.7 | 71.7 | +7.1 |  |
+| fs_hot | 75.3 | 68.1 | +10.7 |  |
+| sf_cold_slow | 81.9 | 77.4 | +5.8 |  |
+| fs_hot_1v32 | 69.4 | 60.9 | +13.9 |  |
+| sf_hot_slow | 80.9 | 74.1 | +9.2 |  |
+
+Supply current (uA):
+
+| corner | hand | simulated | difference (%) | |
+|---|---|---|---|---|
+| tt | 24.8 | 26.5 | -6.5 |  |
+| ss_cold | 30.0 | 27.6 | +8.7 |  |
+| ss_hot | 24.6 | 25.5 | -3.6 |  |
+| ff_hot | 22.6 | 24.8 | -8.5 |  |
+| ff_hot_1v32 | 30.8 | 34.8 | -11.7 |  |
+| sf_cold | 24.1 | 22.6 | +6.3 |  |
+| fs_hot | 27.2 | 29.4 | -7.5 |  |
+| sf_cold_slow | 20.9 | 19.8 | +5.7 |  |
+| fs_hot_1v32 | 32.2 | 36.4 | -11.5 |  |
+| sf_hot_slow | 24.4 | 24.5 | -0.6 |  |
+
+Offset sigma (mV):
+
+| corner | hand | simulated | difference (%) | |
+|---|---|---|---|---|
+| tt | 1.55 | 1.74 | -10.6 |  |
+| ss_cold | 1.54 | 1.77 | -13.0 |  |
+| ss_hot | 1.51 | 1.70 | -11.4 |  |
+| ff_hot | 1.56 | 1.74 | -10.5 |  |
+| ff_hot_1v32 | 1.50 | 1.66 | -9.9 |  |
+| sf_cold | 1.60 | 1.81 | -11.8 |  |
+| fs_hot | 1.52 | 1.70 | -10.8 |  |
+| sf_cold_slow | 1.62 | 1.84 | -11.6 |  |
+| fs_hot_1v32 | 1.48 | 1.65 | -10.2 |  |
+| sf_hot_slow | 1.51 | 1.71 | -11.5 |  |
+
+### Misses
+
+- Gain at sf_hot_slow. The follower holds the output, M6's drain, at vcm, and the supply bench of the same run printed vcm_v = 0.28 V and vsd1_v = 0.24 V there, so M2 and M6 both sit well under the 0.4 to 0.6 V of the sweeps' lambda. At 0.25 V the sweeps give the hot corners' M2 and M6 about a third more gds than lambda does (the tables above), and with both there the hand gain falls to 68.8 dB, under the simulated 69.4 dB.
+- UGF at ss_cold, sf_cold. The hand's gm1 runs high at the cold corners. An operating point of design/ota/ota.spice as a follower (ngspice on the schematic, outside CI) gives a reference current of 1.00 uA at ss_cold against the hand's 1.25 uA, and 0.95 uA at sf_cold against 1.00 uA. The loop sets I Rref, about 70 mV, as the difference of two gate voltages near 0.5 V read off two sweeps, so a few millivolts of error in either, as from the body effect on MN2 that the factor n only stands in for, move the current by tens of per cent. At ss_cold M5 also carries 4.6 rather than 5 times M8 with 0.13 V across it (vsd5_v of the supply bench), and the operating point's gm1 is 48 uS at both corners against the hand's 65 and 53 uS. The rest lies in the crossover: the simulated UGF is 0.89 to 0.90 of the operating point's gm1/(2 pi Cc) at tt and sf_cold alike, where the hand's own solution gives 0.95 to 0.97, since it leaves out the extracted capacitance on x2 and out.
