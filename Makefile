@@ -51,6 +51,54 @@ schematic:
 rows: signoff schematic
 	python3 doc/rows.py $(SCHEMATIC) build/signoff/ota/spec/table.md doc/ota.md
 
+# STUDIES
+# Outside CI. The crossing study runs the loop, supply and startup benches on
+# the extracted ota cell at 45 corners and three supplies, then 40 mismatch
+# samples at its three worst crossings.
+STUDY = build/crossings
+LAYOUT = $$(git log -1 --format=%h -- prims design/ota/blocks.tcl design/ota/ota.tcl design/ota/ota.spice)
+STUDY_COMMAND = Made by make crossings, which runs signoff sim signoff/crossings.toml on the ota cell drawn and extracted from the sources of commit $(LAYOUT).
+
+crossings: ota
+	rm -rf $(STUDY)
+	mkdir -p $(STUDY)
+	signoff sim signoff/crossings.toml loop supply startup --corner $$(python3 design/ota/study.py names) \
+	    --at vdd=$$(python3 design/ota/study.py supplies) --samples 0 > $(STUDY)/grid.log 2>&1 \
+	    || { cat $(STUDY)/grid.log; exit 1; }
+	mv build/signoff/crossings.sim.loop+supply+startup/spec $(STUDY)/grid
+	python3 design/ota/study.py worst $(STUDY) > $(STUDY)/worst.txt
+	while read corner vdd; do \
+	    signoff sim signoff/crossings.toml loop supply --corner $$corner --at vdd=$$vdd --samples 40 \
+	        > $(STUDY)/mismatch_$${corner}_$$vdd.log 2>&1 || { cat $(STUDY)/mismatch_$${corner}_$$vdd.log; exit 1; }; \
+	    mv build/signoff/crossings.sim.loop+supply/spec $(STUDY)/mismatch_$${corner}_$$vdd; \
+	done < $(STUDY)/worst.txt
+	python3 design/ota/study.py crossings $(STUDY) doc/crossings.md "$(STUDY_COMMAND)"
+
+# 500 samples at tt and at the study's worst crossing, the loop bench at the
+# yield row's 1.08 V and the offset and supply benches at each corner's supply
+LONG = build/mc_long
+LONG_COMMAND = Made by make mc-long, which runs signoff sim signoff/crossings.toml on the ota cell drawn and extracted from the sources of commit $(LAYOUT).
+
+mc-long: ota
+	rm -rf $(LONG)
+	mkdir -p $(LONG)
+	signoff sim signoff/crossings.toml loop --corner tt,x_sf_hot_high --at vdd=1.08 --samples 500 \
+	    > $(LONG)/loop.log 2>&1 || { cat $(LONG)/loop.log; exit 1; }
+	mv build/signoff/crossings.sim.loop/spec $(LONG)/loop
+	signoff sim signoff/crossings.toml offset supply --corner tt --samples 500 \
+	    > $(LONG)/tt.log 2>&1 || { cat $(LONG)/tt.log; exit 1; }
+	mv build/signoff/crossings.sim.offset+supply/spec $(LONG)/tt
+	signoff sim signoff/crossings.toml offset supply --corner x_sf_hot_high --at vdd=1.08 --samples 500 \
+	    > $(LONG)/x_sf_hot_high.log 2>&1 || { cat $(LONG)/x_sf_hot_high.log; exit 1; }
+	mv build/signoff/crossings.sim.offset+supply/spec $(LONG)/x_sf_hot_high
+	python3 design/ota/study.py mc-long $(LONG) doc/mc_long.md $(LONG)/plotdata "$(LONG_COMMAND)"
+	for corner in tt x_sf_hot_high; do \
+	    mkdir -p doc/plots/mc_long/$$corner; \
+	    for plot in offset gain; do \
+	        gnuplot -e "data='$(LONG)/plotdata/$$corner'; out='doc/plots/mc_long/$$corner'" doc/plots/$$plot.gp || exit 1; \
+	    done; \
+	done
+
 # DATASHEET
 # The table of rows, the pictures and the plots, outside CI
 datasheet: rows pictures plots
@@ -86,4 +134,4 @@ test: cells blocks ota
 clean:
 	rm -rf build
 
-.PHONY: all cells blocks ota pictures plots check hand signoff schematic rows datasheet views test clean
+.PHONY: all cells blocks ota pictures plots check hand signoff schematic rows datasheet crossings mc-long views test clean

@@ -15,8 +15,15 @@ width = 0.25
 bin(x) = width*floor(x/width) + width/2
 
 set xrange [floor(low) - 1:ceil(high) + 1]
-set yrange [0:gain_samples]
-set ytics gain_samples/2, gain_samples font ",8"
+# A short run's strips share the sample count as their height; a long run's
+# scale to their tallest bin
+if (gain_samples > 100) {
+    set yrange [0:*]
+    set ytics autofreq font ",8"
+} else {
+    set yrange [0:gain_samples]
+    set ytics gain_samples/2, gain_samples font ",8"
+}
 set xtics 1 format ""
 set grid xtics lc rgb "#d8d8d8"
 set tics nomirror
@@ -27,7 +34,7 @@ set arrow 2 from gain_stretch, graph 0 to gain_stretch, graph 1 front nohead das
 
 # One strip for each corner, on the same gain axis, labelled at the bottom
 count = words(gain_corners)
-set multiplot layout count, 1 margins 0.18, 0.96, 0.09, 0.9 spacing 0, 0.012 \
+set multiplot layout count, 1 margins 0.2, 0.96, 0.09, 0.9 spacing 0, 0.012 \
     title sprintf("Open-loop gain at %g V, %d mismatch samples at each corner,\nsample counts in bins of %g dB; %g dB binding (solid), %g dB stretch (dashed)", gain_vdd, gain_samples, width, gain_min, gain_stretch)
 do for [i = 1:count] {
     set ylabel word(gain_corners, i) rotate by 0 right noenhanced

@@ -15,8 +15,12 @@ set xlabel "input offset (mV)"
 set ylabel "samples"
 set xrange [-reach:reach]
 set yrange [0:*]
-set offsets 0, 0, 1.5, 0
-set ytics 1
+# Room over the tallest bin for the label
+headroom = offset_samples > 100 ? 12 : 1.5
+set offsets 0, 0, headroom, 0
+# A tic for each sample of a short run, every tenth of a long one
+count_step = offset_samples > 100 ? 10 : 1
+set ytics count_step
 set grid ytics lc rgb "#d8d8d8"
 set tics nomirror
 set style fill solid 0.6 border lc rgb "#1f4e79"

@@ -253,8 +253,11 @@ extracted ota cell in the two-core `.ci/run` of commit 45d4472:
 M5 has the least room at ss_cold, 0.133 V against a saturation voltage of
 0.085 V in an operating point of the schematic there. With the plan's 0.1 V
 for that saturation voltage, vcm then lies 0.03 V under the window's top
-edge, not the 0.1 V the plan aims for. No row judges the window itself, and
-the crossing study will print both edges at every crossing.
+edge, not the 0.1 V the plan aims for. No row judges the window itself.
+The crossing study prints vcm and both drops, the window's two edges less
+the saturation voltages, at all 135 of its points (doc/crossings.md). None
+lies lower than at the locked corners: the least drop across M5 is the same
+0.133 V at ss_cold, and the least vcm the same 0.245 V at sf_cold_slow.
 
 ### Gain at sf_hot_slow
 
@@ -541,6 +544,82 @@ to x1, and 5.7 fF from inn to x2 against 1.2 fF from inp to x1. out reaches
 x2 through 3.5 fF and x1 through 0.1 fF. They were not summed again for
 this run, in which only the replica cell, above the pair, had changed.
 
+## Crossing study
+
+The locked corners came from analysis and from full grids on the schematic
+and on an earlier layout. `make crossings` runs the loop, supply and
+startup benches on the extracted ota cell at every crossing of process (5),
+supply (3), temperature (3) and passives (3), 135 points and 405 runs,
+through `signoff sim signoff/crossings.toml`. That configuration adds 45
+corners to signoff/ota.toml, one for each process, temperature and
+passives, and the supply goes through `--at`. Then it runs 40 mismatch
+samples of the loop and supply benches at the worst point of gain, of UGF
+and of phase margin. `design/ota/study.py` writes every point, each figure
+against its locked limit, into `doc/crossings.md`. The study runs outside
+CI, and its figures here come from the `make crossings` named in that
+report, which took 6 min 15 s on the machine's eight cores.
+
+| figure | limit | worst of 135 | where | locked corner there |
+|---|---|---|---|---|
+| gain | at least 66 dB | 69.42 dB | sf, 85 C, high, 1.08 V | sf_hot_slow |
+| UGF | at least 2 MHz | 2.265 MHz | sf, -20 C, high, 1.08 V | sf_cold_slow |
+| phase margin | at least 55 deg | 60.32 deg | ss, 85 C, low, 1.2 V | none |
+| supply current | at most 40 uA | 36.41 uA | fs, 85 C, low, 1.32 V | fs_hot_1v32 |
+| start-up | at most 20 us | 16.75 us | sf, -20 C, high, 1.08 V | sf_cold_slow |
+
+Every point meets every row. Four of the five worst points are locked
+corners, so the spec check already judges them. The least phase margin
+lies at ss, 85 C, low passives, 1.2 V, where no corner is locked. It is
+0.57 degree under fs_hot_1v32, which holds the least margin of the locked
+corners. All the hot points with low passives lie between 60.3 and 61.5
+degrees, and the supply moves each by less than 0.2 degree. At every
+process the low Cc raises the UGF towards the output pole there. The lock
+stays as it is, since this crossing meets its row by 5.3 degrees.
+
+The three worst crossings over 40 mismatch samples each:
+
+| crossing | least gain (dB) | least UGF (MHz) | least margin (deg) | samples passing gain, UGF and margin |
+|---|---|---|---|---|
+| sf, 85 C, high, 1.08 V | 68.40 | 2.269 | 73.12 | 40 of 40 |
+| sf, -20 C, high, 1.08 V | 69.55 | 2.040 | 76.00 | 40 of 40 |
+| ss, 85 C, low, 1.2 V | 72.89 | 3.567 | 59.70 | 40 of 40 |
+
+The first two are the locked corners sf_hot_slow and sf_cold_slow, and
+their least figures equal those of the yield row at 1.08 V there. At the
+third, the worst sample keeps 4.7 degrees over the row.
+
+## Long Monte Carlo
+
+`make mc-long` runs 500 fixed-seed mismatch samples of the loop, offset and
+supply benches on the extracted ota cell at tt and at the study's worst
+crossing, through `signoff sim signoff/crossings.toml --samples 500`. The
+worst crossing is sf, 85 C, high passives, 1.08 V, where the gain lies
+3.42 dB over its row, 5.2 % of the limit, the least share of any row in the
+study. It is the locked corner sf_hot_slow. The loop bench runs at 1.08 V,
+the yield row's supply, and the offset and supply benches at each corner's
+own supply. `design/ota/study.py` writes `doc/mc_long.md`, and the
+datasheet's gnuplot scripts draw its histograms under `doc/plots/mc_long/`.
+The run took 32 min 47 s on four of the machine's cores, outside CI.
+
+| figure | tt | sf, 85 C, high, 1.08 V |
+|---|---|---|
+| samples passing gain, UGF and margin at 1.08 V | 500 of 500 | 500 of 500 |
+| gain at 1.08 V (dB), least and sigma | 72.29, 0.073 | 68.16, 0.403 |
+| UGF at 1.08 V (MHz), least and sigma | 2.557, 0.102 | 2.162, 0.088 |
+| phase margin at 1.08 V (deg), least and sigma | 68.58, 0.47 | 72.81, 0.45 |
+| offset sigma (mV) | 1.60 | 1.57 |
+| supply current (uA), greatest | 28.71 | 26.49 |
+
+Both corners meet the yield row with every sample. At the worst crossing
+the mean gain lies 8.3 sigma over 66 dB and the mean UGF 5.1 sigma over
+2 MHz. The offset sigma over 500 samples at tt, 1.60 mV, is 8 % under the
+1.74 mV of the 40 samples that the spec check draws, within the 11 %
+standard error of a sigma from 40 samples, and 3 % over the hand
+analysis's Pelgrom figure of 1.55 mV (`doc/ota_hand.md`). signoff's own
+summary of the same runs printed sigmas of 1.6 and 1.57 mV and a least
+gain of 68.159 dB, as `design/ota/study.py` computed them from the run
+folders.
+
 ## Stretch rows
 
 The stretch rows gate nothing, but signoff measures each on the extracted
@@ -796,6 +875,18 @@ times its count of fingers:
 - The CMRR comparison solves the first stage's three node equations, at tail, x1 and x2, for a common-mode and a differential drive, with M1 and M2 working into the diode M3, into M4 and their own gds, over M5's gds on the tail. The second stage multiplies both alike. The test asks for 3 dB.
 - With its input on the vcm pin, the follower passes the pin's ripple at A/(1 + A), within 0.003 dB of unity at 72 dB, so the PSRR should equal the rejection on the pin. The test asks for 1 dB.
 - The noise comparison is 16kT/(3 gm1) (1 + gm3/gm1), the thermal noise of pair and load mirror. The bench reads 30 % over it. Flicker noise adds only a few percent of the power at 50 kHz, since the same bench on the schematic at tt reads 36.5 nV/rtHz at 200 kHz (`signoff sim signoff/ota.toml noise --schematic --corner tt`, outside CI), and the kit's models use BSIM4's holistic thermal noise (tnoimod = 1), not the 2/3 of the long-channel formula. The test asks for a factor of 1.4 either way, which still fails a factor of 2.
+
+`make hand` also predicts the gain, UGF, phase margin, supply current and
+offset sigma of the netlist as built at every locked corner, and sets each
+beside the extracted cell's figure from `design/ota/simulated.csv`
+(`doc/ota_hand.md`, Against simulation). The predictions lie within 20 %
+everywhere but three places, which the note explains: the gain at
+sf_hot_slow, 2.9 dB high, where M2 and M6 sit at about 0.25 V, and the UGF
+at ss_cold and sf_cold, 26 % and 20 % high, where the hand's reference
+current and gm1 run high. The phase margin comes out 6 to 14 % high at
+every corner. `tests/hand.test` compares the five figures at tt, within
+1.5 dB for gain, 10 % for UGF, 15 % for margin, 12 % for supply current
+and 20 % for offset sigma.
 
 Without its start-up branch the reference stays dead at ss_cold and the
 startup bench prints 1000 (`tests/ota.test`, on the schematic). Note that the
