@@ -850,7 +850,7 @@ The layout picture is under Layout.
 ## Cross-checks
 
 `tests/ota.test` runs these on the schematic, and the figures are those of
-`make test` in the two-core `.ci/run` of commit e038724:
+`make test` in the two-core `.ci/run` of commit 8b860fb:
 
 | figure | bench | second simulation or hand figure |
 |---|---|---|
@@ -858,7 +858,7 @@ The layout picture is under Layout.
 | UGF, tt | 3.238 MHz, loop probe | 3.356 MHz, open loop |
 | phase margin, fs_hot_1v32 | 65.6 deg, loop probe | 68.4 deg from the step bench's 2.39 % overshoot, second order |
 | supply current, tt | 26.71 uA | 25.70 uA, hand analysis |
-| offset sigma, tt | 1.64 mV | 1.35 mV, Pelgrom with the hand analysis's A_VT |
+| offset sigma, tt | 1.64 mV | 1.55 mV, Pelgrom with the hand analysis's A_VT |
 | slew, tt, 0.4 V step | 1.360 V/us rising, 1.789 V/us falling | 1.402 V/us, I7/(CL + Cc), and 2.153 V/us, I5/Cc |
 | CMRR, tt | 78.08 dB | 78.09 dB, node equations of the first stage |
 | PSRR, tt | 34.59 dB | 34.57 dB of rejection on the vcm pin |
