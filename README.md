@@ -49,13 +49,27 @@ HOME, run as `taskset -c 0,1 bash .ci/run`.
 | 45d4472 | 24 min 50 s | 3 min 22 s | 1198 s | 90 s | exit 0, SIGNOFF OPEN |
 | e038724 | 25 min 42 s | 3 min 48 s | 1206 s | 108 s | exit 0, SIGNOFF OPEN |
 | 006e618 | 25 min 52 s | 3 min 44 s | 1221 s | 107 s | exit 0, SIGNOFF OPEN |
+| 8b860fb | 30 min 04 s | 4 min 37 s | 1251 s | 274 s | exit 0, SIGNOFF OPEN |
+| 89f3daa | 35 min 30 s | 4 min 58 s | 1520 s | 311 s | exit 0, SIGNOFF OPEN |
 
 The spec check runs 670 simulations of the extracted ota cell: the loop
 bench at ten corners, 40 mismatch samples at 1.08 V at every corner and 40 at
 each of the two 1.32 V corners, the supply, offset and startup benches, and
 from e038724 on the slew, cmrr, psrr and noise benches at ten corners.
 006e618 adds the plots that CI draws from its own run, which take about a
-second.
+second. 8b860fb adds no simulation to the spec check. Its tests of the
+hand analysis and of the study's report writer, and the hand analysis's
+longer mismatch deck, add about a minute before signoff starts.
+The machine ran slower in the later runs. Eighteen runs of the loop, supply and
+startup benches at two crossings (`signoff sim signoff/crossings.toml loop
+supply startup --corner x_tt_room_typical,x_ss_hot_high --at
+vdd=1.08,1.2,1.32 --samples 0`) took 1 min 23 s of processor time an hour
+before the run of 8b860fb and 2 min 04 s just after the run of 89f3daa, and
+the same spec check took 1520 s against 1251 s. The run of 89f3daa had the
+machine to itself, while `make mc-long` ran on six other cores during most
+of the run of 8b860fb. In both, the faults check started its faults two at
+a time, where in the run of 006e618 five of them had started within 4 s
+(the times of their run folders).
 The design review timed commit defe2ce, with nine corners and the schematic
 runs still in the build, at 35 min 55 s. By a00428b the schematic runs and
 the table of rows had moved into `make datasheet`, and the loop and startup
