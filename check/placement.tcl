@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh check/placement.tcl RECORD ...
+# Usage: tclsh check/placement.tcl ?-spice FOLDER? RECORD ...
 
 namespace eval placement {
     variable tolerance 0.005
@@ -227,11 +227,13 @@ proc placement::common {devices} {
     return ""
 }
 
-# Active devices joined through any main net but the common one form the
-# groups: a pair side, a mirror branch, a capacitor, a resistor's series
-# chain. A group is named by its nets that appear once (a chain's ends), or
-# else by all its nets. Returns each group's weighted centre.
-proc placement::groups {devices} {
+# Active devices joined through any main net but the common one and the
+# supplies form the groups: a pair side, a mirror branch, a capacitor, a
+# resistor's series chain. Chains that end on a supply stay apart. Returns
+# each group as {label devices}, where the label is the group's nets but the
+# common one that appear once (a chain's ends), or else all of them.
+proc placement::members {devices} {
+    variable supplies
     set common [common $devices]
     set active [lsearch -all -inline -not [lmap d $devices {expr {[shorted $d] ? "" : $d}}] {}]
     set group {}
@@ -248,7 +250,7 @@ proc placement::groups {devices} {
     set owner {}
     for {set i 0} {$i < $n} {incr i} {
         foreach net [dict get [lindex $active $i] ends] {
-            if {$net eq $common} continue
+            if {$net eq $common || $net in $supplies} continue
             if {[dict exists $owner $net]} {
                 set a [{*}$root $group $i]
                 set b [{*}$root $group [dict get $owner $net]]
@@ -262,26 +264,37 @@ proc placement::groups {devices} {
     for {set i 0} {$i < $n} {incr i} {
         dict lappend members [{*}$root $group $i] [lindex $active $i]
     }
-    set centres {}
+    set result {}
     dict for {key list} $members {
         set tally {}
-        set sw 0.0
-        set sx 0.0
-        set sy 0.0
         foreach device $list {
             foreach net [dict get $device ends] {
                 if {$net ne $common} {
                     dict incr tally $net
                 }
             }
+        }
+        set once [lsort [lmap {net c} $tally {expr {$c == 1 ? $net : [continue]}}]]
+        set label [join [expr {[llength $once] ? $once : [lsort [dict keys $tally]]}] /]
+        lappend result $label $list
+    }
+    return $result
+}
+
+# Each group's weighted centre, by label
+proc placement::groups {devices} {
+    set centres {}
+    foreach {label list} [members $devices] {
+        set sw 0.0
+        set sx 0.0
+        set sy 0.0
+        foreach device $list {
             lassign [dict get $device box] x0 y0 x1 y1
             set w [dict get $device weight]
             set sw [expr {$sw + $w}]
             set sx [expr {$sx + $w * ($x0 + $x1) / 2.0}]
             set sy [expr {$sy + $w * ($y0 + $y1) / 2.0}]
         }
-        set once [lsort [lmap {net c} $tally {expr {$c == 1 ? $net : [continue]}}]]
-        set label [join [expr {[llength $once] ? $once : [lsort [dict keys $tally]]}] /]
         dict set centres $label [list [expr {$sx / $sw}] [expr {$sy / $sw}]]
     }
     return $centres
@@ -445,6 +458,203 @@ proc placement::dummy {device nets supplies} {
     return ""
 }
 
+# GROUPS
+# The groups of a record hold together when they are the branches that the
+# cell's emitted subcircuit names. The record is read from the finished cell
+# and the subcircuit is what the generator meant to draw, so the one is
+# judged against the other.
+
+# The emitted subcircuit of a cell as a dict: ports, and devices, each a dict
+# of name, branch (the instance name's stem: ref of xref_2), kind and ends.
+# A missing file, or a line that is no subcircuit, device or comment, fails.
+proc placement::subcircuit {path cell} {
+    if {![file isfile $path]} {
+        error "subcircuit $path is missing"
+    }
+    set in [open $path]
+    set text [::read $in]
+    close $in
+    set ports {}
+    set devices {}
+    set names {}
+    set state before
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        set word [string tolower [lindex $words 0]]
+        if {$word eq ".subckt" && $state eq "before"} {
+            if {[lindex $words 1] ne $cell} {
+                error "$path line $number is not the subcircuit $cell: $line"
+            }
+            set ports [lrange $words 2 end]
+            if {[llength [lsort -unique $ports]] != [llength $ports]} {
+                error "$path line $number names a port twice: $line"
+            }
+            set state inside
+        } elseif {$word eq ".ends" && $state eq "inside" && [lrange $words 1 end] in [list {} [list $cell]]} {
+            set state after
+        } elseif {[string match x* $word] && $state eq "inside"} {
+            set name [lindex $words 0]
+            if {![regexp {^x(.+)_[1-9][0-9]*$} $name -> branch]} {
+                error "$path line $number has an instance not named xBRANCH_N: $line"
+            }
+            if {$name in $names} {
+                error "$path line $number repeats the instance $name"
+            }
+            lappend names $name
+            set at [lsearch -regexp $words {^sky130_fd_pr__}]
+            set kind [expr {$at > 0 ? [kind [string range [lindex $words $at] 14 end]] : ""}]
+            if {$kind eq ""} {
+                error "$path line $number has no device model that the checker knows: $line"
+            }
+            set count [dict get {mos 4 cap 2 res 3} $kind]
+            if {$at != 1 + $count} {
+                error "$path line $number is not $count nets and a model: $line"
+            }
+            foreach parameter [lrange $words $at+1 end] {
+                if {![regexp {^[a-z]+=(.*)$} $parameter -> value] || ![decimal $value]} {
+                    error "$path line $number has a parameter that is no key=number: $line"
+                }
+            }
+            set nets [lrange $words 1 $count]
+            set ends [expr {$kind eq "mos" ? [lmap k {0 2} {lindex $nets $k}] : [lrange $nets 0 1]}]
+            lappend devices [dict create name $name branch $branch kind $kind ends $ends]
+        } else {
+            error "$path line $number not understood: $line"
+        }
+    }
+    if {$state eq "before"} {
+        error "subcircuit $path holds no .subckt $cell"
+    }
+    if {$state eq "inside"} {
+        error "subcircuit $path has no .ends $cell"
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# The ports that a set of devices reach through their main terminals, as a
+# name such as in/vss
+proc placement::reach {devices ports} {
+    set nets {}
+    foreach device $devices {
+        foreach net [dict get $device ends] {
+            if {$net in $ports} {
+                lappend nets $net
+            }
+        }
+    }
+    set nets [lsort -unique $nets]
+    return [expr {[llength $nets] ? [join $nets /] : "no port"}]
+}
+
+# Empty when resistor units form one series chain, every unit joined end to
+# end and the chain with two ends; else the reason
+proc placement::chain {devices} {
+    set tally {}
+    foreach device $devices {
+        foreach net [dict get $device ends] {
+            dict incr tally $net
+        }
+    }
+    set reasons {}
+    foreach net [lsort [dict keys $tally]] {
+        set c [dict get $tally $net]
+        if {$c > 2} {
+            lappend reasons "$net joins $c unit ends"
+        }
+    }
+    set ends [llength [lmap {net c} $tally {expr {$c == 1 ? $net : [continue]}}]]
+    if {$ends != 2} {
+        lappend reasons "the group has [expr {$ends ? $ends : "no"}] [expr {$ends == 1 ? "end" : "ends"}]"
+    }
+    return [and $reasons]
+}
+
+# {ok text}: the record's groups, found array by array, reach the ports that
+# the subcircuit's branches reach, with as many devices each, and every group
+# of resistors is one chain with two ends. Groups, and branches, that reach
+# the same ports are counted together.
+proc placement::together {record sub} {
+    set cell [dict get $record cell]
+    set ports [dict get $sub ports]
+    set problems {}
+    set found {}
+    set chains 0
+    foreach array [dict get $record arrays] {
+        set groups [lsort -stride 2 -index 0 [members [dict get $array devices]]]
+        foreach {label list} $groups {
+            dict incr found [reach $list $ports] [llength $list]
+            if {[lsearch -not -exact [lmap d $list {dict get $d kind}] res] >= 0} {
+                continue
+            }
+            incr chains
+            set why [chain $list]
+            if {$why ne ""} {
+                lappend problems "resistor group $label is no chain with two ends: $why"
+            }
+        }
+    }
+    set branches {}
+    set named {}
+    foreach device [dict get $sub devices] {
+        lassign [dict get $device ends] a b
+        if {$a ne $b} {
+            dict lappend named [dict get $device branch] $device
+        }
+    }
+    dict for {branch list} $named {
+        dict incr branches [reach $list $ports] [llength $list]
+    }
+    set extra {}
+    set wanted {}
+    foreach key [lsort [dict keys $found]] {
+        set n [dict get $found $key]
+        if {![dict exists $branches $key] || [dict get $branches $key] != $n} {
+            lappend extra [counted $key $n]
+        }
+    }
+    foreach key [lsort [dict keys $branches]] {
+        set n [dict get $branches $key]
+        if {![dict exists $found $key] || [dict get $found $key] != $n} {
+            lappend wanted [counted $key $n]
+        }
+    }
+    set problems [lsort $problems]
+    if {[llength $extra] && [llength $wanted]} {
+        lappend problems "the record has groups on [and $extra] where the subcircuit's branches are on [and $wanted]"
+    } elseif {[llength $extra]} {
+        lappend problems "the record has groups on [and $extra], which no branch of the subcircuit is on"
+    } elseif {[llength $wanted]} {
+        lappend problems "the subcircuit's branches on [and $wanted] are no group of the record"
+    }
+    if {[llength $problems]} {
+        return [list 0 "FAIL $cell: groups broken, [join $problems {; }]"]
+    }
+    set list [lmap key [lsort [dict keys $found]] {counted $key [dict get $found $key]}]
+    set text "PASS $cell groups: [expr {[llength $list] ? [and $list] : "no group"}] as in the subcircuit"
+    if {$chains} {
+        append text ", [expr {$chains == 1 ? "the resistor group a chain" : "each resistor group a chain"}] with two ends"
+    }
+    return [list 1 $text]
+}
+
+# A group's ports and its device count, as in/vss (2 devices)
+proc placement::counted {key n} {
+    return "$key ([expr {$n == 1 ? "1 device" : "$n devices"}])"
+}
+
+# Items joined as in a sentence: a, b and c
+proc placement::and {items} {
+    if {[llength $items] < 2} {
+        return [lindex $items 0]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 # RINGS
 # Closed when a flood from outside the bounding box leaves an uncovered
 # cell of the compressed grid unreached.
@@ -508,13 +718,24 @@ proc placement::rings {record} {
 }
 
 # MAIN
-# Verdict lines for one record, and whether all passed
-proc placement::check {path} {
+# Verdict lines for one record, and whether all passed. The subcircuit of
+# cell C is spice/C.spice beside the record's folder, or C.spice in the
+# folder given.
+proc placement::check {path {folder ""}} {
     if {[catch {read $path} record]} {
         return [list 0 [list "FAIL $path: $record"]]
     }
     set verdicts [rings $record]
     if {[llength [dict get $record devices]]} {
+        set cell [dict get $record cell]
+        if {$folder eq ""} {
+            set folder [file join [file dirname [file dirname $path]] spice]
+        }
+        if {[catch {subcircuit [file join $folder $cell.spice] $cell} sub]} {
+            lappend verdicts [list 0 "FAIL $cell: $sub"]
+        } else {
+            lappend verdicts [together $record $sub]
+        }
         lappend verdicts [centroid $record] [dummies $record]
     }
     set ok 1
@@ -527,14 +748,24 @@ proc placement::check {path} {
     return [list $ok $lines]
 }
 
+# Arguments: ?-spice FOLDER? RECORD ...
 proc placement::main {paths} {
+    set folder ""
+    if {[lindex $paths 0] eq "-spice"} {
+        if {[llength $paths] < 2} {
+            puts "FAIL -spice names no folder"
+            return 1
+        }
+        set folder [lindex $paths 1]
+        set paths [lrange $paths 2 end]
+    }
     if {![llength $paths]} {
         puts "FAIL no record given"
         return 1
     }
     set status 0
     foreach path $paths {
-        lassign [check $path] ok lines
+        lassign [check $path $folder] ok lines
         foreach line $lines {
             puts $line
         }

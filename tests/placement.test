@@ -187,9 +187,10 @@ test parallel-resistors {resistors in parallel have no common net, so dummies on
 } -result {{} 0}
 
 # A ONE-CAPACITOR ARRAY
-# tests/cases/lp_mim_single.rec is the record that lp::mimarray writes for
-# -nx 2 -ny 2 -size 5 -ratio 1 -dummies 1: a ring of dummies around four
-# units of one capacitor, each active unit on both top and bottom.
+# tests/cases/lp_mim_single.rec and .spice are the record and subcircuit that
+# lp::mimarray writes for -nx 2 -ny 2 -size 5 -ratio 1 -dummies 1: a ring of
+# dummies around four units of one capacitor, each active unit on both top
+# and bottom. The checker finds the subcircuit with -spice tests/cases.
 set single tests/cases/lp_mim_single.rec
 
 # The case with its nets renamed by rename and its device lines changed by
@@ -227,20 +228,25 @@ proc recase {name rename {edits {}}} {
     return $path
 }
 
-test single-current {the case is the record the generator writes today} -setup {
+test single-current {the case is the record and subcircuit the generator writes today} -setup {
     lp::mimarray lp_mim_single -nx 2 -ny 2 -size 5 -ratio 1 -dummies 1
 } -body {
-    set texts {}
-    foreach path [list $single $lp::build/records/lp_mim_single.rec] {
-        set in [open $path]
-        lappend texts [read $in]
-        close $in
+    set same {}
+    foreach {case built} [list $single records/lp_mim_single.rec tests/cases/lp_mim_single.spice spice/lp_mim_single.spice] {
+        set texts {}
+        foreach path [list $case $lp::build/$built] {
+            set in [open $path]
+            lappend texts [read $in]
+            close $in
+        }
+        lappend same [expr {[lindex $texts 0] eq [lindex $texts 1]}]
     }
-    expr {[lindex $texts 0] eq [lindex $texts 1]}
-} -result 1
+    set same
+} -result {1 1}
 test single-passes {the checker as CI runs it passes the case} {
-    run $single
-} {0 {PASS lp_mim_single matching: 1 group, nothing to compare
+    run -spice tests/cases $single
+} {0 {PASS lp_mim_single groups: bottom/top (4 devices) as in the subcircuit
+PASS lp_mim_single matching: 1 group, nothing to compare
 PASS lp_mim_single dummies: all 4 rows end in dummies on bottom or a supply}}
 test single-bottom-order {the bottom plate is the common net, named first or last, units in either order} {
     set result {}
@@ -251,21 +257,23 @@ test single-bottom-order {the bottom plate is the common net, named first or las
     set result
 } {n1 n1 n2 n2}
 test single-dummy-on-top {a dummy with both plates on the top net fails} {
-    run [recase top {} {c1 {top top bottom top}}]
-} {1 {PASS lp_mim_single matching: 1 group, nothing to compare
+    run -spice tests/cases [recase top {} {c1 {top top bottom top}}]
+} {1 {PASS lp_mim_single groups: bottom/top (4 devices) as in the subcircuit
+PASS lp_mim_single matching: 1 group, nothing to compare
 FAIL lp_mim_single: dummy missing, row at y 4.500 c1 on the left: top and bottom on top, neither a supply nor bottom}}
 test single-dummy-on-top-order {a dummy on the top net fails whether the top net is named first or last} {
     lmap {rename net} {{top n1 bottom n2} n1 {top n2 bottom n1} n2} {
-        lassign [run [recase top $rename [list c8 [list top $net bottom $net]]]] status output
+        lassign [run -spice tests/cases [recase top $rename [list c8 [list top $net bottom $net]]]] status output
         list $status [string match "*dummy missing, row at y 14.000 c8 on the right: top and bottom on $net, neither a supply nor *" $output]
     }
 } {{1 1} {1 1}}
 test single-end-dropped {a row whose right dummy is gone fails} {
-    run [recase end {} {c8 drop}]
-} {1 {PASS lp_mim_single matching: 1 group, nothing to compare
+    run -spice tests/cases [recase end {} {c8 drop}]
+} {1 {PASS lp_mim_single groups: bottom/top (4 devices) as in the subcircuit
+PASS lp_mim_single matching: 1 group, nothing to compare
 FAIL lp_mim_single: dummy missing, row at y 14.000 c7 on the right: top top and bottom bottom differ}}
 test single-unit-swapped {a unit with its plates swapped leaves no common net, and every dummy fails} {
-    lassign [run [recase swapped {} {c6 {top bottom bottom top}}]] status output
+    lassign [run -spice tests/cases [recase swapped {} {c6 {top bottom bottom top}}]] status output
     list $status [regexp -all {on bottom, not a supply, and the devices share no common net} $output]
 } {1 8}
 test single-no-dummies {an array drawn with -dummies 0 fails the dummy rule} -setup {
@@ -361,7 +369,7 @@ foreach {name arrays text} {
 } {
     test arrays-$name "a record fails: $text" -body [list apply {{arrays} {
         lassign [run [record [concat [twin p 0 0 0] [twin q 10 5 0]] {} $arrays]] status output
-        list $status [llength [split $output \n]] [regexp {centroid mismatch|dummy missing|ring open} $output] $output
+        list $status [llength [split $output \n]] [regexp {groups broken|centroid mismatch|dummy missing|ring open} $output] $output
     }} $arrays] -match glob -result "1 1 0 {FAIL *$text*}"
 }
 
@@ -391,8 +399,8 @@ test ring-filled {a filled rectangle has no inside} {
 test record-missing {a missing record fails and prints no rule's failure text} -body {
     lassign [run $lp::build/cases/nosuch.rec] status output
     list $status [string match "*centroid mismatch*" $output] [string match "*ring open*" $output] \
-        [string match "*dummy missing*" $output] [string match "FAIL *missing*" $output]
-} -result {1 0 0 0 1}
+        [string match "*dummy missing*" $output] [string match "*groups broken*" $output] [string match "FAIL *missing*" $output]
+} -result {1 0 0 0 0 1}
 test record-empty {an empty record fails} -body {
     set path $lp::build/cases/empty.rec
     close [open $path w]
@@ -438,7 +446,7 @@ test clean-cells {the generators' pair and mirror records pass every rule} -setu
 } -body {
     lassign [run {*}[lmap c {lp_clean_abba lp_clean_centroid lp_clean_mirror} {set c $lp::build/records/$c.rec}]] status output
     list $status [llength [lsearch -all [split $output \n] PASS*]]
-} -result {0 9}
+} -result {0 12}
 test record-devices {the record of a pair holds every finger with its nets} -body {
     set record [placement::read $lp::build/records/lp_clean_abba.rec]
     set nets {}
@@ -467,4 +475,196 @@ foreach {name line text} {
         close $out
         run $path
     }} $name $line] -match glob -result "1 {FAIL *$text*}"
+}
+
+# GROUPS
+# Two escapes of a seeded draw of record faults (issue 26), each a sample's
+# record as built today with one terminal moved:
+# - tests/cases/lp_mirror_1to4_merged.rec: m3's source moved from vss onto
+#   in, the reference's net, so that no net is common to every device and
+#   the reference and output branches join into one group
+# - tests/cases/lp_res_2and4_dangling.rec: r5's minus end moved from
+#   a_510_n432# onto a_170_968#, the node between r2 and r4, so that r4 has
+#   a dangling end and resistor 2's group has three ends for one resistor
+# Their subcircuits are the committed cells/lp_mirror_1to4.spice and
+# cells/lp_res_2and4.spice. A change to the generators that changes these
+# records fails groups-cases-current, and the cases are then derived again.
+set merged tests/cases/lp_mirror_1to4_merged.rec
+set dangling tests/cases/lp_res_2and4_dangling.rec
+set ruletexts {groups broken|centroid mismatch|dummy missing|ring open}
+
+# A record under build/test with the fields of some devices set (a dict of
+# device name to fields), its device lines reversed if asked
+proc casewith {path name edits {reversed 0}} {
+    set in [open $path]
+    set devices {}
+    set others {}
+    foreach line [split [string trim [read $in]] \n] {
+        if {[lindex $line 0] ne "device"} {
+            lappend others $line
+            continue
+        }
+        set fields [lrange $line 3 end]
+        if {[dict exists $edits [lindex $line 1]]} {
+            set fields [dict merge $fields [dict get $edits [lindex $line 1]]]
+        }
+        lappend devices [list {*}[lrange $line 0 2] {*}$fields]
+    }
+    close $in
+    if {$reversed} {
+        set devices [lreverse $devices]
+    }
+    set path $lp::build/cases/$name.rec
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts $out [join [list [lindex $others 0] {*}$devices {*}[lrange $others 1 end]] \n]
+    close $out
+    return $path
+}
+
+# The verdict line of one rule in the checker's output
+proc ruleline {output rule} {
+    lsearch -inline -regexp [split $output \n] "^(PASS \\S+ $rule:|FAIL \\S+: $rule)"
+}
+
+test groups-cases-current {each case is the sample's record as built today with one word of one line changed} -body {
+    lmap {case sample} [list $merged lp_mirror_1to4 $dangling lp_res_2and4] {
+        set texts {}
+        foreach path [list $case build/records/$sample.rec] {
+            set in [open $path]
+            lappend texts [split [string trim [read $in]] \n]
+            close $in
+        }
+        lassign $texts a b
+        set lines 0
+        set words 0
+        foreach x $a y $b {
+            if {$x ne $y} {
+                incr lines
+                foreach u $x v $y {
+                    incr words [expr {$u ne $v}]
+                }
+            }
+        }
+        list $lines $words
+    }
+} -result {{1 1} {1 1}}
+test groups-mirror-merged {the mirror whose branches merged fails with the groups text, though matching passes} {
+    run -spice cells $merged
+} {1 {PASS lp_mirror_1to4 ptap guard: 20 rectangles enclose an inside
+FAIL lp_mirror_1to4: groups broken, the record has groups on in/out/vss (10 devices) where the subcircuit's branches are on in/vss (2 devices) and out/vss (8 devices)
+PASS lp_mirror_1to4 matching: 1 group, nothing to compare
+PASS lp_mirror_1to4 dummies: the row ends in dummies on a supply}}
+test groups-res-dangling {the resistor group with three ends fails with the groups text, though matching passes} {
+    run -spice cells $dangling
+} {1 {PASS lp_res_2and4 ptap guard: 20 rectangles enclose an inside
+FAIL lp_res_2and4: groups broken, resistor group a_510_n432#/r2a/r2b is no chain with two ends: a_170_968# joins 3 unit ends and the group has 3 ends
+PASS lp_res_2and4 matching: worst groups a_510_n432#/r2a/r2b and r1a/r1b apart by 0.0000 um in x and 0.0000 um in y
+PASS lp_res_2and4 dummies: the row ends in dummies on a supply}}
+test groups-order {each case fails with the same text with its devices listed in reverse} {
+    lmap {case name} [list $merged merged $dangling dangling] {
+        set lines [lmap reversed {0 1} {
+            ruleline [lindex [run -spice cells [casewith $case $name {} $reversed]] 1] {groups broken}
+        }]
+        list [llength [lsort -unique $lines]] [string match FAIL* [lindex $lines 0]]
+    }
+} {{1 1} {1 1}}
+
+# Just past the escapes
+test groups-mirror-undone {the mirror with m3's source back on vss passes, its devices either way round} {
+    lmap reversed {0 1} {
+        ruleline [lindex [run -spice cells [casewith $merged undone {m3 {s vss}} $reversed]] 1] groups
+    }
+} [lrepeat 2 {PASS lp_mirror_1to4 groups: in/vss (2 devices) and out/vss (8 devices) as in the subcircuit}]
+test groups-mirror-named-round {an output finger with its drain and source named the other way passes} {
+    lindex [run -spice cells [casewith $merged round {m3 {d vss s out}}]] 0
+} 0
+test groups-mirror-moved {m3's drain moved onto in puts it in the reference's branch, a device too many} {
+    ruleline [lindex [run -spice cells [casewith $merged moved {m3 {d in s vss}}]] 1] {groups broken}
+} {FAIL lp_mirror_1to4: groups broken, the record has groups on in/vss (3 devices) and out/vss (7 devices) where the subcircuit's branches are on in/vss (2 devices) and out/vss (8 devices)}
+test groups-rows-merged {a finger of out2 with its vdd terminal moved onto out1 merges two branches of the three-row mirror} {
+    ruleline [lindex [run -spice cells [casewith build/records/lp_mirror_rows3.rec rows {m2 {d out1}}]] 1] {groups broken}
+} {FAIL lp_mirror_rows3: groups broken, the record has groups on out1/out2/vdd (16 devices) where the subcircuit's branches are on out1/vdd (4 devices) and out2/vdd (12 devices)}
+test groups-two-chains {the resistors with r5's end back, two chains each with two ends, pass either way round} {
+    lmap reversed {0 1} {
+        ruleline [lindex [run -spice cells [casewith $dangling chains {r5 {minus a_510_n432#}} $reversed]] 1] groups
+    }
+} [lrepeat 2 {PASS lp_res_2and4 groups: r1a/r1b (2 devices) and r2a/r2b (4 devices) as in the subcircuit, each resistor group a chain with two ends}]
+test groups-chains-on-vss {two chains that both end on the ring's vss pass, since a supply joins no group} -setup {
+    lp::resarray lp_case_ends -width 0.35 -length 5 -units {2 4} -nets {r1b vss r2b vss}
+} -body {
+    lassign [run $lp::build/records/lp_case_ends.rec] status output
+    list $status [ruleline $output groups]
+} -result {0 {PASS lp_case_ends groups: r1a/vss (2 devices) and r2a/vss (4 devices) as in the subcircuit, each resistor group a chain with two ends}}
+
+# A chain with one dangling end: r7's end moved off r2b onto a net that
+# nothing else reaches. It is still one chain with two ends, but no group
+# then reaches r2b, so the groups fail on the subcircuit's ports.
+test groups-chain-dangling-end {a chain with a dangling end passes the chain rule and fails on the ports it reaches} {
+    set path [casewith $dangling open {r5 {minus a_510_n432#} r7 {minus a_9_9#}}]
+    set record [placement::read $path]
+    set chains [lmap {label list} [placement::members [dict get $record devices]] {
+        list $label [placement::chain $list]
+    }]
+    list [lsort -index 0 $chains] [ruleline [lindex [run -spice cells $path] 1] {groups broken}]
+} {{{a_9_9#/r2a {}} {r1a/r1b {}}} {FAIL lp_res_2and4: groups broken, the record has groups on r2a (4 devices) where the subcircuit's branches are on r2a/r2b (4 devices)}}
+
+# The chain rule on units given by their ends
+proc chainunits {args} {
+    lmap ends $args {dict create ends $ends}
+}
+test chain-shapes {one unit and a row of three are chains; a branch, a loop and two units in parallel are not} {
+    lmap devices [list [chainunits {a b}] [chainunits {a x} {y x} {y b}] [chainunits {a x} {x b} {x c}] \
+        [chainunits {a x} {x y} {y a}] [chainunits {a b} {b a}]] {
+        placement::chain $devices
+    }
+} {{} {} {x joins 3 unit ends and the group has 3 ends} {the group has no ends} {the group has no ends}}
+test chain-order {a branch gives the same reason with its units in either order} {
+    list [placement::chain [chainunits {a x} {x b} {x c} {c d}]] [placement::chain [chainunits {c d} {x c} {x b} {a x}]]
+} [lrepeat 2 {x joins 3 unit ends and the group has 3 ends}]
+
+# Missing and garbled subcircuits fail with their own text, none of a rule's
+set clean [casewith $merged clean {m3 {s vss}}]
+test groups-spice-missing {a record without its subcircuit beside its folder fails} {
+    lassign [run $merged] status output
+    list $status [regexp $ruletexts $output] [lsearch -all -inline [split $output \n] FAIL*]
+} {1 0 {{FAIL lp_mirror_1to4: subcircuit tests/spice/lp_mirror_1to4.spice is missing}}}
+test groups-spice-folder-missing {a -spice folder that does not exist fails} {
+    lassign [run -spice tests/nosuch $clean] status output
+    list $status [regexp $ruletexts $output] [lsearch -all -inline [split $output \n] FAIL*]
+} {1 0 {{FAIL lp_mirror_1to4: subcircuit tests/nosuch/lp_mirror_1to4.spice is missing}}}
+test groups-spice-flag {-spice without a folder fails} {
+    run -spice
+} {1 {FAIL -spice names no folder}}
+test groups-spice-no-record {-spice with a folder but no record fails} {
+    run -spice cells
+} {1 {FAIL no record given}}
+foreach {name pattern replacement text} {
+    cut-short {(?n)^xout_1 out in vss vss } {xout_1 out in vss } {is not 4 nets and a model: xout_1}
+    no-ends {(?n)^\.ends.*$} {} {has no .ends lp_mirror_1to4}
+    other-cell {\.subckt lp_mirror_1to4} {.subckt lp_mirror_1to3} {is not the subcircuit lp_mirror_1to4}
+    port-twice {(?n)^(\.subckt \S+ in out) vss} {\1 out} {names a port twice}
+    unnamed {(?n)^xout_1 } {xout } {has an instance not named xBRANCH_N: xout out}
+    repeated {(?n)^xout_2 } {xout_1 } {repeats the instance xout_1}
+    model {(?n)^(xout_1 .*) sky130_fd_pr__nfet_01v8_lvt} {\1 sky130_fd_pr__npn_05v5} {has no device model that the checker knows}
+    parameter {(?n)^(xout_1 .*) w=2} {\1 w=nan} {has a parameter that is no key=number}
+    stray {(?n)^(xdummy_1 .*)$} "\\1\nr1 in out 1k" {line 4 not understood: r1 in out 1k}
+    empty {(?s)^.*$} {} {holds no .subckt lp_mirror_1to4}
+} {
+    test groups-spice-$name "a garbled subcircuit fails: $text" -body [list apply {{pattern replacement} {
+        global clean ruletexts
+        set in [open cells/lp_mirror_1to4.spice]
+        set spice [read $in]
+        close $in
+        if {![regsub $pattern $spice $replacement spice]} {
+            return "pattern not found"
+        }
+        set folder $lp::build/cases/spice-garbled
+        file mkdir $folder
+        set out [open $folder/lp_mirror_1to4.spice w]
+        puts -nonewline $out $spice
+        close $out
+        lassign [run -spice $folder $clean] status output
+        list $status [regexp $ruletexts $output] [lsearch -all -inline [split $output \n] FAIL*]
+    }} $pattern $replacement] -match glob -result "1 0 {{FAIL lp_mirror_1to4: *$text*}}"
 }

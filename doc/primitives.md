@@ -245,6 +245,7 @@ it on every record under `build/records/`.
 
 | rule | passes when | failure text |
 |---|---|---|
+| groups | the groups of all arrays reach the same ports, with as many devices, as the branches of the cell's emitted subcircuit, and the units of every resistor group form one series chain with two ends | groups broken |
 | matching | in every array, the weighted centres of all groups agree within 0.005 um in x and in y | centroid mismatch |
 | dummies | both ends of every row of an array hold a device whose two main terminals share a supply or the array's common net, and a MOS dummy's gate is on that net or on the supply that turns it off | dummy missing |
 | guard | the union of a ring's tap rectangles encloses an inside that a flood from outside never reaches | ring open |
@@ -260,9 +261,10 @@ Magic names drain and source by position. Parallel resistors and capacitors
 that disagree on their bottom plate have no common net, and their dummies
 must sit on a supply. Fingers with neither net on their bulk have none
 either, and their dummies follow the relaxed rule below. The other devices
-join into groups through any other shared net, which makes a resistor's
-series strips one group. MOS devices weigh by W, capacitors and resistors by
-W times L. A row is the set of devices whose boxes span the same y.
+join into groups through any other shared net but a supply, which makes a
+resistor's series strips one group and keeps apart two chains that end on
+vss. MOS devices weigh by W, capacitors and resistors by W times L. A row is
+the set of devices whose boxes span the same y.
 
 The rules run on each array of a record by itself, with the array's own
 common net and groups. A record without array lines is one array of every
@@ -275,10 +277,18 @@ parallel with their bulk on neither of their two nets, such as MN2 of the
 OTA's reference on vbp and ns with its bulk on vss. Without bias the source
 can't be told from the drain, so a dummy on either of the two nets passes.
 
+A branch of the subcircuit is the set of its instances of one stem (ref of
+`xref_2`), dummies left out, and a group or branch is known by the ports its
+drains and sources, plates or ends reach, such as in/vss. The checker reads
+the subcircuit of cell C from `spice/C.spice` beside the record's folder
+(`build/spice/` for `build/records/`), or from the folder given with
+`-spice`.
+
 A record that is missing, empty or has a line the checker can't parse fails
-with its own message, which holds none of the three failure texts. So does a
+with its own message, which holds none of the four failure texts. So does a
 record with array lines in which a device lies in no array or in two, or an
-array box is inverted or holds no device.
+array box is inverted or holds no device, and so does a subcircuit that is
+missing or garbled.
 
 ## Input checks
 
