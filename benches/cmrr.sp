@@ -3,18 +3,26 @@ xdut inp inn out vcm vdd 0 ota
 vdd vdd 0 {vdd}
 cl out 0 {cload}
 
-* The servo closes the loop at DC through 1 Gohm into 1 F, so the output
-* sits at its operating point, and leaves it open above a millihertz. The
-* input rides on a filtered vcm, as in the loop bench. vcommon drives both
-* inputs, inn through the servo's capacitor, and vdiff drives inp alone, so
-* half a volt of vcommon against a volt of vdiff is a purely differential
-* drive.
+* The input rides on a filtered vcm, as in the loop bench. vcommon drives
+* both inputs, inn through the servo, and vdiff drives inp alone, so half a
+* volt of vcommon against a volt of vdiff is a purely differential drive.
 rbias quiet vcm 1meg
 cbias quiet 0 1u
 vdiff inp common dc 0 ac 1
 vcommon common quiet dc 0 ac -0.5
-rservo out inn 1g
-cservo inn common 1
+
+* The servo filters out less common through 1 Gohm into 1 F and adds it
+* to common on inn, so inn equals out at DC and the OTA sits at its own
+* operating point as a follower, while above a millihertz inn follows
+* common. Ideal sources buffer the filter, so no DC current flows through
+* the 1 Gohm into inn. The earlier servo, 1 Gohm straight into inn
+* (tests/cases/cmrr_before.sp), carried rshunt's current from every piece of
+* inn and the gates' leakage, and held out 11 mV over inn at ff_hot after
+* extraction.
+eservo sense 0 out common 1
+rservo sense filt 1g
+cservo filt 0 1
+einn inn common filt 0 1
 
 .control
 set num_threads=1

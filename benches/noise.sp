@@ -18,13 +18,23 @@ option sparse
 noise v(out) vin dec 10 5 5meg
 
 * FIGURES
-* The density at 50 kHz, the sweep's 41st point
+* The density at 50 kHz, the 41st point of this sweep. A sweep that ends
+* below 50 kHz or has no point there ends the run with an error and no
+* figure, which fails the run.
 setplot noise1
 let f = real(frequency)
-let vn = inoise_spectrum
 let n = length(f)
-let k = mean(f lt 49.9k)*n
-let vn_nv = vn[k]*1e9
+let k = floor(mean(f lt 49.9k)*n + 0.5)
+if k ge n
+  echo "Error: the noise sweep ends below 50 kHz"
+  quit 1
+end
+let at = f[k]
+if abs(at/50k - 1) gt 1e-6
+  echo "Error: the noise sweep has no point at 50 kHz; the next one lies at $&at Hz"
+  quit 1
+end
+let vn_nv = inoise_spectrum[k]*1e9
 print vn_nv
 wrdata noise.txt inoise_spectrum
 .endc

@@ -442,6 +442,37 @@ foreach {name ad acm expected} {
     }} $name $ad $acm] -result $expected
 }
 
+# The cmrr bench holds the OTA where the follower of the offset bench sits.
+# An operating point added to each bench at ff_hot (ff, 85 C, 1.08 V), with
+# signoff's options, puts the cmrr bench's output within 10 uV of the
+# follower's. The bench's earlier form held it 0.52 mV above on the
+# schematic, and 11 mV after extraction at ddd24b8, where inn has 22 pieces:
+# its 1 Gohm carried the current that rshunt's 1 Tohm draws from each piece
+# of inn. What is left is a few microvolts that rshunt draws from the
+# bench's extra nodes through the 1 Mohm bias resistor.
+test cmrr-bench-operating-point {at ff_hot the cmrr bench's output sits within 10 uV of the follower's, where its earlier form did not} -body {
+    set probe "set num_threads=1\nop\nlet out_mv = v(out)*1e3\nprint out_mv\n"
+    set decks {}
+    foreach {name body} [list cmrr_now [bench cmrr] cmrr_before [body tests/cases/cmrr_before.sp] follower [bench offset]] {
+        if {[string first "set num_threads=1\n" $body] < 0} {
+            error "$name has no line 'set num_threads=1'"
+        }
+        set body [string map [list "set num_threads=1\n" $probe] $body]
+        lappend decks [list $name [otadeck $name ff 85 1.08 $body design/ota/ota.spice [spiceoptions]]]
+    }
+    set outputs [hand::simulate $root $decks]
+    set follower [hand::figure [dict get $outputs follower] out_mv]
+    set within {}
+    foreach name {cmrr_now cmrr_before} {
+        set output [dict get $outputs $name]
+        set difference [expr {[hand::figure $output out_mv] - $follower}]
+        puts [format "ota ff_hot, %s: out %.4f mV, %.4f mV from the follower's; cmrr %.3f dB" \
+            $name [hand::figure $output out_mv] $difference [hand::figure $output cmrr_db]]
+        lappend within [expr {abs($difference) <= 0.01}]
+    }
+    set within
+} -result {1 0}
+
 # Ripple through the follower at 59.9 and 60.1 dB under the supply, through
 # the vcm pin alone, and an output that carries twice the supply's ripple.
 # The follower passes the pin's ripple too, so where it isn't the one under
@@ -465,6 +496,61 @@ foreach {name density} {under 39.9 over 40.1} {
     test noise-bench-$name "the noise bench reads $density nV/rtHz off [format %.0f $ohms] ohm" -body [list apply {{name ohms} {
         format %.2f [hand::figure [standin noise_$name noise [noiseota $ohms]] vn_nv]
     }} $name $ohms] -result [format %.2f $density]
+}
+
+# The noise bench finds 50 kHz by the sweep's frequency. The stand-in's 4kTR
+# of 40 nV/rtHz, from a resistor beside the signal path, falls past a pole
+# at 50 kHz to 40/sqrt(2) = 28.28 nV/rtHz there, against 31.32 and 24.88 at
+# the points either side of a sweep of 10 a decade. The bench reads 28.28 off
+# its own sweep and off a copy at 20 points a decade, where 50 kHz is the
+# 81st point.
+proc noisepoleota {ohms hz} {
+    set farads [expr {1.0 / (2 * acos(-1) * $ohms * $hz)}]
+    return "
+.subckt ota inp inn out vcm vdd vss
+rnoise nx vss $ohms
+cnoise nx vss $farads
+eadd nin inp nx vss 1
+eamp out vss nin inn 1e6
+vcm vcm vss 0.6
+.ends ota
+"
+}
+# The noise bench's body with another sweep, as a deck around a stand-in
+proc noisesweep {name subckt sweep} {
+    set body [bench noise]
+    set own "noise v(out) vin dec 10 5 5meg"
+    if {[string first $own $body] < 0} {
+        error "the noise bench has no line '$own'"
+    }
+    set body [string map [list $own "noise v(out) vin $sweep"] $body]
+    return "* $name\n$subckt\n[string map {"{vdd}" 1.2 "{cload}" 10p} $body]"
+}
+set ohms40 [expr {(40e-9) ** 2 / (4 * 1.380649e-23 * 300.15)}]
+foreach {name sweep} {own "dec 10 5 5meg" fine "dec 20 5 5meg"} {
+    test noise-bench-pole-$name "the noise bench reads 28.28 nV/rtHz at a pole at 50 kHz, swept $sweep" -body [list apply {{name sweep} {
+        set deck [noisesweep noise_pole_$name [noisepoleota $::ohms40 50e3] $sweep]
+        format %.2f [hand::figure [dict get [hand::simulate $::root [list [list noise_pole_$name $deck]]] noise_pole_$name] vn_nv]
+    }} $name $sweep] -result 28.28
+}
+
+# A copy of the bench whose 41st point lies at 60 kHz, and one whose sweep
+# ends at 40 kHz: each run ends with ngspice's exit status 1 and an error
+# line, and prints no density. The bench's earlier form printed one for
+# each, read at 60 kHz and at 40 kHz.
+foreach {name sweep says} {
+    shifted "dec 10 6 6meg" "has no point at 50 kHz; the next one lies at 60000 Hz"
+    short "dec 10 5 40k" "ends below 50 kHz"
+} {
+    test noise-bench-off-$name "swept $sweep, the noise bench fails and prints no figure" -body [list apply {{name sweep says} {
+        set deck [noisesweep noise_off_$name [noiseota $::ohms40] $sweep]
+        set failed [catch {hand::simulate $::root [list [list noise_off_$name $deck]]} message]
+        set in [open [file join $::root noise_off_$name run.log]]
+        set log [read $in]
+        close $in
+        list $failed [string match "ngspice noise_off_$name failed*" $message] \
+            [regexp -line {^vn_nv = } $log] [expr {[string first "Error: the noise sweep $says" $log] >= 0}]
+    }} $name $sweep $says] -result {1 1 0 1}
 }
 
 # STRETCH BENCHES AGAINST HAND FIGURES
