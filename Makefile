@@ -75,24 +75,30 @@ crossings: ota
 	python3 design/ota/study.py crossings $(STUDY) doc/crossings.md "$(STUDY_COMMAND)"
 
 # 500 samples at tt and at the study's worst crossing, the loop bench at the
-# yield row's 1.08 V and the offset and supply benches at each corner's supply
+# yield row's 1.08 V and the offset and supply benches at each corner's supply.
+# The crossing and its supply come from the line that study.py crossings
+# writes into doc/crossings.md, and study.py mc-long refuses runs at another.
 LONG = build/mc_long
 LONG_COMMAND = Made by make mc-long, which runs signoff sim signoff/crossings.toml on the ota cell drawn and extracted from the sources of commit $(LAYOUT).
 
 mc-long: ota
 	rm -rf $(LONG)
 	mkdir -p $(LONG)
-	signoff sim signoff/crossings.toml loop --corner tt,x_sf_hot_high --at vdd=1.08 --samples 500 \
+	python3 design/ota/study.py crossing doc/crossings.md > $(LONG)/crossing.txt
+	read crossing vdd < $(LONG)/crossing.txt && \
+	signoff sim signoff/crossings.toml loop --corner tt,$$crossing --at vdd=1.08 --samples 500 \
 	    > $(LONG)/loop.log 2>&1 || { cat $(LONG)/loop.log; exit 1; }
 	mv build/signoff/crossings.sim.loop/spec $(LONG)/loop
 	signoff sim signoff/crossings.toml offset supply --corner tt --samples 500 \
 	    > $(LONG)/tt.log 2>&1 || { cat $(LONG)/tt.log; exit 1; }
 	mv build/signoff/crossings.sim.offset+supply/spec $(LONG)/tt
-	signoff sim signoff/crossings.toml offset supply --corner x_sf_hot_high --at vdd=1.08 --samples 500 \
-	    > $(LONG)/x_sf_hot_high.log 2>&1 || { cat $(LONG)/x_sf_hot_high.log; exit 1; }
-	mv build/signoff/crossings.sim.offset+supply/spec $(LONG)/x_sf_hot_high
-	python3 design/ota/study.py mc-long $(LONG) doc/mc_long.md $(LONG)/plotdata "$(LONG_COMMAND)"
-	for corner in tt x_sf_hot_high; do \
+	read crossing vdd < $(LONG)/crossing.txt && \
+	{ signoff sim signoff/crossings.toml offset supply --corner $$crossing --at vdd=$$vdd --samples 500 \
+	    > $(LONG)/$$crossing.log 2>&1 || { cat $(LONG)/$$crossing.log; exit 1; }; } && \
+	mv build/signoff/crossings.sim.offset+supply/spec $(LONG)/$$crossing
+	python3 design/ota/study.py mc-long doc/crossings.md $(LONG) doc/mc_long.md $(LONG)/plotdata "$(LONG_COMMAND)"
+	read crossing vdd < $(LONG)/crossing.txt && \
+	for corner in tt $$crossing; do \
 	    mkdir -p doc/plots/mc_long/$$corner; \
 	    for plot in offset gain; do \
 	        gnuplot -e "data='$(LONG)/plotdata/$$corner'; out='doc/plots/mc_long/$$corner'" doc/plots/$$plot.gp || exit 1; \
