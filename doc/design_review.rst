@@ -17,7 +17,10 @@ the pair_aabb, ring_gap, load_aabb and startup_cut faults. The ota cell is
 placed and routed from its blocks, and every binding row is judged on its
 R-C extracted netlist at the ten locked corners by ``signoff run
 signoff/ota.toml``, with the miller_quarter, miller_via_lvs and
-miller_via_pm faults. The stretch benches, the mux and its fault are not
+miller_via_pm faults. The slew, cmrr, psrr and noise benches measure the
+stretch rows in the same run. Outside CI, ``make crossings`` runs the
+crossing study on the extracted ota cell at 135 crossings, and ``make
+mc-long`` the long Monte Carlo of 500 samples. The mux and its fault are not
 built yet, and neither are the next release's analog pad and instrumentation
 amplifier. For those, the coverage entry names the test or run that will
 cover the finding once its part lands.
@@ -48,8 +51,9 @@ Findings of the plan's review
        and vcm at the locked corners. The gain and yield_1v08 rows run at
        sf_cold and fs_hot (and at sf_cold_slow, fs_hot_1v32 and sf_hot_slow) on the R-C
        extracted ota cell in ``signoff run signoff/ota.toml``, and the supply bench
-       prints vcm and the drops across M5 and M1 at every corner. Not built
-       yet: the crossing study
+       prints vcm and the drops across M5 and M1 at every corner. ``make
+       crossings`` (``doc/crossings.md``), outside CI, prints the same three
+       figures at all 135 crossings of the extracted ota cell
    * - 2
      - The constant-gm reference draws current as T/R, so supply current peaks
        at 85 C with low resistors. At 1.32 V that is about 42 uA from 30 uA at
@@ -61,8 +65,9 @@ Findings of the plan's review
        The idd row runs at every corner and idd_yield over 40 samples at
        ff_hot_1v32 and fs_hot_1v32, on the extracted ota cell. ``tests/ota.test``
        (idd-against-hand) compares the prediction with the simulated figure
-       at tt only; the comparison at every corner is
-       lieprim:study:hand_vs_sim
+       at tt only. ``doc/ota_hand.md`` (Against simulation) sets the
+       prediction beside the extracted cell's figure at every locked corner,
+       from one ``signoff sim`` run outside CI
    * - 3
      - Mirroring I6 from M4 at gm/ID 14 (gm3/gm1 = 0.7) gives I6 near 32 uA,
        which takes the total to 40 uA at tt.
@@ -192,7 +197,10 @@ into the benches and the netlist as those were written.
        gain are lowest, would pass without notice.
      - The study runs the loop, supply and startup benches at all 135 OTA
        crossings and compares each figure with its locked limit.
-     - not built yet, kept on signoff/pending under lieprim:study:crossings
+     - ``make crossings``, outside CI, runs the loop, supply and startup
+       benches on the extracted ota cell at all 135 crossings, and
+       ``doc/crossings.md`` sets each figure against its locked limit. Every
+       point meets every row
    * - S3
      - Supply current is checked once per corner against a 37.8 uA budget,
        about 6 % under the 40 uA limit, while its mismatch sigma is near 4 %.
@@ -222,8 +230,10 @@ into the benches and the netlist as those were written.
        schematic. It does not track VDD one for one, but its replica current
        comes from the PMOS mirror, so 1 kHz ripple on VDD still reaches vcm
        and the follower's output at -35.0 dB at tt (``tests/ota.test``,
-       vcm-ripple). The psrr bench is not written yet
-       (lieprim:stretch:psrr)
+       vcm-ripple). The psrr bench keeps the input on the vcm pin and misses
+       the stretch row on the extracted ota cell, 6.76 dB at ss_cold, with
+       nearly all of the ripple coming in through that pin
+       (lieprim:stretch:psrr, and P5 below)
 
 Second round: the OTA layout and the mux
 ----------------------------------------
@@ -273,8 +283,10 @@ estimate of the layout's parasitics.
      - the pm and pm_mismatch rows on the R-C extracted ota cell in
        ``signoff run signoff/ota.toml`` (``.ci/run``): 60.9 degrees nominal
        and 60.3 for the worst of 40 samples, both at fs_hot_1v32, beside the
-       schematic's figures in the table of ``doc/ota.md``. Not built yet:
-       the crossing study on the extracted netlist (issue 14)
+       schematic's figures in the table of ``doc/ota.md``. The crossing
+       study on the extracted ota cell (``doc/crossings.md``) puts the least
+       margin, 60.32 degrees, at ss, 85 C, low passives, 1.2 V, where no
+       corner is locked, and 59.70 for the worst of 40 samples there
    * - L3
      - A fault that patches a generator never reaches the GDS, because
        signoff builds nothing.
@@ -344,9 +356,9 @@ the cost of CI, is covered by the OTA's own measurement now.
      - The gain drops to 40 V/V, for an output sigma near 100 mV and more
        than 3.5 sigma of room. ref sits in the middle of the output range.
        A gain_mismatch row holds the gain of every sample at its own
-       operating point, at tt and sf_cold_slow.
+       operating point, at tt and sf_hot_slow.
      - Planned and not run, since the IA is not built yet. The gain_mismatch
-       row, 40 samples at tt and 40 at sf_cold_slow
+       row, 40 samples at tt and 40 at sf_hot_slow
    * - N2
      - The step row cannot fail. A 10 mV differential step at 100 V/V asks
        for a 1 V output step in a 0.73 V range, so the output runs flat into
@@ -436,3 +448,108 @@ timer lags vdd by 0.13 V and nothing triggers falsely.
 It did not check the inverter chain's trip points at low supply during the
 ramp, nor latch-up from substrate injection. Neither is covered by a row of
 the plan, so we do not count them as closed.
+
+Fourth round: the cost repair, the stretch rows, the pad and the IA
+-------------------------------------------------------------------
+
+The plan's fourth review (rows P1 to P5 of the design review of the plan)
+read the issues for the repair of a run's cost, the stretch rows, the pad
+and the first step of the IA before they were filed, with the locked
+limits, the OTA's extracted figures and probes of its window, load limit
+and vcm pin. It worked by hand and with single-device ngspice probes. The
+IA's corners went from ten to six.
+
+The pad and the IA are not built yet, so the coverage entries of P1 to P3
+are planned and have not run. Each names the row, bench test or fault that
+will cover the finding once its block lands. P4 is covered by the cost work
+of issue 26 and the CI table of ``README.md``, whose figures are not in yet.
+P5's record is carried by issue 27 and is not written yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by (test or run)
+   * - P1
+     - With 32 dB of loop gain a stage, the IA's gain has no room for
+       mismatch. At sf_hot_slow the nominal gain comes to 40 x
+       (39.8/40.8)^2 = 38.06 V/V, just over the 38 V/V floor, and the
+       res_high_po units spread it by about 1 % sigma, so about a third of
+       the 40 samples there fall under the floor.
+     - high
+     - The IA's hand analysis prints the gain's spread. Each stage's loop
+       gain and the resistor ratios are set so that the nominal gain stays
+       at least 4 sigma inside 38 to 42 V/V at every corner, which takes
+       about 40 dB a stage, or ratios set for the slow corner.
+     - Planned and not run, since the IA is not built yet. The
+       gain_mismatch row of ``signoff/ia.limits.toml``, 40 samples at tt
+       and 40 at sf_hot_slow, and the spread in the IA's hand analysis
+   * - P2
+     - A plain zap deck cannot put series resistance on the protection
+       diodes. signoff drops a deck's own copies of cells, so the deck never
+       reaches the diodes inside padframe. On the kit's models alone a 2 by
+       2 um diode carries 1.33 A at 1.08 to 1.18 V, so esd_core could not
+       tell a small diode from a large one.
+     - high
+     - zap is a ``command`` bench that writes the resistors into its own
+       copy of the netlist that signoff hands it, and a test counts one
+       resistor for each diode.
+     - Planned and not run, since the pad is not built yet. The zap bench's
+       test that counts the resistors, and the pad_diode_quarter fault
+   * - P3
+     - A clamp sized for esd_rail alone fails esd_core. In a positive zap
+       into the pad against vss the current runs through the primary diode
+       into vdd and down the clamp, and the mux's own diode holds core 0.75
+       to 1.1 V over vdd. A clamp of about 1,860 um that holds vdd at 3.3 V
+       at the 1.33 A peak lets core reach 4.05 to 4.4 V, over the 3.6 V row.
+     - medium
+     - The clamp is sized for vdd near 2.5 V at 1.33 A, about 2,700 um at
+       L = 0.35 um, which leaks about 100 nA at ff, 85 C and 1.32 V against
+       the 500 nA row.
+     - Planned and not run, since the pad is not built yet. The esd_core
+       and clamp_leak rows of ``signoff/pad.limits.toml``
+   * - P4
+     - CI has no room left for the pad and the IA. The OTA alone took
+       32 min 46 s on two cores at ddd24b8. The IA at ten corners would add
+       about 150 runs of 10.5 s, 13 minutes, which leaves 14 for the mux,
+       the pad and every new extraction and fault.
+     - high
+     - The extracted OTA's networks on vdd and vss are repaired in the
+       layout until a loop run takes at most 2.5 s on one core, about 1.4
+       times the 1.75 s that the same run takes at tt with each rail
+       collapsed to one node. No row, corner or sample count is eased, and
+       the rails' real resistance stays in the extracted netlist.
+       The IA runs at six corners, and the plan gives each block a share of
+       the 60 minutes.
+     - The cost work of issue 26: the repair of the rail networks of the
+       extracted OTA, with a test of every figure before and after at one
+       corner. The CI table of ``README.md``, which records the two-core
+       time of a clean-clone ``.ci/run`` at each landing
+   * - P5
+     - The vcm filter proposed for the psrr row can be neither judged nor
+       met. Its pseudo-resistor of two pfet_01v8_lvt reads 0.35 Gohm at fs,
+       85 C and 5.9 Tohm at ss, -20 C, against the 1e12 ohm rshunt of the
+       spice options, and it would take seconds per pF to settle cold. Even
+       with a perfectly quiet input the follower rejects only 58.5 dB at
+       ss_cold, under the 60 dB row.
+     - medium
+     - The filter attempt is dropped. The PSRR record gains the bound that a
+       quiet input sets.
+     - The record of lieprim:stretch:psrr with the quiet-input bound, which
+       issue 27 carries and which is not written yet. ``doc/ota.md``
+       (Supply rejection) gives the follower's rejection with a quiet input
+       from schematic runs outside CI, 59.4 dB at ss_cold
+
+The review also raised three smaller points. The slew bench's 0.2 V
+follower step reads the bandwidth, about 1 V/us at 2.27 MHz, rather than
+the slew rate, so the slew figures of ``doc/ota.md`` and
+lieprim:stretch:slew come from that step. The issue for the stretch rows is
+to mend the bench, and that is not done yet. N1 and the plan's cost section
+named sf_cold_slow for the IA's mismatch runs, where the lock has
+sf_hot_slow. The plan was fixed, and N1 above now names sf_hot_slow. The
+ia_r2_ratio fault at 10 % takes the CMRR near 54 dB rather than 60 dB, which
+the plan now states.
