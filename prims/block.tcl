@@ -321,13 +321,30 @@ proc lp::block {name args} {
 proc lp::tapstrip {type net x0 x1 y0 y1} {
     variable ringtype
     variable track
+    variable tappitch
+    variable grid
     variable at {0 0}
     set layers [dict get $ringtype $type]
     set enclosure [r licon.7]
+    set contact [r licon.1]
     P [dict get $layers tap] $x0 $y0 $x1 $y1
-    foreach layer [list [dict get $layers contact] mcon] {
-        P $layer [expr {$x0 + $enclosure}] [expr {$y0 + $enclosure}] [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}]
+
+    # CONTACTS
+    # One contact every tappitch rather than a full row. A strip carries only
+    # the well's or the substrate's leakage, and a full row becomes a ladder
+    # in Magic's resistance extraction that every bulk terminal of the part
+    # reaches, which left thousands of resistors on vdd and vss.
+    set c0 [expr {$x0 + $enclosure}]
+    set c1 [expr {$x1 - $enclosure}]
+    set count [expr {max(1, ($c1 - $c0 - $contact) / $tappitch + 1)}]
+    set first [expr {$c0 + ($c1 - $c0 - ($count - 1) * $tappitch - $contact) / 2 / $grid * $grid}]
+    for {set i 0} {$i < $count} {incr i} {
+        set cx [expr {$first + $i * $tappitch}]
+        foreach layer [list [dict get $layers contact] mcon] {
+            P $layer $cx [expr {$y0 + $enclosure}] [expr {$cx + $contact}] [expr {$y1 - $enclosure}]
+        }
     }
+
     set inset [expr {$enclosure - [r li.5]}]
     P locali [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
     set m0 [expr {($y1 - $y0 - $track) / 2}]

@@ -82,6 +82,9 @@ namespace eval lp {
     variable strap 270
     variable buspitch 500
     variable at {0 0}
+
+    # Pitch of the contacts on a tap strip between rows (lp::tapstrip)
+    variable tappitch 5000
 }
 
 proc lp::r {name} {

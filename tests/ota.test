@@ -156,6 +156,165 @@ test benches-before-after {every bench's figures agree before and after the cut,
     set apart
 } -result {}
 
+# LAYOUT AGAINST ITS EARLIER FORM
+# The tap strips between rows took one contact every 5 um in place of a
+# full row, which cut the wire resistors on vdd and vss (doc/ota.md, Cost of
+# a run). A copy of the sources with the earlier strips
+# (tests/cases/tapstrip_before.patch) is drawn and extracted under
+# build/test, and every figure that a bench prints at tt must agree on the
+# two cells: one in dB within 0.1 dB, one in degrees within 0.3 degree, one
+# in percent within 0.1 point, the offset within 25 uV (1 % of its 2.5 mV
+# limit), a pass flag exactly, and any other within 1 %. The step's
+# overshoot at tt is about 0.02 %, so a share of it would ask for a few
+# millionths.
+
+# Whether a figure's two values agree
+proc layoutagree {name before after} {
+    foreach value [list $before $after] {
+        if {![hand::decimal $value]} {
+            error "figure $name is $value, not a number"
+        }
+    }
+    set change [expr {$after - $before}]
+    switch -glob -- $name {
+        pass {
+            return [expr {$before == $after}]
+        }
+        *_db {
+            set most 0.1
+        }
+        *_deg {
+            set most 0.3
+        }
+        *_pct {
+            set most 0.1
+        }
+        vos_mv {
+            set most 0.025
+        }
+        default {
+            if {$before == 0} {
+                return [expr {$after == 0}]
+            }
+            set change [expr {$change / $before}]
+            set most 0.01
+        }
+    }
+    return [expr {abs($change) <= $most + 1e-12}]
+}
+
+# The figures that an ngspice run printed as "name = number"
+proc printedfigures {output} {
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $output] {
+        if {[dict exists $figures $name]} {
+            error "figure $name is printed twice"
+        }
+        dict set figures $name $value
+    }
+    if {![dict size $figures]} {
+        error "the run printed no figure"
+    }
+    return $figures
+}
+
+# The figures of two runs of one bench that disagree
+proc layoutapart {before now} {
+    set was [printedfigures $before]
+    set is [printedfigures $now]
+    if {[lsort [dict keys $was]] ne [lsort [dict keys $is]]} {
+        error "the runs print different figures: [lsort [dict keys $was]] and [lsort [dict keys $is]]"
+    }
+    set apart {}
+    foreach name [lsort [dict keys $was]] {
+        if {![layoutagree $name [dict get $was $name] [dict get $is $name]]} {
+            lappend apart $name
+        }
+    }
+    return $apart
+}
+
+foreach {name before now expected} {
+    db-within 72.70 72.79 {}
+    db-past 72.70 72.81 gain_db
+    db-past-down 72.81 72.70 gain_db
+    deg-within 69.95 69.66 {}
+    deg-past 69.95 69.64 pm_deg
+    deg-past-up 69.64 69.95 pm_deg
+    offset-within -0.118 -0.094 {}
+    offset-past -0.118 -0.092 vos_mv
+    relative-within 3.000 3.0297 {}
+    relative-past 3.000 3.0303 ugf_mhz
+    relative-past-down 3.000 2.9697 ugf_mhz
+    pct-within 0.021 0.12 {}
+    pct-past 0.021 0.122 overshoot_pct
+    pct-past-down 0.122 0.021 overshoot_pct
+} {
+    set figure [dict get {db gain_db deg pm_deg offset vos_mv relative ugf_mhz pct overshoot_pct} [lindex [split $name -] 0]]
+    test layout-agree-$name "$figure at $before and $now" [list layoutapart "$figure = $before" "$figure = $now"] $expected
+}
+test layout-agree-pass {a pass flag that changes disagrees} {
+    layoutapart "gain_db = 72.7\npass = 1" "gain_db = 72.7\npass = 0"
+} pass
+test layout-agree-zero {a figure of zero agrees only with zero} {
+    list [layoutapart "misroutes = 0" "misroutes = 0"] [layoutapart "misroutes = 0" "misroutes = 0.001"]
+} {{} misroutes}
+test layout-agree-missing {a figure that one run lacks fails} -body {
+    layoutapart "gain_db = 72.7\npm_deg = 69.9" "gain_db = 72.7"
+} -returnCodes error -match glob -result {the runs print different figures*}
+test layout-agree-garbled {a figure that is no number fails} -body {
+    layoutapart "gain_db = 72.7" "gain_db = nan"
+} -returnCodes error -result {figure gain_db is nan, not a number}
+test layout-agree-twice {a figure printed twice fails} -body {
+    layoutapart "gain_db = 72.7\ngain_db = 72.8" "gain_db = 72.7"
+} -returnCodes error -result {figure gain_db is printed twice}
+test layout-agree-none {a run that printed no figure fails} -body {
+    layoutapart "Error: no such vector" "gain_db = 72.7"
+} -returnCodes error -result {the run printed no figure}
+
+# The ota cell drawn and extracted from a copy of the sources with the
+# earlier tap strips; returns its extracted netlist
+proc earlierota {} {
+    set copy [file join $lp::build before]
+    file delete -force $copy
+    file mkdir $copy
+    foreach part {Makefile prims cells design signoff} {
+        file copy $part $copy
+    }
+    exec patch -p1 -d $copy -i [file normalize tests/cases/tapstrip_before.patch]
+    exec make -C $copy ota 2>@1
+    exec sh -c "cd '$copy' && signoff extract signoff/ota.toml ota" 2>@1
+    set path [file join $copy build extracted ota.spice]
+    if {![file readable $path]} {
+        error "signoff extract wrote no $path"
+    }
+    return $path
+}
+
+set layoutbenches {loop supply offset startup slew cmrr psrr noise step}
+test layout-before-after {every figure of every bench at tt agrees on the ota cell with the earlier tap strips} -body {
+    set netlists [list before [earlierota] now [extracted]]
+    set decks {}
+    foreach name $layoutbenches {
+        foreach {form netlist} $netlists {
+            lappend decks [list layout_${name}_$form [otadeck layout_${name}_$form tt 27 1.2 [bench $name] $netlist [spiceoptions]]]
+        }
+    }
+    set outputs [hand::simulate $root $decks]
+    set apart {}
+    foreach name $layoutbenches {
+        set before [dict get $outputs layout_${name}_before]
+        set now [dict get $outputs layout_${name}_now]
+        set disagree [layoutapart $before $now]
+        set is [printedfigures $now]
+        dict for {figure value} [printedfigures $before] {
+            puts [format "ota tt, %s %s: %s before, %s now" $name $figure $value [dict get $is $figure]]
+        }
+        lappend apart {*}[lmap figure $disagree {string cat $name . $figure}]
+    }
+    set apart
+} -result {}
+
 # Second order: overshoot OS gives zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2),
 # and a phase margin of atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
 proc marginfromovershoot {overshoot} {

@@ -204,7 +204,11 @@ matched array of rows:
 
 A tap strip of the ring's type runs across the column between two parts and,
 inside a part, after every `-taps` rows, so that every diffusion stays within
-the 15 um latch-up reach of a tap (rules LU.2 and LU.3). Each column has its
+the 15 um latch-up reach of a tap (rules LU.2 and LU.3). A strip carries
+one contact every 5 um (`lp::tappitch`), where a ring carries them at the
+least pitch. The strip only ties the well or the substrate, and a full row
+of contacts made Magic's resistance extraction leave thousands of resistors
+on vdd and vss of the OTA (doc/ota.md, Cost of a run). Each column has its
 own metal2 bus on its right, so a net other than the ring's may sit in one
 column only. The ring's net reaches each column's bus through the ring's top
 and bottom sides. `-ports` names every net that has a track, the ring's net
