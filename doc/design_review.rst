@@ -461,8 +461,8 @@ IA's corners went from ten to six.
 
 The pad and the IA are not built yet, so the coverage entries of P1 to P3
 are planned and have not run. Each names the row, bench test or fault that
-will cover the finding once its block lands. P4 is covered by the cost work
-of issue 26 and the CI table of ``README.md``, whose figures are not in yet.
+will cover the finding once its block lands. P4 is covered by the tap
+strips' sparser contacts, their test and the CI table of ``README.md``.
 P5's record is carried by issue 27 and is not written yet.
 
 .. list-table::
@@ -525,10 +525,14 @@ P5's record is carried by issue 27 and is not written yet.
        the rails' real resistance stays in the extracted netlist.
        The IA runs at six corners, and the plan gives each block a share of
        the 60 minutes.
-     - The cost work of issue 26: the repair of the rail networks of the
-       extracted OTA, with a test of every figure before and after at one
-       corner. The CI table of ``README.md``, which records the two-core
-       time of a clean-clone ``.ci/run`` at each landing
+     - The tap strips between rows carry one contact every 5 um, which
+       takes the extracted ota cell from 14,526 to 5,223 wire resistors and
+       a loop run to 1.25 to 1.4 times the rails' floor (``doc/ota.md``,
+       Rails of the extracted cell). ``tests/ota.test``
+       (layout-before-after) runs every bench at tt on the cell with the
+       earlier strips and the present one. The CI table of ``README.md``
+       records the two-core time of a clean-clone ``.ci/run`` at each
+       landing
    * - P5
      - The vcm filter proposed for the psrr row can be neither judged nor
        met. Its pseudo-resistor of two pfet_01v8_lvt reads 0.35 Gohm at fs,

@@ -21,7 +21,7 @@ for a MEMS sensor front end at 1.2 V, then a 4:1 protected input mux.
 | `make pictures` | draws `doc/plots/blocks.png`, the block cells side by side, and `doc/plots/ota.png`, the ota cell, with KLayout's Python module |
 | `make plots` | draws the Bode plot, the step response and the histograms of offset and gain into `doc/plots/` with gnuplot, from the curves that the benches of the last `make signoff` wrote; `SPEC=` names another run's `spec` folder and `PLOTS=` another output folder |
 | `make crossings` | the crossing study outside CI: the loop, supply and startup benches on the extracted ota cell at all 135 crossings of process, supply, temperature and passives, then 40 mismatch samples at the three worst, written to `doc/crossings.md` by `design/ota/study.py` |
-| `make mc-long` | 500 mismatch samples of the loop, offset and supply benches at tt and at the study's worst crossing, outside CI, written to `doc/mc_long.md` with histograms under `doc/plots/mc_long/` |
+| `make mc-long` | 500 mismatch samples of the loop, offset and supply benches at tt and at the study's worst crossing, outside CI, written to `doc/mc_long.md` with histograms under `doc/plots/mc_long/`. It reads the crossing from the line that `design/ota/study.py crossings` writes into `doc/crossings.md`, and refuses runs at any other |
 | `make check` | the placement checker on the record of every built cell |
 | `make hand` | the OTA hand analysis from ngspice sweeps, written to `doc/ota_hand.md`: the procedure's sizes, then the netlist as built at every locked corner beside the simulated figures of `design/ota/simulated.csv` |
 | `make test` | builds the sample cells, then runs the project's own tests (tcltest inside Magic), ending in a line `N passed, M failed` |

@@ -194,13 +194,16 @@ replica, vdd at the top of ota_pmos's vdd bus and vss on its channel track.
 
 The ota cell passes signoff's DRC (Magic's full rules and the KLayout deck),
 LVS against `design/ota/ota.spice` with pins and sizes, and R-C extraction.
-Its extracted netlist in the `.ci/run` of commit c3d3cb8 holds 242
-devices, 14,543 wire resistors and 457 capacitors. The vdd and vss nets hold
+Its extracted netlist in the `.ci/run` of commit c3d3cb8 held 242
+devices, 14,543 wire resistors and 457 capacitors. The vdd and vss nets held
 13,067 of the resistors, from their rings and tap strips. One loop run on
 such a netlist took about 9 s on an idle core with ngspice's KLU solver,
 which the `[spice]` options set, and in a trial of the same run back to back
 the default solver took 2.4 times as long. The spec check of that `.ci/run`
-took 869 s on 8 cores, for 587 runs.
+took 869 s on 8 cores, for 587 runs. Since commit 4274ce6 the tap strips
+between rows carry one contact every 5 um, and `signoff extract` of the
+ota cell writes 5,223 wire resistors, 3,764 of them on vdd and vss (Rails of
+the extracted cell).
 
 ### Area
 
@@ -470,6 +473,89 @@ of the two-core `.ci/run` of commit 45d4472 it printed:
 | vcm at tt (V) | 0.4660 | 0.4660 |
 | offset at tt (mV) | -0.1176 | -0.1176 |
 
+### Rails of the extracted cell
+
+At commit ddd24b8 a loop run at tt on the extracted cell took 4.2 to 5.3 s
+on one core of this machine, where the same deck with each rail joined into
+one node took 1.7 to 2.1 s, each the best of five in batches an hour apart. signoff's extraction keeps every device terminal and the nodes that
+carry capacitance, and folds the rest of each net's resistor network into
+them. On vss that left 225 nodes joined by 8,168 resistors and on vdd 250
+nodes by 4,899, near a full mesh, with a median of 361 kohm on vss and
+125 kohm on vdd.
+
+We changed one thing at a time in copies of the generators, drew the ota
+cell, extracted it with `signoff extract` and ran the loop bench at tt. The
+times are the best of five runs of ngspice on one core, interleaved in one
+batch, since this machine's speed drifts by 20 % over an hour. The rails'
+floor is the present netlist with vdd and vss each joined into one node.
+
+| layout | wire resistors | loop run (s) | gain (dB) | UGF (MHz) | margin (deg) |
+|---|---|---|---|---|---|
+| as drawn at ddd24b8, contacts along every tap | 14,526 | 5.31 | 72.705 | 3.015 | 69.95 |
+| ddd24b8 with vdd and vss each one node (the floor) | 1,459 | 2.08 | 72.903 | 3.062 | 70.55 |
+| strips between rows with no contact, a probe and no design | 3,946 | 2.11 | 72.672 | 3.016 | 69.95 |
+| ring contacts every 5 um, strips as drawn | 9,263 | 3.12 | 72.713 | 3.015 | 69.95 |
+| mcon every 5 um on rings and strips, licon as drawn | 18,173 | 6.54 | 72.705 | 3.015 | 69.95 |
+| strip contacts every 2 um | 9,617 | 3.53 | 72.692 | 3.015 | 69.95 |
+| strip contacts every 3 um | 5,896 | 2.86 | 72.688 | 3.015 | 69.95 |
+| strip contacts every 4 um | 6,441 | 2.56 | 72.686 | 3.015 | 69.95 |
+| strip contacts every 5 um, as drawn now | 5,223 | 2.61 | 72.684 | 3.015 | 69.95 |
+| strip contacts every 10 um | 4,520 | 2.29 | 72.681 | 3.016 | 69.95 |
+| rings and strips every 5 um | 3,806 | 2.40 | 72.700 | 3.016 | 69.95 |
+| rings and strips every 10 um | 2,429 | 1.99 | 72.699 | 3.016 | 69.95 |
+
+The licon cuts of the tap strips set the count. A strip with a cut every
+0.34 um is a ladder of tap diffusion, local interconnect and metal1. In
+Magic's network the bulk terminals of the rows around it join its tap
+diffusion, so the terminals of a whole block end up meshed together. The metal above does not: fewer mcon cuts
+over full rows of licon made the mesh denser still. The rings count for
+less, and a guard ring collects the carriers that a latch-up would inject,
+so we keep its contacts at the least pitch. A strip only ties the well or
+the substrate under the rows beside it, and carries their leakage. With a
+cut every 5 um no point of its 0.41 um wide tap lies more than 2.5 um from
+a contact. The count does not fall evenly with the pitch, since how far
+signoff can fold a network depends on its shape. We tried one more lever,
+an n-tap strip every four rows of the PMOS mirror in place of every two,
+which would have shortened ota_pmos, but it breaks rule LU.3 at 36 places.
+
+With strips at 5 um a loop run takes 2.61 s against the floor's 2.08 s in
+the same batch, 1.25 times the floor. Two earlier batches of the same decks
+read 2.30 s against 1.70 s and 2.44 s against 1.75 s. The architecture's
+aim is 1.5 times the floor.
+
+The rails keep their real resistance. Every device's source still reaches
+its rail through its own contacts and the rail's metal, and only the strips'
+ties to the well and substrate changed. `tests/ota.test`
+(layout-before-after) draws the ota cell from a copy of the sources with the
+earlier strips (`tests/cases/tapstrip_before.patch`), extracts both cells
+and runs every bench on both at tt. Each figure must agree within 0.1 dB,
+0.3 degree, 0.1 point of a percentage, 25 uV of offset or 1 %. In the `make
+test` of this change on 8 cores it printed:
+
+| bench | figure | earlier strips | strips at 5 um |
+|---|---|---|---|
+| loop | gain (dB) | 72.705 | 72.684 |
+| loop | UGF (MHz) | 3.0145 | 3.0154 |
+| loop | margin (deg) | 69.951 | 69.948 |
+| supply | idd (uA) | 26.533 | 26.540 |
+| supply | vcm (V) | 0.46604 | 0.46606 |
+| supply | drain voltage of M5 and M1 (V) | 0.36208, 0.33537 | 0.36205, 0.33538 |
+| offset | offset (mV) | -0.1176 | -0.1178 |
+| startup | start (us) | 11.45 | 11.45 |
+| slew | rising, falling (V/us) | 1.1147, 1.3071 | 1.1150, 1.3075 |
+| cmrr | differential, common-mode gain (dB) | 72.753, -6.274 | 72.753, -6.270 |
+| cmrr | CMRR (dB) | 79.026 | 79.023 |
+| psrr | PSRR, rejection on the vcm pin (dB) | 34.600, 34.575 | 34.593, 34.568 |
+| noise | density at 50 kHz (nV/rtHz) | 37.425 | 37.420 |
+| step | overshoot (%), settling (us) | 0.0214, 0.18384 | 0.0211, 0.18384 |
+
+No figure moved by 0.1 dB, 1 % or 0.3 degree. The same holds at every
+corner: against `design/ota/simulated.csv`, which is the earlier layout's,
+the spec check of `make` on 8 cores moved the gain by at most 0.029 dB
+(fs_hot_1v32), the UGF by 0.03 % (sf_cold), the margin by 0.004 degree and
+the supply current by 0.033 %. That spec check took 202 s on 8 cores, where
+the run of commit e038724 took 328 s.
+
 ## Results
 
 Every row after extraction at its worst corner, beside the same row on the
@@ -725,6 +811,40 @@ the common-mode gain at x2 in proportion to that gds, and they read within
 room at ss_cold, which the replica trades against M1's room at the hot sf
 corners, where the gain is least. We made no attempt, and the row stays on
 our list with 58.27 dB at ss_cold.
+
+Until commit d39e2ad the bench's servo fed inn through its 1 Gohm
+(`tests/cases/cmrr_before.sp`). The current that rshunt's 1 Tohm draws from
+every piece of inn in the extracted cell, with the gates' leakage, then
+flowed through that resistor and held out about 11 mV over inn at ff_hot,
+so the table above reads the rejection at another operating point there.
+The servo's filter is now buffered by ideal sources, so no DC current flows
+through the 1 Gohm and the output sits at the follower's own operating
+point. `tests/ota.test` (cmrr-bench-operating-point) asks for the output
+within 10 uV of the offset bench's follower at ff_hot on the schematic,
+which the earlier form misses by 0.52 mV. The spec check of `make` on 8
+cores after commit 4274ce6 read, with the new servo:
+
+| corner | CMRR, earlier servo (dB) | CMRR, buffered servo (dB) |
+|---|---|---|
+| tt | 78.86 | 79.02 |
+| ss_cold | 58.27 | 58.26 |
+| ss_hot | 74.23 | 74.40 |
+| ff_hot | 86.27 | 88.71 |
+| ff_hot_1v32 | 100.67 | 94.33 |
+| sf_cold | 73.80 | 73.83 |
+| fs_hot | 70.06 | 70.24 |
+| sf_cold_slow | 75.05 | 75.10 |
+| fs_hot_1v32 | 76.65 | 76.95 |
+| sf_hot_slow | 78.26 | 77.72 |
+
+The least figure, at ss_cold, is unchanged. Where the rejection is high the
+common-mode gain is a small difference of two paths, so the operating
+point moves it most, as at ff_hot_1v32.
+
+The noise bench reads its density at the sweep's 41st point. It now checks
+that the point lies at 50 kHz to a part per million and otherwise ends the
+run with an error and no figure, which signoff counts as a failed run
+(`tests/ota.test`, noise-bench-off-shifted and noise-bench-off-short).
 
 ### Supply rejection
 
