@@ -51,6 +51,7 @@ HOME, run as `taskset -c 0,1 bash .ci/run`.
 | 006e618 | 25 min 52 s | 3 min 44 s | 1221 s | 107 s | exit 0, SIGNOFF OPEN |
 | 8b860fb | 30 min 04 s | 4 min 37 s | 1251 s | 274 s | exit 0, SIGNOFF OPEN |
 | 89f3daa | 35 min 30 s | 4 min 58 s | 1520 s | 311 s | exit 0, SIGNOFF OPEN |
+| 6dbabeb | 24 min 59 s | 8 min 35 s | 721 s | 261 s | exit 0, SIGNOFF OPEN |
 
 The spec check runs 670 simulations of the extracted ota cell: the loop
 bench at ten corners, 40 mismatch samples at 1.08 V at every corner and 40 at
@@ -70,6 +71,16 @@ machine to itself, while `make mc-long` ran on six other cores during most
 of the run of 8b860fb. In both, the faults check started its faults two at
 a time, where in the run of 006e618 five of them had started within 4 s
 (the times of their run folders).
+From 6dbabeb on, the tap strips between rows carry one contact every 5 um,
+which takes the extracted ota cell from 14,526 to 5,223 wire resistors and
+a loop run to about 1.4 times its floor with each rail joined into one node
+(doc/ota.md, Rails of the extracted cell). The spec check makes the same 670
+runs in half the time. Its `make test` adds the layout's before-and-after
+test, which draws and extracts the earlier layout and runs nine benches on
+each cell, and the tests of the placement check's groups, the study's worst
+crossing and the cmrr and noise benches. Together they took the part before
+signoff from 4 min 58 s to 8 min 35 s. Nothing but small scripts and edits
+ran beside this run.
 The design review timed commit defe2ce, with nine corners and the schematic
 runs still in the build, at 35 min 55 s. By a00428b the schematic runs and
 the table of rows had moved into `make datasheet`, and the loop and startup
@@ -77,9 +88,11 @@ benches had their cheaper sweep and steps (doc/ota.md, Cost of a run).
 45d4472 added the spice option noopiter. While the run of a00428b went on,
 single ngspice timings ran on two of the machine's other cores, and while
 those of e038724 and 006e618 went on, other simulations ran on the other
-six. We aim to
-keep the OTA within 30 minutes, which leaves the other 30 to the mux, the
-pad and the instrumentation amplifier.
+six. The plan's
+shares on two cores are 6 minutes for the builds, tests, placement check
+and hand analysis and 22 for the OTA with its faults. At 6dbabeb these take
+8 min 35 s and about 16 minutes, which leaves 35 minutes to the mux, the pad
+and the instrumentation amplifier.
 
 ## Layout of the repository
 

@@ -518,10 +518,22 @@ signoff can fold a network depends on its shape. We tried one more lever,
 an n-tap strip every four rows of the PMOS mirror in place of every two,
 which would have shortened ota_pmos, but it breaks rule LU.3 at 36 places.
 
-With strips at 5 um a loop run takes 2.61 s against the floor's 2.08 s in
-the same batch, 1.25 times the floor. Two earlier batches of the same decks
-read 2.30 s against 1.70 s and 2.44 s against 1.75 s. The architecture's
-aim is 1.5 times the floor.
+With strips at 5 um a loop run takes 1.25 to 1.42 times the floor, and
+2.3 to 2.6 s on this machine:
+
+| batch | runs of each deck | ddd24b8 (s) | floor (s) | strips at 5 um (s) | times the floor |
+|---|---|---|---|---|---|
+| the table above | 5 | 5.31 | 2.08 | 2.61 | 1.25 |
+| idle machine | 8 | 5.62 | 1.73 | 2.46 | 1.42 |
+| idle machine, again | 8 | | 1.78 | 2.51 | 1.41 |
+| while the layouts were tried | 5 | 4.92 | 1.75 | 2.44 | 1.39 |
+| while the layouts were tried | 8 | 5.14 | 1.70 | 2.30 | 1.35 |
+
+Each figure is the best of the batch's runs on one core. The earlier cell
+reads 2.6 to 3.3 times the floor in the same batches. The architecture's
+aim is 1.5 times the floor. The spec check of the two-core `.ci/run` of
+commit 6dbabeb took 721 s, where that of 89f3daa took 1520 s (README.md,
+CI).
 
 The rails keep their real resistance. Every device's source still reaches
 its rail through its own contacts and the rail's metal, and only the strips'
@@ -530,7 +542,7 @@ ties to the well and substrate changed. `tests/ota.test`
 earlier strips (`tests/cases/tapstrip_before.patch`), extracts both cells
 and runs every bench on both at tt. Each figure must agree within 0.1 dB,
 0.3 degree, 0.1 point of a percentage, 25 uV of offset or 1 %. In the `make
-test` of this change on 8 cores it printed:
+test` of the two-core `.ci/run` of commit 6dbabeb it printed:
 
 | bench | figure | earlier strips | strips at 5 um |
 |---|---|---|---|
@@ -539,7 +551,7 @@ test` of this change on 8 cores it printed:
 | loop | margin (deg) | 69.951 | 69.948 |
 | supply | idd (uA) | 26.533 | 26.540 |
 | supply | vcm (V) | 0.46604 | 0.46606 |
-| supply | drain voltage of M5 and M1 (V) | 0.36208, 0.33537 | 0.36205, 0.33538 |
+| supply | drain voltage of M5 and M1 (V) | 0.36208, 0.33543 | 0.36205, 0.33538 |
 | offset | offset (mV) | -0.1176 | -0.1178 |
 | startup | start (us) | 11.45 | 11.45 |
 | slew | rising, falling (V/us) | 1.1147, 1.3071 | 1.1150, 1.3075 |
@@ -550,11 +562,12 @@ test` of this change on 8 cores it printed:
 | step | overshoot (%), settling (us) | 0.0214, 0.18384 | 0.0211, 0.18384 |
 
 No figure moved by 0.1 dB, 1 % or 0.3 degree. The same holds at every
-corner: against `design/ota/simulated.csv`, which is the earlier layout's,
-the spec check of `make` on 8 cores moved the gain by at most 0.029 dB
+corner. Against `design/ota/simulated.csv`, which is the earlier layout's,
+the spec check of the same `.ci/run` moved the gain by at most 0.029 dB
 (fs_hot_1v32), the UGF by 0.03 % (sf_cold), the margin by 0.004 degree and
-the supply current by 0.033 %. That spec check took 202 s on 8 cores, where
-the run of commit e038724 took 328 s.
+the supply current by 0.033 %. A `make` of the same sources on 8 cores gave
+the same figures, and its spec check took 202 s, where the 8-core run of
+commit 7a5151b took 328 s.
 
 ## Results
 
@@ -821,8 +834,8 @@ The servo's filter is now buffered by ideal sources, so no DC current flows
 through the 1 Gohm and the output sits at the follower's own operating
 point. `tests/ota.test` (cmrr-bench-operating-point) asks for the output
 within 10 uV of the offset bench's follower at ff_hot on the schematic,
-which the earlier form misses by 0.52 mV. The spec check of `make` on 8
-cores after commit 4274ce6 read, with the new servo:
+which the earlier form misses by 0.52 mV. The spec check of the two-core
+`.ci/run` of commit 6dbabeb read, with the new servo:
 
 | corner | CMRR, earlier servo (dB) | CMRR, buffered servo (dB) |
 |---|---|---|
