@@ -656,20 +656,24 @@ samples of the loop and supply benches at the worst point of gain, of UGF
 and of phase margin. `design/ota/study.py` writes every point, each figure
 against its locked limit, into `doc/crossings.md`. The study runs outside
 CI, and its figures here come from the `make crossings` named in that
-report, which took 6 min 15 s on the machine's eight cores.
+report, on the layout with the sparser tap strips, which took 4 min 36 s on
+the machine's eight cores. The run before them, on the layout of commit
+4045d6d, took 6 min 15 s and found the same worst points and crossings,
+with every figure of the two tables below within 0.03 dB, 0.001 MHz and
+0.01 uA of today's and the margins the same.
 
 | figure | limit | worst of 135 | where | locked corner there |
 |---|---|---|---|---|
-| gain | at least 66 dB | 69.42 dB | sf, 85 C, high, 1.08 V | sf_hot_slow |
-| UGF | at least 2 MHz | 2.265 MHz | sf, -20 C, high, 1.08 V | sf_cold_slow |
+| gain | at least 66 dB | 69.41 dB | sf, 85 C, high, 1.08 V | sf_hot_slow |
+| UGF | at least 2 MHz | 2.266 MHz | sf, -20 C, high, 1.08 V | sf_cold_slow |
 | phase margin | at least 55 deg | 60.32 deg | ss, 85 C, low, 1.2 V | none |
-| supply current | at most 40 uA | 36.41 uA | fs, 85 C, low, 1.32 V | fs_hot_1v32 |
+| supply current | at most 40 uA | 36.42 uA | fs, 85 C, low, 1.32 V | fs_hot_1v32 |
 | start-up | at most 20 us | 16.75 us | sf, -20 C, high, 1.08 V | sf_cold_slow |
 
 Every point meets every row. Four of the five worst points are locked
 corners, so the spec check already judges them. The least phase margin
 lies at ss, 85 C, low passives, 1.2 V, where no corner is locked. It is
-0.57 degree under fs_hot_1v32, which holds the least margin of the locked
+0.56 degree under fs_hot_1v32, which holds the least margin of the locked
 corners. All the hot points with low passives lie between 60.3 and 61.5
 degrees, and the supply moves each by less than 0.2 degree. At every
 process the low Cc raises the UGF towards the output pole there. The lock
@@ -679,9 +683,9 @@ The three worst crossings over 40 mismatch samples each:
 
 | crossing | least gain (dB) | least UGF (MHz) | least margin (deg) | samples passing gain, UGF and margin |
 |---|---|---|---|---|
-| sf, 85 C, high, 1.08 V | 68.40 | 2.269 | 73.12 | 40 of 40 |
-| sf, -20 C, high, 1.08 V | 69.55 | 2.040 | 76.00 | 40 of 40 |
-| ss, 85 C, low, 1.2 V | 72.89 | 3.567 | 59.70 | 40 of 40 |
+| sf, 85 C, high, 1.08 V | 68.39 | 2.270 | 73.12 | 40 of 40 |
+| sf, -20 C, high, 1.08 V | 69.53 | 2.040 | 76.00 | 40 of 40 |
+| ss, 85 C, low, 1.2 V | 72.86 | 3.568 | 59.70 | 40 of 40 |
 
 The first two are the locked corners sf_hot_slow and sf_cold_slow, and
 their least figures equal those of the yield row at 1.08 V there. At the

@@ -420,6 +420,8 @@ each ring as its one port net with no device.
   dummy on the drain as readily as one on the source, since it can't tell
   them apart without bias. The case off-bulk-drain-dummy in
   `tests/placement.test` is a listed miss for this.
-- The checker joins devices into groups through shared nets. Two resistors
-  of one array that share a node, such as the middle of a divider, become one
-  group, and their matching is not checked.
+- The checker joins devices into groups through shared nets other than a
+  supply. Two resistors of one array that share such a node, such as the
+  middle of a divider, become one group with three ends, which fails
+  "groups broken". `lp::resarray` refuses nets that join two resistors, so
+  no generator draws that case today.
