@@ -412,8 +412,10 @@ the cost of CI, is covered by the OTA's own measurement now.
        section of ``README.md``. The OTA's cost was cut first: the schematic
        runs left the build, and the loop and startup benches and the spice
        options each got cheaper with a before-and-after test
-       (``tests/ota.test``, benches-before-after). The pad and the IA are
-       still to be budgeted when they land
+       (``tests/ota.test``, benches-before-after), and the tap strips'
+       sparser contacts halved the spec check (P4). The plan gives the pad
+       8 and the IA 15 of the 60 minutes, and each measures its share when
+       it lands
    * - N6
      - Two stages with 30 dB of loop gain each take the IA's gain 6 % low,
        and at the slow corner the gain droops about 5 % at 50 kHz.

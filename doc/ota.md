@@ -697,21 +697,23 @@ third, the worst sample keeps 4.7 degrees over the row.
 supply benches on the extracted ota cell at tt and at the study's worst
 crossing, through `signoff sim signoff/crossings.toml --samples 500`. The
 worst crossing is sf, 85 C, high passives, 1.08 V, where the gain lies
-3.42 dB over its row, 5.2 % of the limit, the least share of any row in the
+3.41 dB over its row, 5.2 % of the limit, the least share of any row in the
 study. It is the locked corner sf_hot_slow. The loop bench runs at 1.08 V,
 the yield row's supply, and the offset and supply benches at each corner's
 own supply. `design/ota/study.py` writes `doc/mc_long.md`, and the
 datasheet's gnuplot scripts draw its histograms under `doc/plots/mc_long/`.
-The run took 32 min 47 s on four of the machine's cores, outside CI.
+The run on the layout with the sparser tap strips took 12 min 20 s on the
+machine's eight cores, outside CI, where the one on the layout of commit
+4045d6d took 32 min 47 s on four.
 
 | figure | tt | sf, 85 C, high, 1.08 V |
 |---|---|---|
 | samples passing gain, UGF and margin at 1.08 V | 500 of 500 | 500 of 500 |
-| gain at 1.08 V (dB), least and sigma | 72.29, 0.073 | 68.16, 0.403 |
-| UGF at 1.08 V (MHz), least and sigma | 2.557, 0.102 | 2.162, 0.088 |
+| gain at 1.08 V (dB), least and sigma | 72.27, 0.073 | 68.15, 0.402 |
+| UGF at 1.08 V (MHz), least and sigma | 2.558, 0.102 | 2.163, 0.088 |
 | phase margin at 1.08 V (deg), least and sigma | 68.58, 0.47 | 72.81, 0.45 |
 | offset sigma (mV) | 1.60 | 1.57 |
-| supply current (uA), greatest | 28.71 | 26.49 |
+| supply current (uA), greatest | 28.72 | 26.50 |
 
 Both corners meet the yield row with every sample. At the worst crossing
 the mean gain lies 8.3 sigma over 66 dB and the mean UGF 5.1 sigma over
@@ -720,7 +722,7 @@ the mean gain lies 8.3 sigma over 66 dB and the mean UGF 5.1 sigma over
 standard error of a sigma from 40 samples, and 3 % over the hand
 analysis's Pelgrom figure of 1.55 mV (`doc/ota_hand.md`). signoff's own
 summary of the same runs printed sigmas of 1.6 and 1.57 mV and a least
-gain of 68.159 dB, as `design/ota/study.py` computed them from the run
+gain of 68.148 dB, as `design/ota/study.py` computed them from the run
 folders.
 
 ## Stretch rows
