@@ -231,7 +231,7 @@ into the benches and the netlist as those were written.
        comes from the PMOS mirror, so 1 kHz ripple on VDD still reaches vcm
        and the follower's output at -35.0 dB at tt (``tests/ota.test``,
        vcm-ripple). The psrr bench keeps the input on the vcm pin and misses
-       the stretch row on the extracted ota cell, 6.76 dB at ss_cold, with
+       the stretch row on the extracted ota cell, 6.75 dB at ss_cold, with
        nearly all of the ripple coming in through that pin
        (lieprim:stretch:psrr, and P5 below)
 
