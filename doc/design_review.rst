@@ -529,7 +529,7 @@ P5's record is carried by issue 27 and is not written yet.
        the 60 minutes.
      - The tap strips between rows carry one contact every 5 um, which
        takes the extracted ota cell from 14,526 to 5,223 wire resistors and
-       a loop run to 1.25 to 1.4 times the rails' floor (``doc/ota.md``,
+       a loop run to 1.25 to 1.42 times the rails' floor (``doc/ota.md``,
        Rails of the extracted cell). ``tests/ota.test``
        (layout-before-after) runs every bench at tt on the cell with the
        earlier strips and the present one. The CI table of ``README.md``

@@ -435,9 +435,10 @@ folder, for the plots of the datasheet.
 
 ### Cost of a run
 
-A run on the extracted ota cell, with its 14,500 wire resistors, spends
-most of its time in the solver, so the points of a sweep, the steps of a
-transient and the operating points set its cost. The loop bench swept 40
+A run on the extracted ota cell, with the 14,500 wire resistors that it
+held until commit 4274ce6, spent most of its time in the solver, so the
+points of a sweep, the steps of a transient and the operating points set
+its cost. The loop bench swept 40
 points a decade from 0.1 Hz to 1 GHz, and the startup bench stepped by at
 most 20 ns. A loop run at tt took 6.8 s against 4.2 s with the sweep of
 now, and a start-up run at sf_cold_slow 30.7 s against 8.0 s, each the best
