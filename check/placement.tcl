@@ -129,6 +129,7 @@ set placement::kinds {
     mos {keys {gate w l d g s b} box gate ends {d s} words {drain source}}
     cap {keys {body w l top bottom} box body ends {top bottom} words {top bottom}}
     res {keys {body w l plus minus b} box body ends {plus minus} words {plus minus}}
+    diode {keys {body w l anode cathode} box body ends {anode cathode} words {anode cathode}}
 }
 
 proc placement::kind {type} {
@@ -136,6 +137,7 @@ proc placement::kind {type} {
         nfet_* - pfet_* {return mos}
         cap_* {return cap}
         res_* {return res}
+        diode_* {return diode}
     }
     return ""
 }
@@ -321,12 +323,24 @@ proc placement::worst {centres} {
     return $worst
 }
 
+# Devices that the matching rules judge. A protection diode matches nothing
+# and has no dummies.
+proc placement::matched {devices} {
+    return [lmap device $devices {expr {[dict get $device kind] eq "diode" ? [continue] : $device}}]
+}
+
 # {ok text}: in every array, every pair of groups within the tolerance in x
 # and in y
 proc placement::centroid {record} {
     variable tolerance
     set cell [dict get $record cell]
-    set arrays [dict get $record arrays]
+    set arrays [lmap array [dict get $record arrays] {
+        set devices [matched [dict get $array devices]]
+        expr {[llength $devices] ? [dict replace $array devices $devices] : [continue]}
+    }]
+    if {![llength $arrays]} {
+        return [list 1 "PASS $cell matching: diodes only, nothing to match"]
+    }
     set several [expr {[llength $arrays] > 1}]
     set compared 0
     set worst {}
@@ -397,7 +411,13 @@ proc placement::dummynets {devices} {
 proc placement::dummies {record} {
     variable supplies
     set cell [dict get $record cell]
-    set arrays [dict get $record arrays]
+    set arrays [lmap array [dict get $record arrays] {
+        set devices [matched [dict get $array devices]]
+        expr {[llength $devices] ? [dict replace $array devices $devices] : [continue]}
+    }]
+    if {![llength $arrays]} {
+        return [list 1 "PASS $cell dummies: diodes only, no row that needs them"]
+    }
     set several [expr {[llength $arrays] > 1}]
     set problems {}
     set count 0
@@ -511,7 +531,7 @@ proc placement::subcircuit {path cell} {
             if {$kind eq ""} {
                 error "$path line $number has no device model that the checker knows: $line"
             }
-            set count [dict get {mos 4 cap 2 res 3} $kind]
+            set count [dict get {mos 4 cap 2 res 3 diode 2} $kind]
             if {$at != 1 + $count} {
                 error "$path line $number is not $count nets and a model: $line"
             }
@@ -585,7 +605,12 @@ proc placement::together {record sub} {
     set found {}
     set chains 0
     foreach array [dict get $record arrays] {
-        set groups [lsort -stride 2 -index 0 [members [dict get $array devices]]]
+        # Diodes are grouped apart from the matched devices. Taken with them,
+        # a diode would leave a pair no common net and join its two sides.
+        set devices [dict get $array devices]
+        set diodes [lmap device $devices {expr {[dict get $device kind] eq "diode" ? $device : [continue]}}]
+        set groups [concat [lsort -stride 2 -index 0 [members [matched $devices]]] \
+            [lsort -stride 2 -index 0 [members $diodes]]]
         foreach {label list} $groups {
             dict incr found [reach $list $ports] [llength $list]
             if {[lsearch -not -exact [lmap d $list {dict get $d kind}] res] >= 0} {

@@ -188,7 +188,7 @@ into the benches and the netlist as those were written.
      - start_us is 1000 unless the .op supply current is above 10 uA. The
        time taken is the last entry into a 10 % band around that current, and
        the current must stay inside the band until the run ends.
-     - fixed in ``benches/startup.sp``; the startup_cut fault is caught with
+     - fixed in ``benches/ota/startup.sp``; the startup_cut fault is caught with
        1000 us, and with the branch cut the operating point still finds the
        running state (22.9 uA at ss_cold), as the case feared
    * - S2

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {rules route ring row cell record order pair mirror mimarray resarray block} {
+foreach part {rules route ring row cell record order pair mirror mimarray resarray diode block} {
     source [file join $here $part.tcl]
 }
 unset here part

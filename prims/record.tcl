@@ -80,6 +80,12 @@ proc lp::record {name {arrays {}}} {
         lassign $line - kind model x y
         set x [expr {round($x * $extscale / $scale)}]
         set y [expr {round($y * $extscale / $scale)}]
+        # Magic lists diode_pw2nd_05v5 as an msubckt and diode_pd2nw_05v5
+        # as a subckt
+        if {[regexp {^sky130_fd_pr__(diode_.+)$} $model -> type] && [bodylayer $type] ne ""} {
+            lappend found [diode_fields $name $line $type [bodylayer $type] $rects $x $y $extscale $scale $um]
+            continue
+        }
         if {![dict exists $kinds $kind] || ![regexp {^sky130_fd_pr__(.+)$} $model -> type]} {
             error "lp::record: $name.ext has a device $kind $model that the primitives do not draw"
         }
@@ -149,10 +155,11 @@ proc lp::record {name {arrays {}}} {
     close $out
 }
 
-# The saved layer of a device's body: a MOS gate, a MiM cap or a poly
-# resistor body
+# The saved layer of a device's body: a MOS gate, a MiM cap, a poly
+# resistor body or a diode's plate
 proc lp::bodylayer {type} {
     variable device
+    variable diodetype
     if {[info exists device($type)]} {
         return [dict get $device($type) saved]
     }
@@ -160,7 +167,53 @@ proc lp::bodylayer {type} {
         cap_mim_m3_1 {return mimcap}
         res_high_po_* {return ppolyres}
     }
+    dict for {key kind} $diodetype {
+        if {[dict get $kind model] eq $type} {
+            return [dict get $kind plate]
+        }
+    }
     return ""
+}
+
+# A diode's record fields from its .ext line, which gives the plate's area
+# and perimeter, the plate's net and then the well's. The record keeps the
+# plate's sides, so the plate must be the one rectangle that Magic measured.
+proc lp::diode_fields {name line type body rects x y extscale scale um} {
+    set parameters {}
+    set rest [lrange $line 7 end]
+    while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
+        lassign [split [lindex $rest 0] =] key value
+        dict set parameters $key $value
+        set rest [lrange $rest 1 end]
+    }
+    if {[llength $rest] != 7 || ![dict exists $parameters a] || ![dict exists $parameters p]} {
+        error "lp::record: $name.ext device line not understood: $line"
+    }
+    set plate [lindex $rest 1]
+    set well [lindex $rest 4]
+    set boxes {}
+    foreach layer [list $body ${body}c] {
+        if {[dict exists $rects $layer]} {
+            lappend boxes {*}[dict get $rects $layer]
+        }
+    }
+    set bodybox [gatebox $boxes $x $y]
+    if {$bodybox eq ""} {
+        error "lp::record: $name.ext device at $x $y has no $body rectangle in $name.mag"
+    }
+    lassign $bodybox x0 y0 x1 y1
+    set w [expr {($x1 - $x0) * $scale}]
+    set l [expr {($y1 - $y0) * $scale}]
+    set area [expr {[dict get $parameters a] * $extscale * $extscale}]
+    set perimeter [expr {[dict get $parameters p] * $extscale}]
+    if {abs($w * $l - $area) > 1 || abs(2 * ($w + $l) - $perimeter) > 1} {
+        error "lp::record: $name.ext diode at $x $y is no rectangle: its plate spans [expr {$w / 1000.0}] by [expr {$l / 1000.0}] um, and Magic gives an area of [format %g [expr {$area / 1e6}]] um2 and a perimeter of [format %g [expr {$perimeter / 1000.0}]] um"
+    }
+    set nets [expr {$type eq "diode_pw2nd_05v5" ? [list $well $plate] : [list $plate $well]}]
+    set fields [list $type body [{*}$um $bodybox] \
+        w [format %g [expr {$w / 1000.0}]] l [format %g [expr {$l / 1000.0}]] \
+        anode [lindex $nets 0] cathode [lindex $nets 1]]
+    return [list $bodybox d $fields]
 }
 
 # Bounding box of the touching body rectangles that hold the point x y, the

@@ -18,7 +18,7 @@ proc body {path} {
     return [join [lrange [split $text \n] 1 end] \n]
 }
 proc bench {name} {
-    body benches/$name.sp
+    body benches/ota/$name.sp
 }
 
 # A bench's figures as signoff sim prints them on the schematic at one corner
@@ -135,7 +135,7 @@ test benches-before-after {every bench's figures agree before and after the cut,
     foreach {name process temp vdd form} {
         loop tt 27 1.2 tests/cases/loop_before.sp
         startup sf -20 1.08 tests/cases/startup_before.sp
-        supply tt 27 1.2 benches/supply.sp
+        supply tt 27 1.2 benches/ota/supply.sp
         offset tt 27 1.2 tests/cases/offset_before.sp
     } {
         set earlier [body $form]

@@ -668,3 +668,118 @@ foreach {name pattern replacement text} {
         list $status [regexp $ruletexts $output] [lsearch -all -inline [split $output \n] FAIL*]
     }} $pattern $replacement] -match glob -result "1 0 {{FAIL lp_mirror_1to4: *$text*}}"
 }
+
+# PROTECTION DIODES
+# tests/cases/lp_diode_ptap.rec and tests/cases/lp_diode_nwell.rec, with
+# their .spice, are what lp::diode writes for -w 6 -l 6 -net in of each
+# type: the samples lp_ring_ptap and lp_ring_nwell under other names. A diode
+# matches nothing and has no dummies, and the devices beside it must be
+# judged as if it were not there.
+test diode-cases-current {the cases are the records and subcircuits the generator writes today} -setup {
+    lp::diode lp_diode_ptap -type pw2nd -w 6 -l 6 -net in
+    lp::diode lp_diode_nwell -type pd2nw -w 6 -l 6 -net in
+} -body {
+    lmap cell {lp_diode_ptap lp_diode_nwell} {
+        lmap {folder extension} {records rec spice spice} {
+            set texts {}
+            foreach path [list tests/cases/$cell.$extension $lp::build/$folder/$cell.$extension] {
+                set in [open $path]
+                lappend texts [read $in]
+                close $in
+            }
+            expr {[lindex $texts 0] eq [lindex $texts 1]}
+        }
+    }
+} -result {{1 1} {1 1}}
+test diode-passes {a record of one diode of either type passes every rule} {
+    lmap cell {lp_diode_ptap lp_diode_nwell} {
+        run -spice tests/cases tests/cases/$cell.rec
+    }
+} {{0 {PASS lp_diode_ptap ptap guard: 20 rectangles enclose an inside
+PASS lp_diode_ptap groups: in/vss (1 device) as in the subcircuit
+PASS lp_diode_ptap matching: diodes only, nothing to match
+PASS lp_diode_ptap dummies: diodes only, no row that needs them}} {0 {PASS lp_diode_nwell nwell guard: 20 rectangles enclose an inside
+PASS lp_diode_nwell groups: in/vdd (1 device) as in the subcircuit
+PASS lp_diode_nwell matching: diodes only, nothing to match
+PASS lp_diode_nwell dummies: diodes only, no row that needs them}}}
+foreach {name line text} {
+    diode-no-cathode {device d1 diode_pw2nd_05v5 body {0 0 6 6} w 6 l 6 anode vss} {not understood}
+    diode-no-width {device d1 diode_pw2nd_05v5 body {0 0 6 6} w 0 l 6 anode vss cathode in} {has a device of no size}
+} {
+    test record-$name "a diode line that fails: $text" -body [list apply {{name line} {
+        set path $lp::build/cases/$name.rec
+        set out [open $path w]
+        puts $out "cell lp_case\n$line"
+        close $out
+        run $path
+    }} $name $line] -match glob -result "1 {FAIL *$text*}"
+}
+
+# A record of MOS devices as record writes them, with a diode line listed
+# first or last. The diode's plate lies right of them and spans the same y,
+# so that it would end their row if the dummy rule took it.
+proc withdiode {devices where} {
+    set path [record $devices]
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    set diode {device d1 diode_pw2nd_05v5 body {6 0 12 2} w 6 l 2 anode vss cathode in}
+    set lines [linsert $lines [expr {$where eq "first" ? 1 : "end"}] $diode]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+test diode-pair-off-centre {a pair 0.010 um off centre still fails beside a diode listed first or last} {
+    lmap where {first last} {
+        placement::centroid [placement::read [withdiode [sides 0.010] $where]]
+    }
+} [lrepeat 2 {0 {FAIL lp_case: centroid mismatch, groups da and db apart by 0.0100 um in x and 0.0000 um in y, over 0.005 um}}]
+test diode-pair-centred {the centred pair passes beside a diode listed first or last} {
+    lmap where {first last} {
+        placement::centroid [placement::read [withdiode [sides 0] $where]]
+    }
+} [lrepeat 2 {1 {PASS lp_case matching: worst groups da and db apart by 0.0000 um in x and 0.0000 um in y}}]
+test diode-row-dummies {a row without its right dummy still fails with a diode at its right, listed first or last} {
+    lmap where {first last} {
+        placement::dummies [placement::read [withdiode [lrange [row [list m1 {*}$dummy] {}] 0 end-1] $where]]
+    }
+} [lrepeat 2 {0 {FAIL lp_case: dummy missing, row at y 0.000 m5 on the right: drain da and source tail differ}}]
+
+# The diode is a branch of its own in the subcircuit, so it must be a group
+# of its own in the record and leave the pair its common net, the tail
+test diode-pair-groups {the pair's groups and the diode's match the subcircuit, the diode listed first or last} -body {
+    set folder $lp::build/cases/diode-pair
+    file mkdir $folder
+    set out [open $folder/lp_case.spice w]
+    puts $out [join {
+        {.subckt lp_case da db ga gb tail in vss}
+        {xa_1 da ga tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=1}
+        {xa_2 da ga tail tail sky130_fd_pr__pfet_01v8_lvt w=3 l=1}
+        {xb_1 db gb tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1}
+        {xd_1 vss in sky130_fd_pr__diode_pw2nd_05v5 area=12 perim=16}
+        {.ends lp_case}
+    } \n]
+    close $out
+    lmap where {first last} {
+        ruleline [lindex [run -spice $folder [withdiode [sides 0] $where]] 1] groups
+    }
+} -result [lrepeat 2 {PASS lp_case groups: da/tail (2 devices), db/tail (1 device) and in/vss (1 device) as in the subcircuit}]
+
+# The subcircuit parser takes a diode as two nets and a model
+test diode-subcircuit {a diode instance line is read with its two nets} {
+    placement::subcircuit tests/cases/lp_diode_ptap.spice lp_diode_ptap
+} {ports {in vss} devices {{name xd_1 branch d kind diode ends {vss in}}}}
+foreach {name nets} {three {vss in in} one {vss}} {
+    test diode-subcircuit-$name "a diode instance line of $name net[expr {$name eq "one" ? "" : "s"}] is refused" -body [list apply {{name nets} {
+        set folder $lp::build/cases/diode-$name
+        file mkdir $folder
+        set in [open tests/cases/lp_diode_ptap.spice]
+        set spice [read $in]
+        close $in
+        set out [open $folder/lp_diode_ptap.spice w]
+        puts -nonewline $out [string map [list "xd_1 vss in " "xd_1 $nets "] $spice]
+        close $out
+        placement::subcircuit $folder/lp_diode_ptap.spice lp_diode_ptap
+    }} $name $nets] -returnCodes error -result "$lp::build/cases/diode-$name/lp_diode_ptap.spice line 3 is not 2 nets and a model: xd_1 $nets sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24"
+}

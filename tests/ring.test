@@ -203,9 +203,8 @@ test ring-hole-deck {the kit's KLayout deck passes every least ring and fails th
 } -result lp_test_deck_control:m1.7
 
 # EXTRACTION
-# Stands in for signoff's lvs, which refuses a schematic with no device: the
-# ring must extract as its one port net and nothing else. Magic names the
-# substrate VSUBS where no tap ties it.
+# lp::ring alone must extract as its one port net and no device. Magic names
+# the substrate VSUBS where no tap ties it.
 proc nets {name} {
     set in [open $lp::build/ext/$name.ext]
     set nodes {}

@@ -155,3 +155,127 @@ print r1 r2
     }
     return $result
 } -result {1 1}
+
+# PROTECTION DIODES
+# The ring samples each hold a 6 by 6 um diode, 36 um2 and 24 um
+set ::diodeextract [catch {exec signoff extract signoff/ota.toml lp_ring_ptap lp_ring_nwell 2>@1} ::diodeextractlog]
+test extract-diodes {signoff extracts both ring samples} {
+    list $::diodeextract [file exists $extracted/lp_ring_ptap.spice] [file exists $extracted/lp_ring_nwell.spice]
+} {0 1 1}
+set diodemodels "$::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_pr/spice"
+
+# The lines "+ name = value" of a model file, by lower-case name
+proc modelparameters {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+\s*(\w+)\s*=\s*([^;\s]+)} $line -> key value]} {
+            dict set values [string tolower $key] $value
+        }
+    }
+    return $values
+}
+
+# At 1 V of reverse bias a diode carries its saturation current: js times
+# the area in um2 plus jsw times the perimeter in um. ngspice scales each
+# term to the temperature T as its diotemp.c does at the default tlev of 0:
+#
+#     Is(T) = Is exp((T/Tnom - 1) EG / (N Vt(T))) (T/Tnom)^(XTI/N)
+#
+# Tnom is the model's tref of 30 C, and the sidewall term takes NS, which
+# the models leave at its default of 1, in place of N. At 85 C the plate of
+# pw2nd gives 99.0 fA x 153.3 + 14.4 fA x 669.1 = 24.81 pA, and that of
+# pd2nw 0.773 fA x 174.8 + 19.30 fA x 1140.7 = 22.15 pA. ngspice at 30 C
+# gives js A + jsw P exactly, so it does take tref as Tnom. The band-gap form
+# EG - GAP1 T^2 / (T + GAP2) from 27 C, with N on both terms, gives 27.5 pA
+# and 5.5 pA, a quarter of the pd2nw figure, whose current is mostly
+# sidewall.
+proc saturation {parameters area perimeter celsius} {
+    foreach name {js jsw n eg xti tref} {
+        if {![dict exists $parameters $name]} {
+            error "the diode model has no $name"
+        }
+        set value [dict get $parameters $name]
+        if {![regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            error "the diode model's $name is $value, not a number"
+        }
+        set $name $value
+    }
+    foreach name {tlev tnom ns} {
+        if {[dict exists $parameters $name]} {
+            error "the diode model sets $name, which the hand figure does not follow"
+        }
+    }
+    set t [expr {$celsius + 273.15}]
+    set tnom [expr {$tref + 273.15}]
+    set vt [expr {8.617333e-5 * $t}]
+    set current 0.0
+    foreach {density size emission} [list $js $area $n $jsw $perimeter 1.0] {
+        set scale [expr {exp(($t / $tnom - 1) * $eg / ($emission * $vt)) * pow($t / $tnom, $xti / $emission)}]
+        set current [expr {$current + $density * $size * $scale}]
+    }
+    return $current
+}
+set pw2nd [modelparameters $diodemodels/sky130_fd_pr__diode_pw2nd_05v5.model.spice]
+set pd2nw [modelparameters $diodemodels/sky130_fd_pr__diode_pd2nw_05v5.model.spice]
+
+test diode-model-read {the parameters of the pw2nd model as the kit's file gives them} {
+    lmap name {js jsw n eg xti tref} {dict get $pw2nd $name}
+} {2.75e-015 6e-016 1.2928 1.05 2.0 30}
+test diode-model-file-missing {a model file that does not exist is an error} -body {
+    modelparameters $diodemodels/nosuch.model.spice
+} -returnCodes error -match glob -result {couldn't open "*nosuch.model.spice": no such file or directory}
+test diode-model-missing {a model without jsw is an error} -body {
+    saturation [dict remove $pw2nd jsw] 36 24 85
+} -returnCodes error -result {the diode model has no jsw}
+test diode-model-garbled {a js that is no number is an error} -body {
+    saturation [dict replace $pw2nd js 2.75e-015x] 36 24 85
+} -returnCodes error -result {the diode model's js is 2.75e-015x, not a number}
+test diode-model-tlev {a model that sets tlev is an error} -body {
+    saturation [dict replace $pw2nd tlev 1] 36 24 85
+} -returnCodes error -result {the diode model sets tlev, which the hand figure does not follow}
+test diode-hand-tref {at the model's tref the hand figure is js A + jsw P} {
+    format %.6g [saturation $pw2nd 36 24 30]
+} 1.134e-13
+test diode-hand-figures {the hand figures at 85 C as worked above, in pA} {
+    lmap parameters [list $pw2nd $pd2nw] {format %.2f [expr {[saturation $parameters 36 24 85] * 1e12}]}
+} {24.81 22.15}
+
+# Each diode's anode on ground and its cathode at 1 V: in above vss, and
+# vdd above in. The current is read at the cathode, because the models put
+# a series resistance under 1e-9 ohm at the anode, and across that
+# conductance ngspice loses a current of picoamperes in rounding (a source
+# on a driven anode reads 0). gmin of 1e-18 S keeps ngspice's default shunt
+# of 1e-12 S, which would add 1 pA at 1 V, out of the figures. Our runs came
+# within 0.01 % of the hand figures, so 2 % still catches a plate of the
+# wrong size or a shunt left in.
+test diode-reverse {both ring samples' diodes within 2 % of the hand figures at 1 V reverse and 85 C} -body {
+    set output [simulate diodes [subst {* lp_ring_ptap and lp_ring_nwell at 1 V reverse bias
+.lib "$library" tt
+.include $extracted/lp_ring_ptap.spice
+.include $extracted/lp_ring_nwell.spice
+.options gmin=1e-18
+.temp 85
+x1 in1 0 lp_ring_ptap
+v1 in1 0 dc 1
+x2 0 vdd2 lp_ring_nwell
+v2 vdd2 0 dc 1
+.control
+set num_threads=1
+op
+let ptap = abs(i(v1))
+let nwell = abs(i(v2))
+print ptap nwell
+.endc
+.end}]]
+    set result {}
+    foreach {cell parameters} [list ptap $pw2nd nwell $pd2nw] {
+        set value [figure $output $cell]
+        set hand [saturation $parameters 36 24 85]
+        puts [format "lp_ring_%s: %.2f pA simulated, %.2f pA by hand" $cell [expr {$value * 1e12}] [expr {$hand * 1e12}]]
+        lappend result [inside $value $hand 0.98 1.02]
+    }
+    return $result
+} -result {1 1}

@@ -7,7 +7,7 @@ import tomllib
 LOAD = "cload_10p"
 
 # Each edge of the step is drawn from 0.1 us before it to 1.99 us after it,
-# the span over which benches/slew.sp measures the swing
+# the span over which benches/ota/slew.sp measures the swing
 BEFORE = 0.1e-6
 AFTER = 1.99e-6
 
@@ -165,7 +165,7 @@ def collect(limits_path, spec):
 
     # GAIN AT THE LOW SUPPLY
     # A run's gain is the loop gain at the sweep's first frequency, as
-    # benches/loop.sp reads it
+    # benches/ota/loop.sp reads it
     for corner in gain_corners:
         lines = ["# sample gain_db"]
         for sample, folder in enumerate(samples(spec, "loop", f"{corner}_{LOAD}_vdd_{vdd:g}", low), 1):

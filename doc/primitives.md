@@ -75,6 +75,43 @@ The rings of `lp::finish`, `lp::block` and `lp::resarray` enclose rows,
 buses or strips with a gap of 0.3 um or more on each side, so their boxes
 are several um across and far above these limits.
 
+## Protection diode
+
+    lp::diode NAME -type pw2nd|pd2nw -w 6 -l 6 -net in -rail vss
+
+A protection diode is one contacted diffusion plate, W by L um, inside the
+guard ring that ties its other side. The plate carries contacts from
+0.06 um inside its edge, local interconnect, mcon and a metal1 plate of its
+own size, which holds the label of `-net`. The ring of `lp::guard` stands
+0.3 um outside the plate, with the label of `-rail` on its top strap.
+
+| type | model | plate | ring | anode | cathode |
+|---|---|---|---|---|---|
+| pw2nd | diode_pw2nd_05v5 | n+ in the substrate | p-tap, rail vss by default | rail | net |
+| pd2nw | diode_pd2nw_05v5 | p+ in an n-well | n-well, rail vdd by default, its well under the plate as well | net | rail |
+
+W and L run from 0.29 um to 100 um. The least plate holds one 0.17 um
+contact with the 0.06 um diffusion enclosure of rule licon.5c on each side.
+We refuse a net and a rail that are one net, compared without case, since
+the diode would be shorted. In `tests/diode.test` the kit's KLayout deck
+finds nothing on plates of 0.29 and 6 um square of either type.
+
+The subcircuit holds one instance with the plate's area and perimeter, and
+the record one diode line with the plate as its body.
+
+    xd_1 vss in sky130_fd_pr__diode_pw2nd_05v5 area=36 perim=24
+    device d1 diode_pw2nd_05v5 body {0.000 0.000 6.000 6.000} w 6 l 6 anode vss cathode in
+
+Magic gives a diode's area and perimeter but not its sides, so `lp::record`
+takes W and L from the plate's rectangle in the saved layout. It refuses a
+plate whose area or perimeter differ from that rectangle's, such as an L.
+
+The placement checker's matching and dummy rules leave diodes out. A
+protection diode is matched to nothing and stands alone in its ring, so it
+has no group to centre and no row to end in dummies. Its groups are found
+apart from the other devices of its array, because a diode beside a pair
+would otherwise leave the pair no common net and join its two sides.
+
 ## Differential pair
 
     lp::pair NAME -style abba|centroid -device pfet_01v8_lvt -w 2 -l 1 -fingers 4 -rows 2
@@ -229,9 +266,10 @@ Coordinates are in um.
     ring nwell {{-1.195 4.315 16.825 4.435} {-1.195 4.145 -1.075 4.315} ...}
 
 A capacitor line has `body`, `top` and `bottom` in place of `gate` and the
-MOS terminals, and a resistor line `body`, `plus`, `minus` and `b`. Magic
-finds no resistor in a cell still in memory as drawn, so the record reads the
-saved cell back before it extracts.
+MOS terminals, a resistor line `body`, `plus`, `minus` and `b`, and a diode
+line `body`, `anode` and `cathode`. Magic finds no resistor in a cell still
+in memory as drawn, so the record reads the saved cell back before it
+extracts.
 
 The record of a block cell that holds several unrelated devices has one
 `array` line per matched array, written by the block's generator, with the
@@ -254,6 +292,7 @@ it on every record under `build/records/`.
 | dummies | both ends of every row of an array hold a device whose two main terminals share a supply or the array's common net, and a MOS dummy's gate is on that net or on the supply that turns it off | dummy missing |
 | guard | the union of a ring's tap rectangles encloses an inside that a flood from outside never reaches | ring open |
 
+The checker knows MOS devices, MiM capacitors, poly resistors and diodes.
 A device whose two main terminals (drain and source, top and bottom, or the
 two ends) share a net is a dummy. The common net is the one that a main
 terminal of every other device is on: the tail of a pair, the source rail of a
@@ -268,7 +307,9 @@ either, and their dummies follow the relaxed rule below. The other devices
 join into groups through any other shared net but a supply, which makes a
 resistor's series strips one group and keeps apart two chains that end on
 vss. MOS devices weigh by W, capacitors and resistors by W times L. A row is
-the set of devices whose boxes span the same y.
+the set of devices whose boxes span the same y. Diodes take no part in the
+matching and dummy rules, and form groups among themselves (see Protection
+diode).
 
 The rules run on each array of a record by itself, with the array's own
 common net and groups. A record without array lines is one array of every
@@ -359,7 +400,9 @@ An error while drawing removes the cell and any file it wrote.
 The transistor samples take R and C extraction, and the rings and the
 passive arrays C alone. Areas are the lvs figures of the
 `signoff run signoff/ota.toml` that `make` ran on the last commit to change
-the generators.
+the generators. Those of the two ring samples come from
+`signoff run signoff/ota.toml --only drc,lvs,pex` on the working tree that
+added their diodes.
 
 | cell | call | area (um2) |
 |---|---|---|
@@ -367,8 +410,8 @@ the generators.
 | lp_pair_centroid | pfet_01v8_lvt, centroid, 4 fingers a side, W 2 um, L 1 um, n-well ring on tail | 158.23 |
 | lp_mirror_1to4 | nfet_01v8_lvt, 1:4, W 2 um, L 2 um, p-tap ring on vss | 209.44 |
 | lp_mirror_rows3 | pfet_01v8_lvt, 1:2:6 on 3 rows, W 2 um, L 1 um, n-well ring on vdd | 286.25 |
-| lp_ring_ptap | p-tap ring on vss around a 10 by 5 um box | 67.195 |
-| lp_ring_nwell | n-well ring on vdd around a 10 by 5 um box | 70.312 |
+| lp_ring_ptap | 6 by 6 um diode_pw2nd_05v5 in a p-tap ring on vss | 58.829 |
+| lp_ring_nwell | 6 by 6 um diode_pd2nw_05v5 in an n-well ring on vdd | 61.623 |
 | lp_mim_1to3 | 4 by 2 units of 10 um, 1:3, with a dummy ring | 4430.9 |
 | lp_res_2and4 | 0.35 by 5 um strips, 2 and 4 of them | 157.19 |
 
@@ -378,11 +421,12 @@ odd unit count, and no common-centroid order places them.
 ## Values of the passive samples
 
 `tests/values.test` simulates the netlists that `signoff extract` writes for
-the two passive samples, with the kit's typical models, and compares each
-value with a hand figure worked in the test from the kit's model files. The
-capacitance is the AC current into one top plate at 1 MHz, with the other
-plate and the bottom at AC ground; it includes the wiring. The resistance is
-the DC current through one resistor at 1 V.
+the two passive samples and the two ring samples, with the kit's typical
+models, and compares each value with a hand figure worked in the test from
+the kit's model files. The capacitance is the AC current into one top plate
+at 1 MHz, with the other plate and the bottom at AC ground; it includes the
+wiring. The resistance is the DC current through one resistor at 1 V. The
+diode's figure is its reverse current at 1 V and 85 C.
 
 | value | simulated | by hand | window |
 |---|---|---|---|
@@ -390,15 +434,26 @@ the DC current through one resistor at 1 V.
 | lp_mim_1to3 capacitor 2 (6 units) | 1327.5 fF | 1236.3 fF | 1.0 to 1.15 times |
 | lp_res_2and4 resistor 1 (2 strips) | 11876 ohm | 11892 ohm | within 2 % |
 | lp_res_2and4 resistor 2 (4 strips) | 23752 ohm | 23784 ohm | within 2 % |
+| lp_ring_ptap diode (36 um2, 24 um) | 24.81 pA | 24.81 pA | within 2 % |
+| lp_ring_nwell diode (36 um2, 24 um) | 22.14 pA | 22.15 pA | within 2 % |
 
-The figures are from `make test` on the commit that added the arrays. The
-hand capacitance holds the units alone, so the simulated figure lies 7 to
-12 % above it with the metal4 stubs and buses over the bottom plate.
+The figures are from `make test` on the commit that added the arrays, and
+the diodes' from `tests/values.test` run alone on the working tree that
+added them. The hand capacitance holds the units alone, so the simulated
+figure lies 7 to 12 % above it with the metal4 stubs and buses over the
+bottom plate.
 
-signoff's lvs fails both ring samples with "the schematic holds no device",
-because a ring alone has none. Their rows stay in `signoff/pending` as
-'tool:' rows, and `tests/ring.test` checks in their stead that Magic extracts
-each ring as its one port net with no device.
+The diode's hand figure is js times the area plus jsw times the perimeter,
+each scaled from the model's tref of 30 C as ngspice's diode model does,
+with N for the area term and the default NS of 1 for the sidewall term. The
+simulated figures come within 0.01 % of it. The deck sets gmin to 1e-18 S,
+since the default shunt would add 1 pA at 1 V. It reads each current at the
+cathode, with the anode on ground. The models put a series resistance under
+1e-9 ohm at the anode, and a source on a driven anode reads 0 A, the
+picoamperes lost in rounding across that conductance.
+
+The ring samples hold the mux's protection diodes, so that signoff's lvs
+has a device to match.
 
 ## Known weaknesses
 
