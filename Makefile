@@ -37,8 +37,10 @@ check: cells blocks
 	tclsh check/placement.tcl build/records/*.rec
 
 # SIGN-OFF
+# The mux's follow bench drives the extracted ota cell
 signoff: cells blocks ota
 	signoff run signoff/ota.toml
+	signoff run signoff/mux.toml
 
 # The rows on the schematic, for the table in doc/ota.md that sets them
 # beside the extracted figures of make signoff
