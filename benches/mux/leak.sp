@@ -8,6 +8,11 @@ vdd vdd 0 {vdd}
 * sits at the output's level, so the on channel carries no current.
 vhigh high 0 0
 bout out 0 v=v(vdd)*v(high)
+
+* A source like bout on a node of its own measures what the simulator
+* itself draws from a node at that level, such as the rshunt option's
+* 1 pA at 1 V, which the figure leaves out.
+bprobe probe 0 v=v(vdd)*v(high)
 bin0 in0 0 v=v(vdd)*(v(select0) > 0.5 ? v(high) : 1 - v(high))
 bin1 in1 0 v=v(vdd)*(v(select1) > 0.5 ? v(high) : 1 - v(high))
 bin2 in2 0 v=v(vdd)*(v(select2) > 0.5 ? v(high) : 1 - v(high))
@@ -49,7 +54,7 @@ while k lt 4
     alter vselect3 dc = 1
   end
   dc vhigh 0 1 1
-  let current = abs(i(bout))*1e12
+  let current = abs(i(bout) - i(bprobe))*1e12
   if current[0] gt ioff_pa
     let ioff_pa = current[0]
     let high_side = 0

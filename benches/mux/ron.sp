@@ -29,7 +29,8 @@ set num_threads=1
 * and +1 mV of offset in one nested sweep. The input's diodes and the off
 * channels feed other sources and drop out of the difference. Each
 * channel's plot is destroyed once read, so that the figures stay in the
-* plot where they began.
+* plot where they began. A channel whose current does not change is open,
+* and reads 1e9 kohm.
 op
 let top = v(vdd) - 0.1
 set top = "$&top"
@@ -70,7 +71,11 @@ while k lt 4
   let n = length(levels)/2
   let j = 0
   while j lt n
-    let r = 2e-3/abs(current[j + n] - current[j])/1e3
+    let change = abs(current[j + n] - current[j])
+    let r = 1e9
+    if change gt 0
+      let r = 2e-3/change/1e3
+    end
     if r gt ron_kohm
       let ron_kohm = r
       let at_v = levels[j]
