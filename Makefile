@@ -107,6 +107,20 @@ mc-long: ota
 	    done; \
 	done
 
+# The mux's stretch-row attempts of doc/mux.md, outside CI, each run as the
+# mux in place of design/mux/mux.spice with the follow bench on the
+# extracted ota cell
+ATTEMPTS = plain size_wide size_long tswitch boost bound_positive bound_both
+
+mux-attempts: ota
+	rm -rf build/mux_attempts
+	mkdir -p build/mux_attempts
+	for attempt in $(ATTEMPTS); do \
+	    signoff sim signoff/mux.toml route ron leak follow -D mux=design/mux/attempts/$$attempt.spice \
+	        --out build/mux_attempts/$$attempt > build/mux_attempts/$$attempt.log 2>&1 \
+	        || { cat build/mux_attempts/$$attempt.log; exit 1; }; \
+	done
+
 # DATASHEET
 # The table of rows, the pictures and the plots, outside CI
 datasheet: rows pictures plots
@@ -142,4 +156,4 @@ test: cells blocks ota
 clean:
 	rm -rf build
 
-.PHONY: all cells blocks ota pictures plots check hand signoff schematic rows datasheet crossings mc-long views test clean
+.PHONY: all cells blocks ota pictures plots check hand signoff schematic rows datasheet crossings mc-long mux-attempts views test clean

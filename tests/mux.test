@@ -370,20 +370,32 @@ test mux-ron-against-hand {the ron bench at tt within 10 % of 1/(gds_n + gds_p) 
         [format %.2f [hand::figure [dict get $outputs ron_300] at_v]]
 } -result {1 1 0.30}
 
+# The W and L of channel 0's switch of one type in design/mux/mux.spice,
+# as "w=W l=L"
+proc switchsize {type} {
+    set in [open design/mux/mux.spice]
+    set text [read $in]
+    close $in
+    if {![regexp -line "^xswitch${type}0 \\S+ \\S+ \\S+ \\S+ \\S+ (w=\\S+ l=\\S+)$" $text -> size]} {
+        error "design/mux/mux.spice has no switch xswitch${type}0 with a W and an L"
+    }
+    return $size
+}
+
 # Each off channel leaks through its NMOS and PMOS from the output at one
 # rail to the input at the other, each device with its gate off and its
 # body at its own rail. The output's terminal of each device sits on its
 # own source, and three off channels carry three times the sum. The two
-# polarities come out within a few parts in a million of each other at
-# ff_hot, so the bench is held to the larger and its side is left unread.
-set leakdevices {
-xnhigh vss vss nhigh vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+# polarities can come out within a few parts in a million of each other,
+# so the bench is held to the larger and its side is left unread.
+set leakdevices "
+xnhigh vss vss nhigh vss sky130_fd_pr__nfet_01v8_lvt [switchsize n]
 vnhigh nhigh 0 1.08
-xphigh vss vdd phigh vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+xphigh vss vdd phigh vdd sky130_fd_pr__pfet_01v8_lvt [switchsize p]
 vphigh phigh 0 1.08
-xnlow vdd vss nlow vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xnlow vdd vss nlow vss sky130_fd_pr__nfet_01v8_lvt [switchsize n]
 vnlow nlow 0 0
-xplow vdd vdd plow vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+xplow vdd vdd plow vdd sky130_fd_pr__pfet_01v8_lvt [switchsize p]
 vplow plow 0 0
 vdd vdd 0 1.08
 vss vss 0 0
@@ -395,7 +407,7 @@ let low_pa = abs(3*(i(vnlow) + i(vplow)))*1e12
 print high_pa low_pa
 .endc
 .end
-}
+"
 
 test mux-leak-against-hand {the leak bench at ff_hot within 10 % of three off channels' device currents} -body {
     set bench [dict get [muxsignoff leak ff_hot] ioff_pa]
