@@ -1,4 +1,5 @@
 * 4:1 mux bound: ideal gate levels, NMOS -0.4/1.75, PMOS -0.4/1.75, not a design
+* Typed out by design/mux/attempts/typeout.py
 .subckt mux in0 in1 in2 in3 sel0 sel1 sel2 sel3 out vdd vss
 
 * STUDY ONLY

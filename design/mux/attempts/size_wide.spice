@@ -1,4 +1,5 @@
 * 4:1 mux, sizing study: plain gates ten times wider
+* Typed out by design/mux/attempts/typeout.py
 .subckt mux in0 in1 in2 in3 sel0 sel1 sel2 sel3 out vdd vss
 
 * A channel conducts while its select is high. Each input has a diode to
