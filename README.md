@@ -52,6 +52,7 @@ HOME, run as `taskset -c 0,1 bash .ci/run`.
 | 8b860fb | 30 min 04 s | 4 min 37 s | 1251 s | 274 s | exit 0, SIGNOFF OPEN |
 | 89f3daa | 35 min 30 s | 4 min 58 s | 1520 s | 311 s | exit 0, SIGNOFF OPEN |
 | 6dbabeb | 24 min 59 s | 8 min 35 s | 721 s | 261 s | exit 0, SIGNOFF OPEN |
+| 607a080 | 29 min 31 s | 9 min 04 s | 848 s | 256 s | exit 0, SIGNOFF PASS for ota, SIGNOFF OPEN for mux |
 
 The spec check runs 670 simulations of the extracted ota cell: the loop
 bench at ten corners, 40 mismatch samples at 1.08 V at every corner and 40 at
@@ -93,6 +94,18 @@ shares on two cores are 6 minutes for the builds, tests, placement check
 and hand analysis and 22 for the OTA with its faults. At 6dbabeb these take
 8 min 35 s and about 16 minutes, which leaves 35 minutes to the mux, the pad
 and the instrumentation amplifier.
+From 607a080 on, `make` runs `signoff run signoff/mux.toml` after the OTA's:
+drc, lvs and pex of the ota cell once more, and 28 runs of the mux's
+benches at seven corners, seven of them transients on the extracted ota
+cell. It took 2 min 01 s, of which the spec check was 120 s, against the
+mux's share of 4 minutes. The OTA's sign-off took 18 min 24 s, with the same
+670 runs in its spec check as at 6dbabeb. `make test` adds the diode
+primitive's tests, with the kit's KLayout deck on two diode cells, the
+diodes' reverse current on the extracted ring samples, and the mux benches'
+tests, and the part before signoff took 9 min 04 s. The times come from the
+run folders of the clean clone. Nothing but this run used the machine's
+other cores while it went on. The run leaves 30 minutes to the pad and the
+instrumentation amplifier.
 
 ## Layout of the repository
 

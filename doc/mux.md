@@ -86,9 +86,9 @@ corners.
 
 ## Results
 
-From `signoff run signoff/mux.toml` in `make` on the working tree of commit
-5702619, whose mux netlist and benches it ran; the mux on its schematic,
-the OTA extracted. CI runs the same.
+From `signoff run signoff/mux.toml` in the two-core `.ci/run` of a clean
+clone of commit 607a080, with the mux on its schematic and the OTA
+extracted.
 
 | corner | misroutes | route error (mV) | ron (kohm) | at (V) | leak (pA) | follow (us) |
 |---|---|---|---|---|---|---|
@@ -271,8 +271,7 @@ band that the sensor node would see.
 | leak at ff_hot | 1,780 pA | 1,788 pA from the off devices of three channels | mux-leak-against-hand |
 | diode reverse current at 1 V, 85 C | 24.81 and 22.14 pA | 24.81 and 22.15 pA from js and jsw | diode-reverse |
 
-The figures are from `tests/mux.test` and `tests/values.test` run on the
-working tree of commit 5702619. The windows are 10 % for the mux and 2 %
+The figures are from `make test` in the same run of 607a080. The windows are 10 % for the mux and 2 %
 for the diodes. `tests/mux.test` also runs each bench on stand-in muxes
 built of ideal elements, with cases just either side of each limit and the
 worst case first and last.

@@ -400,9 +400,8 @@ An error while drawing removes the cell and any file it wrote.
 The transistor samples take R and C extraction, and the rings and the
 passive arrays C alone. Areas are the lvs figures of the
 `signoff run signoff/ota.toml` that `make` ran on the last commit to change
-the generators. Those of the two ring samples come from
-`signoff run signoff/ota.toml --only drc,lvs,pex` on the working tree that
-added their diodes.
+the generators. Those of the two ring samples come from the two-core
+`.ci/run` of a clean clone of commit 607a080, the first with their diodes.
 
 | cell | call | area (um2) |
 |---|---|---|
@@ -438,8 +437,7 @@ diode's figure is its reverse current at 1 V and 85 C.
 | lp_ring_nwell diode (36 um2, 24 um) | 22.14 pA | 22.15 pA | within 2 % |
 
 The figures are from `make test` on the commit that added the arrays, and
-the diodes' from `tests/values.test` run alone on the working tree that
-added them. The hand capacitance holds the units alone, so the simulated
+the diodes' from `make test` in the two-core `.ci/run` of commit 607a080. The hand capacitance holds the units alone, so the simulated
 figure lies 7 to 12 % above it with the metal4 stubs and buses over the
 bottom plate.
 
