@@ -168,6 +168,18 @@ plain gate, two more sizes and the kept gate:
 | size_long.spice | 2 / 0.15 | 4 / 1 | 5,503 at ss_cold | 58,515 at fs_hot | 0.23 to 1.17 |
 | mux.spice, kept | 0.42 / 0.35 | 0.42 / 2 | 22,291 at ss_cold | 4,751 at fs_hot | 0.32 to 2.41 |
 
+The plain gate, corner by corner:
+
+| corner | ron (kohm) | leak (pA) | follow (us) |
+|---|---|---|---|
+| tt | 26.76 | 325,150 | 0.281 |
+| ss_cold | 657.3 | 35,441 | 1.071 |
+| ss_hot | 28.77 | 35,441 | 0.433 |
+| ff_hot | 6.170 | 1,907,000 | 0.293 |
+| ff_hot_1v32 | 6.170 | 2,241,000 | 0.225 |
+| sf_cold | 277.0 | 13,530 | 0.305 |
+| fs_hot | 8.530 | 4,001,500 | 0.271 |
+
 Ten times the width takes the resistance from 657 to 52 kohm and the
 leakage from 4.0 to 31.8 uA. The kept gate, the least widths with a 2 um
 PMOS, still misses leak by 48 times at fs_hot and ron by 11,000 times at
@@ -227,9 +239,22 @@ oscillator, a cross-coupled doubler with 7 by 7 um MiM flying capacitors and
 a 30 by 30 um reservoir, a PMOS clamp that holds the rail near
 vdd + |VTP|, and a level shifter a channel. The benches are DC analyses, and
 their solution holds the ring at its balance point, so there the pump never
-runs: ron reads 55,300 kohm at ss_cold and leak 2,149,800 pA at fs_hot, the
-figures of a stalled pump. The follow bench is a transient, but at ss_cold
-its output ends 94 mV into its 100 mV step, which we have not traced.
+runs, and their figures are those of a stalled pump:
+
+| corner | ron (kohm) | leak (pA) | follow (us) |
+|---|---|---|---|
+| tt | 44.01 | 105,350 | 0.285 |
+| ss_cold | 55,300 | 16,452 | 4.971 |
+| ss_hot | 44.17 | 16,452 | 0.351 |
+| ff_hot | 8.681 | 703,340 | 0.277 |
+| ff_hot_1v32 | 8.681 | 845,480 | 0.227 |
+| sf_cold | 35,020 | 1,320,500 | 1.893 |
+| fs_hot | 10.30 | 2,149,800 | 0.267 |
+
+The follow bench is a transient, but at ss_cold the output has moved only
+79 mV of its 100 mV step when the run ends, 5 us after the step, so its
+figure there is the run's end, not a settling time. We have not traced
+why.
 
 With the pump running, in transient study decks that start the ring with
 a short current pulse, at the kit's typical passives, run outside CI and not
