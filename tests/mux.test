@@ -285,6 +285,43 @@ foreach {name gain c1 step} {
         list [expr {abs($bench / $hand - 1) <= 0.01}] [format %.2f [hand::figure $output step_mv]]
     }} $name $gain $c1] -result [list 1 $step]
 }
+# The bench takes its band about the level at the end of the run, 5 us
+# after the step, so a slow follower is worked about that level too: the
+# last time the rest, less the rest at 5 us, exceeds 1 % of the step less
+# that rest. Behind 100 ns a follower of 0.90 us settles in 3.93 us, under
+# the 4 us that the bench allows before the run's last microsecond, and one
+# of 0.95 us in 4.05 us, which it must print as 1000.
+proc settlingat {tau1 tau2 window} {
+    set rest [list apply {{tau1 tau2 t} {
+        expr {($tau1 * exp(-$t / $tau1) - $tau2 * exp(-$t / $tau2)) / ($tau1 - $tau2)}
+    }}]
+    set end [{*}$rest $tau1 $tau2 $window]
+    set low 0.0
+    set high $window
+    for {set k 0} {$k < 100} {incr k} {
+        set t [expr {($low + $high) / 2}]
+        if {[{*}$rest $tau1 $tau2 $t] - $end > 0.01 * (1 - $end)} {
+            set low $t
+        } else {
+            set high $t
+        }
+    }
+    return [expr {$high * 1e6}]
+}
+test mux-settling-slow-hand {followers of 0.90 and 0.95 us behind 100 ns settle about their level at 5 us in 3.93 and 4.05 us} {
+    list [format %.2f [settlingat 100e-9 0.90e-6 5e-6]] [format %.2f [settlingat 100e-9 0.95e-6 5e-6]]
+} {3.93 4.05}
+test mux-follow-slow-under {a follower that settles in 3.93 us prints its settling time} -body {
+    set output [dict get [muxsimulate [list [list follow_slow_under [muxdeck follow_slow_under follow "[followmux][followota 1000 900.9e-9]"]]]] follow_slow_under]
+    set bench [hand::figure $output settle_us]
+    set hand [settlingat 100e-9 0.90e-6 5e-6]
+    puts [format "mux follow bench, slow: settles in %.4f us, %.4f us by hand" $bench $hand]
+    expr {abs($bench / $hand - 1) <= 0.01}
+} -result 1
+test mux-follow-slow-over {a follower that settles in 4.05 us, in the run's last microsecond, prints 1000} {
+    muxstandin follow_slow_over follow "[followmux][followota 1000 950.95e-9]" settle_us
+} 1000.00
+
 foreach {name gain step} {
     unmoved 0.960784 49.00
     dead 0 0.00

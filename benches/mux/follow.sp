@@ -44,6 +44,12 @@ if abs(final - start_v) gt 50m
     let k = k + 1
   end
 end
+
+* An output that still leaves the band in the run's last microsecond has
+* not settled by the end, where the band is taken, and gets 1000 too
+if settle_us gt 4
+  let settle_us = 1000
+end
 let step_mv = (final - start_v)*1e3
 print settle_us step_mv
 .endc
