@@ -79,7 +79,7 @@ selects from stiff sources (see the hazard below).
 | route | route.misroutes | each channel selected in turn, with the four inputs at 0.1 V, VDD - 0.1 V and two levels between, rotated so that each channel is tried at every level; a channel misroutes when the output lies more than 10 mV from its input; error_mv is the largest offset |
 | ron | ron.ron_kohm | the selected input swept from 0.1 V to VDD - 0.1 V in 10 mV steps with the output 1 mV above and below it; the resistance is 2 mV over the difference of the two currents in the selected input's source, the worst point of all four channels; at_v is its level |
 | leak | leak.ioff_pa | the output and the selected input at one rail, the off inputs at the other, the current into the output, every channel selected in turn and both polarities, the worst magnitude |
-| follow | follow.settle_us | the mux feeding the extracted OTA as a follower with 10 pF, in0 stepping 0.1 V across vcm at 1 us, the time to settle within 1 % of the output's step; 1000 when the output moves less than 50 mV |
+| follow | follow.settle_us | the mux feeding the extracted OTA as a follower with 10 pF, in0 stepping 0.1 V across vcm at 1 us, the time to settle within 1 % of the output's step; 1000 when the output moves less than 50 mV, or still leaves its band in the run's last microsecond |
 
 The rows take ron at 1.08 V and leak at 85 C, at each of the seven locked
 corners.
@@ -152,7 +152,7 @@ bounds, are typed out by `typeout.py` beside them, and the others are
 written by hand. `make mux-attempts` runs each in place of the mux
 with `signoff sim signoff/mux.toml route ron leak follow -D mux=...`,
 outside CI, the follow bench on the extracted OTA. The figures below are
-from that run on the sources of commit 5702619. Every attempt routes
+from that run on the sources of commit 98104fb. Every attempt routes
 without a misroute at all seven corners.
 
 ### Attempt 1: sizing
@@ -244,7 +244,7 @@ runs, and their figures are those of a stalled pump:
 | corner | ron (kohm) | leak (pA) | follow (us) |
 |---|---|---|---|
 | tt | 44.01 | 105,350 | 0.285 |
-| ss_cold | 55,300 | 16,452 | 4.971 |
+| ss_cold | 55,300 | 16,452 | 1000 |
 | ss_hot | 44.17 | 16,452 | 0.351 |
 | ff_hot | 8.681 | 703,340 | 0.277 |
 | ff_hot_1v32 | 8.681 | 845,480 | 0.227 |
@@ -252,9 +252,8 @@ runs, and their figures are those of a stalled pump:
 | fs_hot | 10.30 | 2,149,800 | 0.267 |
 
 The follow bench is a transient, but at ss_cold the output has moved only
-79 mV of its 100 mV step when the run ends, 5 us after the step, so its
-figure there is the run's end, not a settling time. We have not traced
-why.
+79 mV of its 100 mV step when the run ends, 5 us after the step, and the
+bench prints 1000. We have not traced why.
 
 With the pump running, in transient study decks that start the ring with
 a short current pulse, at the kit's typical passives, run outside CI and not
