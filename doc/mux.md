@@ -34,8 +34,8 @@ of the three attempts on the stretch rows, the least widths with a long
 PMOS, which cuts the worst leakage 840 times and meets route with less
 error than the plain gate. It gives up on-resistance, which peaks near
 mid-rail at 0.29 to 22 Mohm, and the follower, with its input at vcm,
-still settles within 2.4 us.
-The section on the stretch rows gives the reasons and the figures.
+still settles within 2.4 us. The section on the stretch rows gives the
+reasons and the figures.
 
 ## Protection diodes
 
@@ -60,7 +60,7 @@ capacitance on the sensor node, and nothing in the rows rewards them.
 | capacitance at 0.5 V reverse, 85 C | 25 fF | 41 fF |
 
 The figures are single ngspice runs of one diode of each kind with the
-models that signoff loads at tt, outside CI. The reverse currents include
+models that signoff loads at tt, outside CI, and were not kept. The reverse currents include
 0.5 pA of ngspice's default gmin. `tests/values.test` compares the reverse
 current of both ring samples at 1 V and 85 C with a hand figure from the
 model's saturation current (doc/primitives.md).
