@@ -93,13 +93,7 @@ proc lp::record {name {arrays {}}} {
         if {$body eq ""} {
             error "lp::record: $name.ext has a device $model that the primitives do not draw"
         }
-        set rest [lrange $line 7 end]
-        set parameters {}
-        while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
-            lassign [split [lindex $rest 0] =] key value
-            dict set parameters $key $value
-            set rest [lrange $rest 1 end]
-        }
+        lassign [extparameters $line] parameters rest
         dict with kinds $kind {}
         if {![dict exists $parameters w] && [regexp {_(\d+)p(\d+)$} $type -> whole fraction]} {
             dict set parameters w [expr {round(("$whole.$fraction" * 1000.0) / $extscale)}]
@@ -175,10 +169,9 @@ proc lp::bodylayer {type} {
     return ""
 }
 
-# A diode's record fields from its .ext line, which gives the plate's area
-# and perimeter, the plate's net and then the well's. The record keeps the
-# plate's sides, so the plate must be the one rectangle that Magic measured.
-proc lp::diode_fields {name line type body rects x y extscale scale um} {
+# The key=value parameters of an .ext device line, after its box, as a dict,
+# and the words that follow them
+proc lp::extparameters {line} {
     set parameters {}
     set rest [lrange $line 7 end]
     while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
@@ -186,7 +179,17 @@ proc lp::diode_fields {name line type body rects x y extscale scale um} {
         dict set parameters $key $value
         set rest [lrange $rest 1 end]
     }
-    if {[llength $rest] != 7 || ![dict exists $parameters a] || ![dict exists $parameters p]} {
+    return [list $parameters $rest]
+}
+
+# A diode's record fields from its .ext line, which gives the plate's area
+# and perimeter, the plate's net and then the well's. The record keeps the
+# plate's sides, so the plate must be the one rectangle that Magic measured.
+proc lp::diode_fields {name line type body rects x y extscale scale um} {
+    lassign [extparameters $line] parameters rest
+    if {[llength $rest] != 7 || ![dict exists $parameters a] || ![dict exists $parameters p]
+        || ![decimal [dict get $parameters a]]
+        || ![decimal [dict get $parameters p]]} {
         error "lp::record: $name.ext device line not understood: $line"
     }
     set plate [lindex $rest 1]

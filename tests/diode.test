@@ -101,6 +101,8 @@ test diode-record-perimeter-step {a perimeter one .ext unit over the square's} -
 foreach {name parameters count} {
     no-area p=4800 7
     no-perimeter a=1440000 7
+    area-garbled {a=1440000x p=4800} 7
+    perimeter-garbled {a=1440000 p=nan} 7
     short {a=1440000 p=4800} 6
     long {a=1440000 p=4800} 8
 } {
@@ -114,30 +116,6 @@ foreach {name parameters count} {
 # THE KIT'S KLAYOUT DECK
 # Both types at 6 um and at the least plate, in one GDS with a metal1 sliver
 # 0.1 um wide as the deck's own control
-proc deckfindings {top} {
-    set gds [file normalize $lp::build/gds/$top.gds]
-    set report [file rootname $gds].xml
-    file delete $report
-    exec klayout -b -r $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
-        -rd input=$gds -rd top_cell=$top -rd report=$report -rd feol=true -rd beol=true -rd thr=1 2>@1
-    if {![file readable $report]} {
-        error "the KLayout deck wrote no report $report"
-    }
-    set in [open $report]
-    set xml [read $in]
-    close $in
-    if {![string match *</report-database>* $xml]} {
-        error "the KLayout report $report is cut short"
-    }
-    set items {}
-    foreach {- rule cell} [regexp -all -inline {<category>'([^']+)'</category>\s*<cell>([^<]+)</cell>} $xml] {
-        lappend items $cell:$rule
-    }
-    if {[llength $items] != [regexp -all {<item>} $xml]} {
-        error "the KLayout report $report has items that name no rule or cell"
-    }
-    return [lsort -unique $items]
-}
 test diode-deck {the kit's KLayout deck finds nothing on either type and fails the control} -setup {
     set cells [list \
         [lp::diode lp_test_deck_pw2nd -type pw2nd -w 6 -l 6 -net in] \
@@ -155,5 +133,5 @@ test diode-deck {the kit's KLayout deck finds nothing on either type and fails t
     file mkdir $lp::build/gds
     gds write $lp::build/gds/lp_test_diode_deck.gds
 } -body {
-    deckfindings lp_test_diode_deck
+    deckitems lp_test_diode_deck
 } -result lp_test_diode_control:m1.1

@@ -153,30 +153,6 @@ test ring-implant-open {a box 0.63 um across, whose implant gap meets the spacin
 # fails it as m1.7. One GDS holds the rings at the least boxes above and, as
 # the deck's own control, a loop that lp::loop draws around the 0.275 by
 # 0.325 um box that lp::ring refuses.
-proc deckitems {top} {
-    set gds [file normalize $lp::build/gds/$top.gds]
-    set report [file rootname $gds].xml
-    file delete $report
-    exec klayout -b -r $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
-        -rd input=$gds -rd top_cell=$top -rd report=$report -rd feol=true -rd beol=true -rd thr=1 2>@1
-    if {![file readable $report]} {
-        error "the KLayout deck wrote no report $report"
-    }
-    set in [open $report]
-    set xml [read $in]
-    close $in
-    if {![string match *</report-database>* $xml]} {
-        error "the KLayout report $report is cut short"
-    }
-    set items {}
-    foreach {- rule cell} [regexp -all -inline {<category>'([^']+)'</category>\s*<cell>([^<]+)</cell>} $xml] {
-        lappend items $cell:$rule
-    }
-    if {[llength $items] != [regexp -all {<item>} $xml]} {
-        error "the KLayout report $report has items that name no rule or cell"
-    }
-    return [lsort -unique $items]
-}
 test ring-hole-deck {the kit's KLayout deck passes every least ring and fails the control's hole} -setup {
     set cells {}
     foreach {name type box} {
