@@ -56,8 +56,8 @@ capacitance on the sensor node, and nothing in the rows rewards them.
 |---|---|---|
 | forward voltage at 1 mA, -20 / 27 / 85 C | 0.83 / 0.78 / 0.70 V | 0.99 / 0.88 / 0.74 V |
 | forward voltage at 5 mA, -20 / 27 / 85 C | 0.88 / 0.83 / 0.76 V | 1.03 / 0.94 / 0.81 V |
-| reverse current at 0.5 V, 85 C | 23 pA | 25 pA |
-| capacitance at 0.5 V reverse, 85 C | 25 fF | 41 fF |
+| reverse current at 0.5 V, 85 C | 25 pA | 23 pA |
+| capacitance at 0.5 V reverse, 85 C | 41 fF | 25 fF |
 
 The figures are single ngspice runs of one diode of each kind with the
 models that signoff loads at tt, outside CI, and were not kept. The reverse currents include
@@ -109,9 +109,9 @@ extracted.
   threshold of pfet_01v8_lvt lets it conduct. It meets 100 pA at ss_cold
   and ss_hot, which the row runs at 85 C, and misses at the other five
   corners.
-- The follower settles within 0.32 to 2.41 us. The switch's resistance at
-  the OTA's input level and the OTA's input capacitance add a pole, which
-  is slowest at ss_hot and fs_hot.
+- The follower settles within 0.32 to 2.41 us. The switch's resistance
+  and the OTA's input capacitance lower the follower's phase margin under
+  the OTA's 55 degree row, so a channel's step rings before it settles.
 
 ## A hazard of the diode models
 

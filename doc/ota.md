@@ -14,10 +14,10 @@ them into the ota cell, whose R-C extracted netlist every row is judged on.
 
 | port | role |
 |---|---|
-| inp | non-inverting input |
+| inp | non-inverting input. The rows hold with inp held at AC ground, as the benches hold it (1 Mohm and 1 uF from vcm) |
 | inn | inverting input |
 | out | output, class A |
-| vcm | input common-mode reference, an output of the cell |
+| vcm | input common-mode reference, an output of the cell. It cannot hold inp at the loop's UGF. With inp tied straight to vcm, or fed through the mux, the follower fails the 55 degree margin row |
 | vdd | supply, 1.08 to 1.32 V |
 | vss | ground |
 
@@ -226,10 +226,10 @@ the pair run at a higher density, so vcm follows the window's bottom edge.
 
 vcm is not free of supply ripple. Its replica draws its current from mra,
 a unit of the PMOS mirror, whose drain voltage takes the ripple, so with
-the input tied to the vcm pin, as a sensor biased from vcm is, 1 kHz ripple
-on VDD reaches the output 34.6 dB under it at tt, 1.2 V, and the ripple on
-the vcm pin itself is the same (the psrr bench, and psrr-against-hand in
-`tests/ota.test`). Its cause at every corner is under Stretch rows.
+the input tied to the vcm pin, 1 kHz ripple on VDD reaches the output
+34.6 dB under it at tt, 1.2 V, and the ripple on the vcm pin itself is the
+same (the psrr bench, and psrr-against-hand in `tests/ota.test`). Its cause
+at every corner is under Stretch rows.
 
 The loop, offset and step benches bias inp from the vcm pin through 1 Mohm
 with 1 uF to ground, because the vcm pin is too weak to hold the input
